@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+VENV := .venv
+CONFIG := signoff/bpa_1g9.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup layout signoff test budget hand-sweep review-studies clean
+
+all: signoff
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
+
+layout: build/mag/bpa_1g9_core.mag
+
+build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
+	rm -rf build/mag
+	mkdir -p build
+	$(MAGIC) layout/bpa_1g9_core.tcl > build/layout.txt 2>&1 || (cat build/layout.txt; exit 1)
+	test -s $@ || (cat build/layout.txt; exit 1)
+
+signoff: layout
+	signoff run $(CONFIG)
+
+test: setup layout
+	$(VENV)/bin/pytest -q
+	signoff run $(CONFIG)
+
+# 1 us transient of the extracted core, timed; see docs/budget.md
+budget: layout
+	signoff run $(CONFIG) --only pex
+	/usr/bin/time -p ngspice -b benches/budget_tran.sp
+
+hand-sweep:
+	ngspice -b benches/hand_sweep.sp
+
+review-studies:
+	for deck in integration_step temperature_margin detector_edge; do ngspice -b benches/review/$$deck.sp; done
+
+clean:
+	rm -rf build $(VENV)

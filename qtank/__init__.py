@@ -1,0 +1,1 @@
+"""qtank: sizing of a Q-enhanced LC bandpass stage on sky130."""

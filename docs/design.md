@@ -1,0 +1,66 @@
+# bpa_1g9_core design notes
+
+## Overview
+
+This is the first form of the core of bpa_1g9: the cascode input pair, the negative-conductance cell with a fixed tail, and the bias that feeds them from the 10 uA reference. The spiral is not part of the cell, so `tank` and `vdd` are its ports. The current DAC, the cap bank, the fixed tank capacitor and the detector come later, and signoff/pending lists them.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| rfin | input | gate of M1, biased at about 0.76 V through R1, so it must be driven through a DC block |
+| tank | inout | drains of M2 and M4 and the gate of M3, spiral port p1 |
+| iref | input | 10 uA reference current into the cell, resting at about 0.76 V |
+
+## Operation
+
+M1 (common source) and M2 (cascode) turn the input into a current in the tank. M3 follows the tank at its source node `s`, and M4, with its gate on vdd, returns that swing to the tank with the sign that gives -G0 = -gm3 gm4 / (gm3 + gm4) (The Design of a 1.9 GHz CMOS RF Bandpass Amplifier, section II.3, equation 1). The tank sits at vdd through the spiral, so M3 and M4 carry equal currents from the tail M5.
+
+The reference current flows into the diode Mr. M1's gate takes Mr's voltage through R1, and M5's gate through the filter R5 and C5, so both mirror Mr. The leg Mn feeds the pfet mirror Mp and Mp2, which drives the long diode Mb2. Its 1.35 V sets M2's gate, decoupled by C2, and leaves about 0.55 V across M1.
+
+## Hand sizing
+
+We sized at tt from a short sweep of one 4 um finger of nfet_01v8 at L = 0.15 um (benches/hand_sweep.sp, `make hand-sweep`). The sweep prints the current density and gm/ID against VGS at three biases, and the three diodes at 10 uA.
+
+| Point of the sweep | VGS (V) | Density (uA/um) | gm/ID (1/V) |
+|---|---|---|---|
+| Mr, 1.35 um at 10 uA | 0.759 | 7.4 | 14.4 |
+| 4 um finger, VDS 0.6 V | 0.76 | 8.62 | 14.6 |
+| 4 um finger, VDS 0.95 V | 0.76 | 11.07 | 13.9 |
+| 4 um finger, VDS 0.85 V, VSB 0.95 V | 0.84 to 0.86 | 6.50 to 8.88 | 16.4 to 15.2 |
+
+M1 sits at Mr's VGS of 0.759 V, where a 4 um finger carries 8.62 uA/um. Note that this is 16% more than Mr's own density, because the narrow reference has a higher threshold. So 34 fingers (136 um) carry 1172 uA with gm = 14.6 x 1.172 mA = 17.1 mS, near the plan's 1.2 mA and 18 mS. M2 carries the same current, and we take the same gm/ID. M5 also sits at 0.759 V but at about 0.95 V of drain, where the density is 11.07 uA/um, so 26 fingers carry 1151 uA. Each of M3 and M4 then carries 576 uA, 7.2 uA/um over 80 um. At that density, with its source 0.95 V above the body, gm/ID is 16.05, so gm3 = gm4 = 9.24 mS and -G0 = 9.24 / 2 = 4.62 mS. That is near the plan's tank loss at ss (4.2 to 4.5 mS). The bias devices are sized for 10 uA each, and their gm comes from the sweep's diodes.
+
+| Device | Role | W (um) | L (um) | nf | Current (uA) | gm (mS) |
+|---|---|---|---|---|---|---|
+| M1 | common source | 4 | 0.15 | 34 | 1172 | 17.1 |
+| M2 | cascode | 4 | 0.15 | 34 | 1172 | 17.1 |
+| M3 | cell, common drain | 4 | 0.15 | 20 | 576 | 9.24 |
+| M4 | cell, common gate | 4 | 0.15 | 20 | 576 | 9.24 |
+| M5 | tail | 4 | 0.15 | 26 | 1151 | 15.95 |
+| Mr | reference diode | 1.35 | 0.15 | 1 | 10 | 0.144 |
+| Mn | mirror leg | 1.35 | 0.15 | 1 | 10 | 0.144 |
+| Mp | pfet diode | 2 | 0.5 | 1 | 10 | 0.069 |
+| Mp2 | pfet mirror | 2 | 0.5 | 1 | 10 | 0.069 |
+| Mb2 | cascode bias diode | 0.42 | 3 | 1 | 10 | 0.020 |
+
+W is the width of one finger, and nf fingers appear as m = nf in the schematic.
+
+| Figure | Hand value |
+|---|---|
+| -G0 (mS) | 4.62 |
+| Supply current at tt (mA) | 2.36 |
+
+| Passive | Device | Size | Value |
+|---|---|---|---|
+| R1, M1's gate feed | res_xhigh_po_0p35 | L = 7 um | about 47 kohm |
+| R5, tail gate filter | res_xhigh_po_0p35 | L = 7 um | about 47 kohm |
+| C2, cascode gate | cap_mim_m3_1 | 20 x 20 um | about 0.83 pF |
+| C5, tail gate filter | cap_mim_m3_1 | 10 x 10 um | about 0.21 pF |
+
+`qtank hand` (and the test tests/test_handcheck.py) runs benches/op_core.sp on the schematic at tt and holds every current, gm and -G0 above within 25%. In the run made for these notes the worst deviation was the current of Mp2 and Mb2, 17% under the hand value, because Mn sits at 0.6 V of drain against Mr's 0.76 V. ngspice gave M1 1110 uA and 16.4 mS, M5 1141 uA, gm3 = gm4 = 9.16 mS and so -G0 = 4.58 mS, and a supply current of 2.28 mA.
+
+The short-L mirrors follow drain voltage. In an operating point at ff, 1.89 V and -40 C (made while sizing, not kept as a bench) M5 carried 1.75 mA, 53% above tt, and the supply reached 2.98 mA. The DAC that replaces M5 must keep its legs' drain voltage near the reference's or use a longer L.
+
+## Layout
+
+layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (`make layout`). Each device is a generated cell with its own guard ring. The finger arrays carry two metal2 buses each, the inner strips above and the outer strips below, and the gates, which the generator contacts alternately top and bottom at L = 0.15 um, are strapped on both rows. Nets between devices run as metal3 verticals and metal4 tracks. The vss rail is on metal3 under the rows, the vdd rail on metal3 above them, and the tank track on metal4 over the second row. The substrate taps join a metal1 spine on the left. The cell is 2019 um2 in the signoff run recorded in docs/budget.md.

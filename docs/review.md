@@ -1,0 +1,32 @@
+# Review table
+
+Each finding of the design review of the first plan is listed with the test or run that covers it, or the build step that will. A finding is covered only where its row names a test or run that exists now.
+
+| ID | Finding | Covered by |
+|---|---|---|
+| R1 | Q set before the centre step | Not yet. The controller's two passes come with build step 6 (signoff/pending, plan:controller). |
+| R2 | The spiral model did not follow the corner | Not yet. The spiral model with the kit's res_generic_m5 and _m4 comes with step 3, and the test of the bench's tank loss at ss and ff with step 5 (plan:spiral_model). |
+| R3 | Calibrated codes did not reach the later analyses | Not yet. The cal command bench of two decks comes with step 6 (plan:bench_cal). |
+| R4 | The spiral's lvs and pex could never close | Not yet. The spiral cell on rm5 and rm4 comes with step 7 (plan:spiral_cell). |
+| R5 | The back-off fault cannot fail at ff alone | Not yet. The fault and the per-corner check come with step 8 (plan:fault_backoff_skipped, plan:fault_corner_check). |
+| R6 | The DAC's range was sized to the wrong ends | Not yet. The DAC's sizing comes with step 4 and its clamps and flags with step 6 (plan:dac, plan:sizing). |
+| R7 | The detector trips several codes late | Not yet. The controller's walk down to the falling edge comes with step 6. Case 4 of the second review adds that det falls above the true edge (below). |
+| R8 | The MSB fault may void its own run | Not yet. The fault is run as soon as the bank is drawn, in step 7 (plan:fault_msb_open). |
+| R9 | The CI time rested on an unmeasured run | Covered. `make budget` timed a 1 us transient of the extracted core, and docs/budget.md corrects the cal-run estimate from it. The cal run's own count bound comes with the cal bench. |
+| R10 | The centre's 1% had no allocation | Not yet. The allocation in design.toml comes with step 4 (plan:sizing). |
+| R11 | The M3 fault sits on the bandwidth edge | Not yet. The fault comes with step 8 (plan:fault_m3_half_width). |
+| R12 | A swap of gm3 and gm4 was invisible | Not yet. The gzero bench with unequal M3 and M4 comes with step 5 (plan:bench_gzero). |
+| R13 | The noise figure read low at hot corners | Not yet. The noiseless source with 4kT0R added by hand comes with the cal bench in step 6. |
+| R14 | M4's gate bias was not given | Covered. M4's gate is tied to vdd in the schematic, and signoff's lvs holds the layout to it. tests/test_handcheck.py shows M3 and M4 at equal current within 1% of the hand table, which they carry only with the tank at vdd. The gzero bench's vdd DC level comes with step 5. |
+| R15 | Sizing aimed at the wrong worst corner | Not yet. The model of the whole calibration at each corner comes with step 4 (plan:sizing). |
+
+## Second review
+
+A second reading of the plan raised four cases. We ran the shortest simulation that could show each, at tt with ideal tank parts, and all four held for the plan. The decks are in benches/review (`make review-studies`), and the figures below are from one run of each. None of the parts these cases concern is built yet, so each stands as a review row in signoff/pending with the rule it sets.
+
+| Case | What we found | Rule for the part |
+|---|---|---|
+| 1. Cooling after calibration | With the tail current held, G0 of the cell rose from 3.82 to 4.87 mS between 85 C and -40 C (temperature_margin.sp), while the spiral's parallel loss from the kit's met5 coefficients fell from 3.66 to 2.31 mS. The net conductance moves by 2.4 mS, and by 1.3 mS from 27 C, against a 0.9 mS back-off. | The controller needs a recalibration request, with the temperature and supply drift that calls for it derived from the back-off, and a bench that calibrates at one end of the drift and measures at the other. |
+| 2. A tone at rfin during calibration | Not simulated, because the detector and controller do not exist. The algebra holds: -40 dBm from 50 ohm gives about 0.11 mA in the tank, which reaches a 100 mV trip with 1.1 mS of net loss left, and the counter counts the tone. | The signal path from rfin must be blocked while det_en is high, with M1 and M2 still biased, and the cal bench needs a case with an in-band tone. |
+| 3. The 25 ps step lowers the count | A tank kept oscillating by the core counted 1889.8 MHz at a 25 ps trapezoidal step and 1903.7 MHz at 1 ps, 0.73% low against the predicted (wh)^2/12 of 0.75% (integration_step.sp). Gear at 25 ps was 2.8% low. The large-signal pull was +3.3 MHz. | The count must come from a 5 ps step or a correction inside the bench, checked against a 5 ps run, and never from the controller's table. |
+| 4. det falls above the true edge | With an ideal tail stepped above the oscillation edge (detector_edge.sp), the amplitude grew as 29 mV times the square root of the excess in percent. A 100 mV trip needs 12% excess G0, about 3 codes of 0.11 mS, and a 50 mV trip under 1 code. | The detector's trip amplitude must be specified with its range over mismatch, k and the DAC base must include the resulting code shift, and cal must run at ss and ff with the threshold at both ends of that range. |

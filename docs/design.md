@@ -48,7 +48,7 @@ W is the width of one finger, and nf fingers appear as m = nf in the schematic.
 | Figure | Hand value |
 |---|---|
 | -G0 (mS) | 4.62 |
-| Supply current at tt (mA) | 2.36 |
+| Supply current at tt (mA) | 2.35 |
 
 | Passive | Device | Size | Value |
 |---|---|---|---|
@@ -63,4 +63,4 @@ The short-L mirrors follow drain voltage. In an operating point at ff, 1.89 V an
 
 ## Layout
 
-layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (`make layout`). Each device is a generated cell with its own guard ring. The finger arrays carry two metal2 buses each, the inner strips above and the outer strips below, and the gates, which the generator contacts alternately top and bottom at L = 0.15 um, are strapped on both rows. Nets between devices run as metal3 verticals and metal4 tracks. The vss rail is on metal3 under the rows, the vdd rail on metal3 above them, and the tank track on metal4 over the second row. The substrate taps join a metal1 spine on the left. The cell is 2019 um2 in the signoff run recorded in docs/budget.md.
+layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (`make layout`). Each device is a generated cell with its own guard ring. The finger arrays carry two metal2 buses each, the inner strips above and the outer strips below, and the gates, which the generator contacts alternately top and bottom at L = 0.15 um, are strapped on both rows. Nets between devices run as metal3 verticals and metal4 tracks. The vss rail is on metal3 under the rows, the vdd rail on metal3 above them, and the tank track on metal4 over the second row. The substrate taps join a metal1 spine on the left. The cell is 2019 um2 (bpa_1g9_core.area_um2 in the signoff run of docs/budget.md).

@@ -24,4 +24,4 @@ So the cal bench needs a netlist with merged fingers. signoff simulates its own 
 
 ## Whole signoff run
 
-A whole `signoff run signoff/bpa_1g9.toml` took 4.8 s of wall time on this machine, in a fresh clone after `bash .ci/run` had built the layout, and ended SIGNOFF OPEN. drc, lvs, pex and lock passed, and every spec row failed for want of the cal bench and stands in signoff/pending. The whole of .ci/run, with a fresh Python environment, the tests, the layout and signoff, took 17.8 s. These runs simulate nothing yet, so they say little about the 60-minute limit, which the cal runs above will decide.
+A whole `signoff run signoff/bpa_1g9.toml` took 4.8 s of wall time on this machine, in a fresh clone after `bash .ci/run` had built the layout, and ended SIGNOFF OPEN. drc, lvs, pex and lock passed, with bpa_1g9_core.area_um2 = 2019.3, and every spec row failed for want of the cal bench and stands in signoff/pending. The whole of .ci/run, with a fresh Python environment, the tests, the layout and signoff, took 17.8 s. These runs simulate nothing yet, so they say little about the 60-minute limit, which the cal runs above will decide.

@@ -17,7 +17,7 @@ Each finding of the design review of the first plan is listed with the test or r
 | R11 | The M3 fault sits on the bandwidth edge | Not yet. The fault comes with step 8 (plan:fault_m3_half_width). |
 | R12 | A swap of gm3 and gm4 was invisible | Not yet. The gzero bench with unequal M3 and M4 comes with step 5 (plan:bench_gzero). |
 | R13 | The noise figure read low at hot corners | Not yet. The noiseless source with 4kT0R added by hand comes with the cal bench in step 6. |
-| R14 | M4's gate bias was not given | Covered. M4's gate is tied to vdd in the schematic, and signoff's lvs holds the layout to it. tests/test_handcheck.py shows M3 and M4 at equal current within 1% of the hand table, which they carry only with the tank at vdd. The gzero bench's vdd DC level comes with step 5. |
+| R14 | M4's gate bias was not given | Covered for the bias. M4's gate is tied to vdd in the schematic, where the tank sits at DC through the spiral, and signoff's lvs holds the layout to it. The gzero bench, whose AC source carries vdd as its DC level, comes with step 5 (plan:bench_gzero). |
 | R15 | Sizing aimed at the wrong worst corner | Not yet. The model of the whole calibration at each corner comes with step 4 (plan:sizing). |
 
 ## Second review

@@ -5,9 +5,9 @@ VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
-all: signoff
+all: tables signoff
 
 setup: $(VENV)/ready
 
@@ -15,6 +15,19 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
+
+# gm/ID tables of both devices at the specification's corners, into build/tables
+tables: build/tables/report.txt
+
+build/tables/report.txt: $(VENV)/ready qtank/tables.py qtank/rawfile.py qtank/corners.py signoff/bpa_1g9.limits.toml
+	$(VENV)/bin/qtank tables
+
+# the build on two cores, beside one corner's grid one operating point at a time; see docs/tables.md
+tables-timing: setup
+	$(VENV)/bin/qtank tables --jobs 2 --op-slice
+
+table-plots: tables
+	$(VENV)/bin/python -m qtank.tableplots --tables build/tables --out docs/tables
 
 layout: build/mag/bpa_1g9_core.mag
 
@@ -27,7 +40,7 @@ build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
 signoff: layout
 	signoff run $(CONFIG)
 
-test: setup layout
+test: setup layout tables
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 

@@ -17,13 +17,16 @@ option numdgt=6
 op
 let id = 1e6 * abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[id])
 let gm = 1e3 * @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
-echo "op m1 id_ua $&id gm_ms $&gm"
+let vds = v(xdut.n1)
+echo "op m1 id_ua $&id gm_ms $&gm vds_v $&vds vsb_v 0"
 let id = 1e6 * abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[id])
 let gm = 1e3 * @m.xdut.xm2.msky130_fd_pr__nfet_01v8[gm]
 echo "op m2 id_ua $&id gm_ms $&gm"
 let id = 1e6 * abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[id])
 let gm = 1e3 * @m.xdut.xm3.msky130_fd_pr__nfet_01v8[gm]
-echo "op m3 id_ua $&id gm_ms $&gm"
+let vds = v(vdd) - v(xdut.s)
+let vsb = v(xdut.s)
+echo "op m3 id_ua $&id gm_ms $&gm vds_v $&vds vsb_v $&vsb"
 let id = 1e6 * abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[id])
 let gm = 1e3 * @m.xdut.xm4.msky130_fd_pr__nfet_01v8[gm]
 echo "op m4 id_ua $&id gm_ms $&gm"

@@ -1,0 +1,54 @@
+"""Corners of the specification, read from the locked limits file."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+LIMITS = Path("signoff/bpa_1g9.limits.toml")
+PROCESSES = ("tt", "ss", "ff")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_limits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"no limits file {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    limits = read_limits(path)
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise CornerError(f"{path} lists no [[corner]]")
+    found = []
+    for entry in entries:
+        try:
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+        if corner.process not in PROCESSES:
+            raise CornerError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
+        found.append(corner)
+    return found
+
+
+def kit(path=LIMITS):
+    name = read_limits(path).get("kit")
+    if not name:
+        raise CornerError(f"{path} names no kit")
+    return name

@@ -1,0 +1,328 @@
+"""Bad input to the tables, the grid's edges and the parts that pick a peak or a tolerance."""
+
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.io
+
+from qtank import cli, corners, lone, rawfile, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+LIMITS = ROOT / "signoff" / "bpa_1g9.limits.toml"
+CASES = ROOT / "tests" / "cases"
+
+
+# kit and corners
+
+def test_missing_kit_file_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no model library"):
+        tables.kit_library(tmp_path, "sky130A", LIMITS)
+
+
+def test_kit_nokit_in_the_limits_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
+    with pytest.raises(tables.TableError, match="nokit"):
+        tables.kit_library("/opt/pdk", "sky130A", limits)
+
+
+def test_kit_nokit_on_the_command_line_fails(capsys, tmp_path):
+    assert cli.main(["tables", "--pdk", "nokit", "--limits", str(LIMITS), "--out", str(tmp_path)]) == 1
+    assert "kit nokit" in capsys.readouterr().err
+
+
+def test_corner_the_limits_lack_fails(capsys, tmp_path):
+    assert cli.main(["tables", "--corner", "sf", "--limits", str(LIMITS), "--out", str(tmp_path)]) == 1
+    assert "no corner sf" in capsys.readouterr().err
+
+
+def test_corners_come_from_the_limits():
+    found = {c.name: (c.process, c.temp) for c in corners.corners(LIMITS)}
+    assert found == {"tt": ("tt", 27.0), "ss": ("ss", 85.0), "ff": ("ff", -40.0)}
+
+
+@pytest.mark.parametrize("text, match", [
+    ('kit = "sky130"\n', "no \\[\\[corner\\]\\]"),
+    ('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\n', "temp"),
+    ('[[corner]]\nname = "tt"\nprocess = "xx"\nvdd = 1.8\ntemp = 27\n', "process xx"),
+    ('[[corner]\nname = "tt"\n', "limits.toml"),
+])
+def test_garbled_limits_fail(tmp_path, text, match):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(corners.CornerError, match=match):
+        corners.corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(corners.CornerError, match="no limits file"):
+        corners.corners(tmp_path / "none.toml")
+
+
+# tables on disk
+
+def _fields(**changes):
+    shape = (4, 5, 4, 4)
+    fields = {"L": np.array([0.15, 0.5, 1.0, 2.0]), "VGS": np.linspace(0, 1.8, 5), "VDS": np.linspace(0, 1.8, 4),
+              "VSB": np.linspace(0, 1.2, 4), "W": 1.0, "CORNER": "tt", "DEVICE": "nfet_01v8"}
+    for quantity in tables.QUANTITIES:
+        fields[quantity] = np.ones(shape)
+    fields.update(changes)
+    return fields
+
+
+def _write(path, fields):
+    scipy.io.savemat(path, {"nch": fields})
+    return path
+
+
+def test_a_well_formed_table_loads(tmp_path):
+    assert tables.load(_write(tmp_path / "t.mat", _fields())).corner == "tt"
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"GM": None}, "lacks GM"),
+    ({"GDS": np.ones((4, 5, 4))}, "GDS has shape"),
+    ({"ID": np.full((4, 5, 4, 4), np.nan)}, "not finite"),
+    ({"VDS": np.array([0.0, 0.9, 0.6, 1.8])}, "VDS axis is not rising"),
+])
+def test_garbled_table_fails(tmp_path, change, match):
+    fields = _fields(**{k: v for k, v in change.items() if v is not None})
+    for key, value in change.items():
+        if value is None:
+            del fields[key]
+    with pytest.raises(tables.TableError, match=match):
+        tables.load(_write(tmp_path / "t.mat", fields))
+
+
+def test_table_of_garbage_bytes_fails(tmp_path):
+    path = tmp_path / "t.mat"
+    path.write_bytes(b"MATLAB 5.0 MAT-file" + bytes(range(256)) * 4)
+    with pytest.raises(tables.TableError, match="can't be read"):
+        tables.load(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="make tables"):
+        tables.load(tmp_path / "none.mat")
+
+
+def test_corner_the_tables_lack_fails():
+    with pytest.raises(tables.TableError, match="no corner sf"):
+        tables.open_table(TABLES, "sf", "nfet_01v8")
+
+
+@pytest.mark.parametrize("device, width", [("nokit_nfet", 4.0), ("nfet_01v8", 1.35)])
+def test_device_or_width_the_tables_lack_fails(device, width):
+    with pytest.raises(tables.TableError):
+        tables.open_table(TABLES, "tt", device, width)
+
+
+# the grid's edges, on the built tt table
+
+EDGES = {"L": (0.15, 3.0), "VGS": (0.0, 1.8), "VDS": (0.0, 1.8), "VSB": (0.0, 1.2)}
+INSIDE = {"L": 0.5, "VGS": 0.9, "VDS": 0.9, "VSB": 0.3}
+
+
+@pytest.fixture(scope="module")
+def nfet():
+    return tables.open_table(TABLES, "tt", "nfet_01v8")
+
+
+@pytest.mark.parametrize("axis", list(EDGES))
+@pytest.mark.parametrize("edge", [0, 1])
+def test_point_just_past_each_edge_is_refused(nfet, axis, edge):
+    point = dict(INSIDE)
+    point[axis] = EDGES[axis][edge] + (1e-4 if edge else -1e-4)
+    with pytest.raises(tables.OffGridError, match=axis):
+        nfet.lookup("GM", **point)
+
+
+@pytest.mark.parametrize("axis", list(EDGES))
+@pytest.mark.parametrize("edge", [0, 1])
+def test_point_just_inside_each_edge_is_looked_up(nfet, axis, edge):
+    point = dict(INSIDE)
+    point[axis] = EDGES[axis][edge] + (-1e-4 if edge else 1e-4)
+    assert np.isfinite(nfet.lookup("GDS", **point))
+
+
+def test_grid_matches_the_plan(nfet):
+    assert len(nfet.grid[0]) >= 8 and nfet.grid[0][0] == 0.15 and nfet.grid[0][-1] >= 2.0
+    assert nfet.grid[1][0] == 0 and nfet.grid[1][-1] == 1.8 and np.diff(nfet.grid[1]).max() <= 0.025 + 1e-9
+    assert nfet.grid[2][0] == 0 and nfet.grid[2][-1] == 1.8
+    assert nfet.grid[3][0] == 0 and nfet.grid[3][-1] >= 1.0
+
+
+@pytest.mark.parametrize("target, fails", [(24.0, False), (26.0, True), (1.5, False), (0.5, True)])
+def test_gm_id_past_its_range_is_refused(nfet, target, fails):
+    # at L 0.15 um, VDS 0.9 V and VSB 0 the grid's gm/ID runs from about 1.1 to 24.6
+    if fails:
+        with pytest.raises(tables.OffGridError, match="gm/ID"):
+            nfet.vgs(GM_ID=target, L=0.15, VDS=0.9, VSB=0.0)
+    else:
+        assert 0 < nfet.vgs(GM_ID=target, L=0.15, VDS=0.9, VSB=0.0) < 1.8
+
+
+def test_density_past_its_range_is_refused(nfet):
+    highest = float(np.asarray(nfet["ID"])[0, -1, tables._grid_position(nfet.grid[2], 0.9), 0])
+    with pytest.raises(tables.OffGridError, match="ID/W"):
+        nfet.lookup("GM", ID_W=1.01 * highest, L=0.15, VDS=0.9, VSB=0.0)
+    assert nfet.lookup("GM", ID_W=0.99 * highest, L=0.15, VDS=0.9, VSB=0.0) > 0
+
+
+def test_lookup_needs_one_of_vgs_gm_id_and_density(nfet):
+    with pytest.raises(tables.TableError, match="exactly one"):
+        nfet.lookup("GM", L=0.15, VDS=0.9, VSB=0.0)
+    with pytest.raises(tables.TableError, match="exactly one"):
+        nfet.lookup("GM", L=0.15, VDS=0.9, VSB=0.0, VGS=0.8, GM_ID=10)
+    with pytest.raises(tables.TableError, match="no quantity"):
+        nfet.lookup("GMX", L=0.15, VGS=0.8, VDS=0.9, VSB=0.0)
+
+
+# a gm/ID curve with a hump, its highest point early or late, is read on the branch that falls to the top of VGS
+
+def _synthetic(ratio):
+    vgs = np.linspace(0, 1.8, len(ratio))
+    current = np.exp(vgs)
+    shape = (4, len(ratio), 4, 4)
+    fields = _fields(VGS=vgs, **{q: np.ones(shape) for q in tables.QUANTITIES})
+    fields["ID"] = np.broadcast_to(current[None, :, None, None], shape).copy()
+    fields["GM"] = np.broadcast_to((np.asarray(ratio) * current)[None, :, None, None], shape).copy()
+    return vgs, tables.Table(fields, Path("synthetic"))
+
+
+@pytest.mark.parametrize("ratio", [[10.0, 12.0, 14.0, 16.0, 8.0, 4.0], [8.0, 20.0, 15.0, 10.0, 6.0, 3.0]])
+def test_gm_id_is_read_above_its_peak(ratio):
+    vgs, table = _synthetic(ratio)
+    found = table.vgs(GM_ID=11.0, L=0.5, VDS=0.6, VSB=0.4)
+    ratio = np.asarray(ratio)
+    falling = np.flatnonzero((ratio[:-1] >= 11.0) & (ratio[1:] <= 11.0))[0]
+    assert vgs[falling] < found < vgs[falling + 1]
+
+
+@pytest.mark.parametrize("ratio, refused", [([20.0, 14.0, 16.0, 10.0, 6.0, 3.0], True),
+                                            ([14.0, 20.0, 16.0, 10.0, 6.0, 3.0], False)])
+def test_gm_id_above_a_hump_is_refused(ratio, refused):
+    vgs, table = _synthetic(ratio)
+    if refused:
+        with pytest.raises(tables.OffGridError, match="gm/ID"):
+            table.vgs(GM_ID=18.0, L=0.5, VDS=0.6, VSB=0.4)
+    else:
+        assert vgs[1] < table.vgs(GM_ID=18.0, L=0.5, VDS=0.6, VSB=0.4) < vgs[2]
+    assert vgs[2] < table.vgs(GM_ID=11.0, L=0.5, VDS=0.6, VSB=0.4) < vgs[3]
+
+
+# digest
+
+def test_digest_tolerance_is_relative(monkeypatch, tmp_path):
+    key = ("tt", "nfet_01v8", (0.15, 0.75, 0.55, 0.0), "GM")
+    path = tmp_path / "digest.toml"
+    path.write_text('"tt.nfet_01v8.0p15_0p75_0p55_0.GM" = 1.0e-04\n')
+    for factor, moves in ((1 + 2e-6, True), (1 + 0.5e-6, False), (1 - 2e-6, True), (1 - 0.5e-6, False)):
+        monkeypatch.setattr(tables, "digest_values", lambda root, names, v=factor: {key: 1e-4 * v})
+        assert bool(tables.compare_digest(path, TABLES, ["tt"])) == moves
+
+
+def test_digest_with_other_points_fails(monkeypatch, tmp_path):
+    path = tmp_path / "digest.toml"
+    path.write_text('"tt.nfet_01v8.0p15_0p75_0p55_0.GM" = 1.0e-04\n')
+    monkeypatch.setattr(tables, "digest_values", lambda root, names: {})
+    with pytest.raises(tables.TableError, match="different points"):
+        tables.compare_digest(path, TABLES, ["tt"])
+
+
+def test_garbled_digest_fails(tmp_path):
+    path = tmp_path / "digest.toml"
+    path.write_text('"tt.nfet_01v8.GM" = = 1\n')
+    with pytest.raises(tables.TableError, match="can't be read"):
+        tables.compare_digest(path, TABLES, ["tt"])
+
+
+# ngspice's own output
+
+@pytest.mark.parametrize("text, returncode, fails", [
+    ("qtank sweep done\n", 0, False),
+    ("Error: unknown parameter (wx)\nqtank sweep done\n", 0, True),
+    ("doAnalyses: TRAN:  Timestep too small\nqtank sweep done\n", 0, True),
+    ("no convergence in dc sweep\n", 0, True),
+    ("qtank sweep done\n", 1, True),
+])
+def test_ngspice_log_is_judged(text, returncode, fails):
+    if fails:
+        with pytest.raises(tables.TableError):
+            tables.check_log(text, returncode, "here")
+    else:
+        tables.check_log(text, returncode, "here")
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("Total elapsed time (seconds) = 7.5 \nNetlist loading time = 5.5\n", 2.0),
+    ("Total elapsed time (seconds) = 5.5 \nNetlist loading time = 5.5\n", None),
+    ("Netlist loading time = 5.5\n", None),
+])
+def test_slice_timing_is_read_from_ngspice(text, expected):
+    if expected is None:
+        with pytest.raises(tables.TableError):
+            tables.slice_seconds(text)
+    else:
+        assert tables.slice_seconds(text) == pytest.approx(expected / (len(tables.VGS) * len(tables.VDS)))
+
+
+@pytest.mark.parametrize("text", ["lone gm 1.2e-3\nlone id 1e\n", "lone gm\n", "lone gm 1.2e-3\n"])
+def test_lone_device_output_that_is_garbled_or_short_fails(text):
+    with pytest.raises(tables.TableError):
+        lone.values(text, ("gm", "id"))
+
+
+def test_sweep_deck_holds_every_instance_once():
+    corner = corners.corners(LIMITS)[1]
+    deck = tables.sweep_deck(corner, Path("/kit/sky130.lib.spice"))
+    assert ".lib /kit/sky130.lib.spice ss" in deck and ".temp 85" in deck
+    for device in tables.DEVICES:
+        for li, length in enumerate(tables.LENGTHS):
+            name = tables.instance(device, li, 0)
+            lines = [line for line in deck.splitlines() if line.startswith(name + " ")]
+            assert len(lines) == 1 and f"l={length:g}" in lines[0] and "w=4" in lines[0]
+    assert deck.count("\ndc vgs") == len(tables.VSB) * len(tables.VDS_SEGMENTS)
+
+
+# raw files
+
+def _raw(names, rows, flags="real"):
+    header = ["Title: test", "Date: today", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    body = b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows)
+    return ("\n".join(header) + "\nBinary:\n").encode() + body
+
+
+def test_raw_file_reads(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(_raw(["v(v-sweep)", "i(@m.x1.m1[id])"], [(0.0, 1.0), (0.5, 2.0)]) * 2)
+    plots = rawfile.read_plots(path)
+    assert len(plots) == 2
+    assert list(plots[1]["@m.x1.m1[id]"]) == [1.0, 2.0]
+
+
+@pytest.mark.parametrize("blob, match", [
+    (_raw(["a", "b"], [(0.0, 1.0), (0.5, 2.0)])[:-4], "cut short"),
+    (_raw(["a", "b"], [(0.0, 1.0)], flags="complex"), "not real"),
+    (_raw(["a", "b"], [(0.0, 1.0)]).replace(b"Binary:", b"Binarx:"), "no 'Binary:'"),
+    (_raw(["a", "b"], [(0.0, 1.0)]).replace(b"No. Points: 1", b"No. Points: x"), "garbles"),
+    (b"", "no plot"),
+])
+def test_garbled_raw_file_fails(tmp_path, blob, match):
+    path = tmp_path / "a.raw"
+    path.write_bytes(blob)
+    with pytest.raises(rawfile.RawError, match=match):
+        rawfile.read_plots(path)
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    path.write_bytes(_raw(["a"], [(0.0,)]))
+    with pytest.raises(rawfile.RawError, match="no vector b"):
+        rawfile.read_plots(path)[0]["b"]

@@ -2,7 +2,7 @@
 
 ## Cal-like transient on the extracted core
 
-We timed a 1 us transient of the extracted core at tt with a 25 ps step and one thread (`make budget`, which runs `signoff run signoff/bpa_1g9.toml --only pex` and then `ngspice -b benches/budget_tran.sp`). The deck attaches the hand-valued spiral model spiral_1g9_model (5 nH, Q of 5.5 at 1.9 GHz), a 1.1 pF stand-in for the fixed MIM and the bank, and the 50 fF load. The fixed tail gives more G0 than the spiral loses, so the tank oscillates, as it does for most of a calibration, while a 5 mV tone and a 1 ns kick drive rfin.
+We timed a 1 us transient of the extracted core at tt with a 25 ps step and one thread (`make budget`, which runs `signoff run signoff/bpa_1g9.toml --only pex` and then `ngspice -b benches/budget_tran.sp`). The deck attaches the hand-valued spiral model spiral_1g9_model (5 nH, Q of 5.5 at 1.9 GHz), a 1.1 pF stand-in for the fixed MIM and the bank, and the 50 fF load. The fixed tail gives more G0 than the spiral loses, so the tank oscillates, as it does for most of a calibration. The deck's source was written to drive rfin with a 5 mV tone and a 1 ns kick, but ngspice applies only the pulse of a source that carries both (finding F8 of the design review), so the timed run had the kick alone.
 
 | Figure | Value |
 |---|---|

@@ -20,6 +20,32 @@ Each finding of the design review of the first plan is listed with the test or r
 | R14 | M4's gate bias was not given | Covered for the bias. M4's gate is tied to vdd in the schematic, where the tank sits at DC through the spiral, and signoff's lvs holds the layout to it. The gzero bench, whose AC source carries vdd as its DC level, comes with step 5 (plan:bench_gzero). |
 | R15 | Sizing aimed at the wrong worst corner | Not yet. The model of the whole calibration at each corner comes with step 4 (plan:sizing). |
 
+## Findings from measuring the first core
+
+The design review also lists eight findings measured on the first core (F1 to F8). Each is listed here with the test or run that covers it, or the build step that will.
+
+| ID | Finding | Covered by |
+|---|---|---|
+| F1 | The noise figure binds at ss | Not yet. The gm/ID tables now hold each device's drain noise, and tests/test_tables.py holds it against .noise at 1.9 GHz for M1's bias at tt and a cell device at ff (test_drain_noise_against_noise_analysis). Sizing M1 for the noise figure at ss with its gate resistance comes with step 4 (plan:sizing), and the noise figure itself with the cal bench of step 6. |
+| F2 | M4's gate on vdd unbalances the cell | Not yet. The schematic still ties M4's gate to vdd. The RC from the tank's DC level comes with the generated core of step 5 (plan:netlists), and the gzero bench that prints both currents with the spiral's drop in place with the same step (plan:bench_gzero). |
+| F3 | The G0 formula reads high | Not yet. The tables now give the capacitances and output conductances that the tool's G0 needs, and test_gate_capacitances_against_ac holds their gate part against an AC run. The tool's G0 comes with step 4 and its check against the gzero bench at each corner with step 5. |
+| F4 | The AC centre sits above the oscillation frequency | Not yet. The shift in the count-to-code table comes with step 4 (plan:sizing), and the cal bench that shows what is left with step 6 (plan:bench_cal). |
+| F5 | Short-L tail mirrors follow the corner | Not yet. The DAC with long legs comes with step 4 (plan:dac). The tables it will be sized from hold lengths up to 3 um at all three corners. |
+| F6 | The extracted netlist decides CI's time, and merging needs `mult` | Not yet. The project's reduced RC extraction, with merged fingers that carry both `m` and `mult`, comes with step 7 (plan:budget_cal_run). |
+| F7 | The layout cannot be regenerated and hides loss and noise | Not yet. `qtank layout`, which draws the core from design.toml, comes with step 5. |
+| F8 | The budget deck had no tone | Not yet. benches/budget_tran.sp still drives both waveforms from one source, so its timed run in docs/budget.md had the kick alone, as that page now says. The cal bench of step 6 gives each waveform a source of its own, in series. |
+
+## Review of the revised plan
+
+A later review of the revised plan raised four faults (L1 to L4).
+
+| ID | Finding | Covered by |
+|---|---|---|
+| L1 | A 5 ps count window makes the whole calibration run at 5 ps | Not yet. The count at 25 ps with the bench's own clock correction, checked once by a 5 ps run, comes with the cal bench of step 6 (plan:bench_cal, review:count_step). |
+| L2 | Wiring resistance stays nominal at ss and ff | Not yet. The project's own extraction with the metal's tc1, and the res corner's factor in the cal bench, come with step 7. |
+| L3 | The MSB fault can run on a stale netlist | Not yet. The fault's build that remakes the netlist from the patched layout, and its check that refuses a netlist still holding the MSB capacitor, come with the fault in step 7 (plan:fault_msb_open). |
+| L4 | Enabling the detector kicks the tank | Not yet. The controller's ramp of the steering gates and its settling time come with step 6 (plan:controller), with a bench case that drives det_en with a 0.1 ns edge. |
+
 ## Second review
 
 A second reading of the plan raised four cases. We ran the shortest simulation that could show each, at tt with ideal tank parts, and all four held for the plan. The decks are in benches/review (`make review-studies`), and the figures below are from one run of each. None of the parts these cases concern is built yet, so each stands as a review row in signoff/pending with the rule it sets.

@@ -30,7 +30,7 @@ def main(argv=None):
     table.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default: one a core, at most one a corner)")
     table.add_argument("--no-build", action="store_true", help="use the tables already built")
     table.add_argument("--op-slice", action="store_true",
-                       help="also time one corner's VGS axis one operating point at a time and scale it to the grid")
+                       help="also time one corner's VGS and VDS axes one operating point at a time and scale it to the grid")
     table.add_argument("--digest", type=Path, help="write a digest of fixed grid points to this file")
     hand = commands.add_parser("hand", help="hold docs/design.md's hand table against an ngspice operating point")
     hand.add_argument("--root", type=Path, default=Path.cwd())

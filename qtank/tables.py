@@ -262,12 +262,20 @@ def _noise_arrays(folder):
                 decade = high[:, columns[flicker]] ** 2
                 noise[device]["STH"][li, wi] = sth.reshape(sub).transpose(2, 1, 0)
                 noise[device]["SFL"][li, wi] = sfl.reshape(sub).transpose(2, 1, 0)
-                slopes = np.log10(sfl[decade > 0] / decade[decade > 0])
-                if slopes.size == 0 or np.ptp(slopes) > 0.02:
-                    raise TableError(f"{path}: the flicker slope of {stem} is not one number "
-                                     f"({slopes.min() if slopes.size else 'none'} to {slopes.max() if slopes.size else 'none'})")
-                noise[device]["EF"][li, wi] = np.median(slopes)
+                noise[device]["EF"][li, wi] = flicker_slope(sfl, decade, f"{path}: {stem}")
     return noise
+
+
+def flicker_slope(at_1hz, at_10hz, what, spread=0.02):
+    """EF from the flicker densities a decade apart; BSIM4 makes it one number for each instance."""
+    at_1hz, at_10hz = np.asarray(at_1hz, dtype=float), np.asarray(at_10hz, dtype=float)
+    usable = (at_1hz > 0) & (at_10hz > 0)
+    if not usable.any():
+        raise TableError(f"{what}: no flicker noise to take a slope from")
+    slopes = np.log10(at_1hz[usable] / at_10hz[usable])
+    if np.ptp(slopes) > spread:
+        raise TableError(f"{what}: the flicker slope runs from {slopes.min():.3f} to {slopes.max():.3f}, not one number")
+    return float(np.median(slopes))
 
 
 def _fill_noise(sub, scale):

@@ -149,6 +149,14 @@ def test_point_just_inside_each_edge_is_looked_up(nfet, axis, edge):
     assert np.isfinite(nfet.lookup("GDS", **point))
 
 
+@pytest.mark.parametrize("point", [(0.15, 0.7612, 0.55, 0.0), (0.2, 1.79, 0.013, 1.15), (2.7, 0.012, 1.2, 0.45)])
+def test_narrowed_lookup_matches_the_whole_grid(nfet, point):
+    from scipy.interpolate import RegularGridInterpolator
+
+    whole = RegularGridInterpolator(nfet.grid, np.asarray(nfet["GDS"], dtype=float), method="pchip")
+    assert nfet.lookup("GDS", **dict(zip(("L", "VGS", "VDS", "VSB"), point))) == pytest.approx(float(np.ravel(whole(point))[0]), rel=1e-9)
+
+
 def test_grid_matches_the_plan(nfet):
     assert len(nfet.grid[0]) >= 8 and nfet.grid[0][0] == 0.15 and nfet.grid[0][-1] >= 2.0
     assert nfet.grid[1][0] == 0 and nfet.grid[1][-1] == 1.8 and np.diff(nfet.grid[1]).max() <= 0.025 + 1e-9
@@ -213,6 +221,25 @@ def test_gm_id_above_a_hump_is_refused(ratio, refused):
     else:
         assert vgs[1] < table.vgs(GM_ID=18.0, L=0.5, VDS=0.6, VSB=0.4) < vgs[2]
     assert vgs[2] < table.vgs(GM_ID=11.0, L=0.5, VDS=0.6, VSB=0.4) < vgs[3]
+
+
+# flicker slope
+
+@pytest.mark.parametrize("spread, fails", [(0.019, False), (0.021, True)])
+def test_flicker_slope_must_be_one_number(spread, fails):
+    at_1hz = np.array([1e-17, 2e-17, 4e-17])
+    slopes = np.array([0.84, 0.84 + spread, 0.84 + spread / 2])
+    at_10hz = at_1hz / 10 ** slopes
+    if fails:
+        with pytest.raises(tables.TableError, match="not one number"):
+            tables.flicker_slope(at_1hz, at_10hz, "case")
+    else:
+        assert tables.flicker_slope(at_1hz, at_10hz, "case") == pytest.approx(0.84 + spread / 2)
+
+
+def test_flicker_slope_without_flicker_fails():
+    with pytest.raises(tables.TableError, match="no flicker"):
+        tables.flicker_slope([0.0, 0.0], [0.0, 0.0], "case")
 
 
 # digest

@@ -38,7 +38,7 @@ The tables use the names and signs of the gm/ID starter kit. Every current, cond
 
 ngspice's operating-point cgg is the intrinsic part alone and leaves out the overlap and fringe capacitance that the model adds as cgso, cgdo and cgbo, so the tables add them. At M1's bias (L = 0.15 um) the operating-point cgg alone is 40.6% below the gate capacitance that an AC run measures.
 
-The noise runs one `.noise` at 1 Hz and 10 Hz for each point of a sub-grid: VGS in 50 mV steps, VDS at 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V, and VSB at 0, 0.3, 0.6, 0.9 and 1.2 V. All instances share the output, a current-controlled source on the drain supplies, and ngspice gives each generator's part separately. STH is then carried onto the whole grid as its ratio to 4kT (gm + gds), and SFL as its ratio to ID squared, both interpolated in their logarithm with scipy. EF is one number for each instance, as BSIM4 defines it, and the build refuses a sweep in which it varies by more than 0.02.
+Each point of a coarser sub-grid gets one `.noise` run at 1 Hz and 10 Hz. The sub-grid has VGS in 50 mV steps, VDS at 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V, and VSB at 0, 0.3, 0.6, 0.9 and 1.2 V. All instances share one output, a current-controlled source that senses both drain supplies, and ngspice gives each generator's part of it separately. STH is then carried onto the whole grid as its ratio to 4kT (gm + gds), and SFL as its ratio to ID squared, both interpolated in their logarithm with scipy. EF is one number for each instance, as BSIM4 defines it, and the build refuses a sweep in which it varies by more than 0.02.
 
 ## Format and lookup
 
@@ -94,9 +94,9 @@ These figures were read from the tables of the timing run at VDS 0.9 V and VSB 0
 
 ## Build time
 
-The timing run was `taskset -c 0,1 make tables-timing` (`qtank tables --jobs 2 --op-slice`) on 2026-12-24 from an empty build/tables, held to two cores of this 8-core machine with nothing else running. It built the three corners in 65.0 s (ngspice 23.7 s at tt, 29.6 s at ss and 30.8 s at ff, two at a time), against a budget of 3 minutes on 2 cores.
+The timing run was `taskset -c 0,1 make tables-timing` (`qtank tables --jobs 2 --op-slice`), started at 05:32 UTC on 2026-12-24 from an empty build/tables and held to two cores of this 8-core machine with nothing else running. It built the three corners in 53.9 s (ngspice 21.3 s at tt, 23.9 s at ss and 20.8 s at ff, two at a time), against a budget of 3 minutes on 2 cores. An earlier run of the same command, 14 minutes before and with the code as it stood then, took 65.0 s, which shows the spread between runs.
 
-In the same run, the VGS and VDS axes of one 4 um nfet at tt and VSB 0 were stepped one operating point at a time with alter and op, as the gm/ID starter kit's ngspice decks do, printing the same 16 parameters at each point. ngspice's own timing gave 0.46 ms a point after the netlist had loaded. Scaled to the 778180 points of one corner's grid, that is 6.0 minutes a corner, or 18 minutes for the three corners on one core, without any noise.
+In the same run, the VGS and VDS axes of one 4 um nfet at tt and VSB 0 were stepped one operating point at a time with alter and op, as the gm/ID starter kit's ngspice decks do, printing the same 16 parameters at each point. ngspice's own timing gave 0.33 ms a point after the netlist had loaded (0.46 ms in the earlier run). Scaled to the 778180 points of one corner's grid, that is 4.2 minutes a corner, or 13 minutes for the three corners on one core, before any noise run, against under 25 s a corner for the nested sweeps with the noise included.
 
 ## Misses
 

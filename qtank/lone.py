@@ -6,9 +6,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from qtank.handcheck import NUMBER
 from qtank.tables import TableError
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def deck(device, corner, library, length, width, vgs, vds, vsb, control):

@@ -62,7 +62,7 @@ def _echo(name, expression):
 
 
 def operating_point(device, corner, library, length, width, vgs, vds, vsb):
-    """ID, GM and GDS of the device from an operating point, the pfet's ID as a magnitude."""
+    """ID, GM, GDS and the intrinsic cgg of the device from an operating point, the pfet's ID as a magnitude."""
     prefix = f"@m.xm.msky130_fd_pr__{device}"
     control = "\n".join([
         "option numdgt=10",

@@ -73,10 +73,10 @@ def test_weak_inversion_gds_at_low_vds(point, direct):
     _hold_point(point, direct)
 
 
-def test_gate_capacitances_against_ac():
+def test_gate_capacitances_against_ac(direct):
     device, corner, length, vgs, vds, vsb = POINTS[0]
     ac = lone.gate_capacitances(device, CORNERS[corner], LIBRARY, length, WIDTH, vgs, vds, vsb)
-    op = lone.operating_point(device, CORNERS[corner], LIBRARY, length, WIDTH, vgs, vds, vsb)
+    op = direct[POINTS[0]]
     found = table(device, corner)
     cgg = WIDTH * found.lookup("CGG", L=length, VGS=vgs, VDS=vds, VSB=vsb)
     cgd = WIDTH * found.lookup("CGD", L=length, VGS=vgs, VDS=vds, VSB=vsb)
@@ -110,7 +110,7 @@ def test_drain_noise_against_noise_analysis(point, frequency, flicker_counted):
 
 
 def _along_vgs(found, quantity):
-    index = (slice(None), slice(None), tables._grid_position(found.grid[2], 0.9), tables._grid_position(found.grid[3], 0.0))
+    index = (slice(None), slice(None), tables.grid_position(found.grid[2], 0.9), tables.grid_position(found.grid[3], 0.0))
     return np.asarray(found[quantity], dtype=float)[index]
 
 

@@ -88,6 +88,7 @@ def test_a_well_formed_table_loads(tmp_path):
     ({"GDS": np.ones((4, 5, 4))}, "GDS has shape"),
     ({"ID": np.full((4, 5, 4, 4), np.nan)}, "not finite"),
     ({"VDS": np.array([0.0, 0.9, 0.6, 1.8])}, "VDS axis is not rising"),
+    ({"VSB": np.array([0.0, 0.6, 1.2]), **{q: np.ones((4, 5, 4, 3)) for q in tables.QUANTITIES}}, "VSB axis has fewer"),
 ])
 def test_garbled_table_fails(tmp_path, change, match):
     fields = _fields(**{k: v for k, v in change.items() if v is not None})
@@ -175,7 +176,7 @@ def test_gm_id_past_its_range_is_refused(nfet, target, fails):
 
 
 def test_density_past_its_range_is_refused(nfet):
-    highest = float(np.asarray(nfet["ID"])[0, -1, tables._grid_position(nfet.grid[2], 0.9), 0])
+    highest = float(np.asarray(nfet["ID"])[0, -1, tables.grid_position(nfet.grid[2], 0.9), 0])
     with pytest.raises(tables.OffGridError, match="ID/W"):
         nfet.lookup("GM", ID_W=1.01 * highest, L=0.15, VDS=0.9, VSB=0.0)
     assert nfet.lookup("GM", ID_W=0.99 * highest, L=0.15, VDS=0.9, VSB=0.0) > 0

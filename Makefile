@@ -5,9 +5,9 @@ VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup kit spiral spiral-plots spiral-check tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
-all: tables signoff
+all: kit spiral tables signoff
 
 setup: $(VENV)/ready
 
@@ -15,6 +15,21 @@ $(VENV)/ready: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
+
+# kit values with their files and lines; generated and committed
+kit: setup
+	$(VENV)/bin/qtank kit --kit sky130A
+
+# the band's spiral and its bench model from the kit values; generated and committed
+spiral: kit
+	$(VENV)/bin/qtank spiral
+
+spiral-plots: kit
+	$(VENV)/bin/qtank spiral --plots docs/spiral
+
+# the bench model in ngspice at each corner against the tool's figures
+spiral-check: spiral
+	$(VENV)/bin/qtank spiral --ngspice
 
 # gm/ID tables of both devices at the specification's corners, into build/tables
 tables: build/tables/report.txt
@@ -40,7 +55,7 @@ build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
 signoff: layout
 	signoff run $(CONFIG)
 
-test: setup layout tables
+test: setup kit spiral layout tables
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 

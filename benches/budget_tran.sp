@@ -1,7 +1,7 @@
 * bpa_1g9_core extracted, 1 us calibration-like transient at 25 ps, for the cal-run budget
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/signoff/bpa_1g9/netlists/bpa_1g9_core.spice
-.include benches/models/spiral_1g9_hand.spice
+.include benches/models/spiral_1g9_model.spice
 
 vdd vdd 0 1.8
 iref vdd iref 10u

@@ -3,12 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from qtank import corners, handcheck, tables
+from qtank import corners, handcheck, kit, spiral, tables
 
 # steps of the sizing flow, in order; none is built yet
 STEPS = {
-    "kit": "kit values from the Magic tech file and the combined models",
-    "spiral": "spiral geometry and its Crols model",
     "size": "design.toml with every size, code width and predicted figure",
     "netlist": "the core's netlist, the spiral model and bench parameters",
     "layout": "Magic layout of the core and the spiral",
@@ -32,6 +30,19 @@ def main(argv=None):
     table.add_argument("--op-slice", action="store_true",
                        help="also time one corner's VGS and VDS axes one operating point at a time and scale it to the grid")
     table.add_argument("--digest", type=Path, help="write a digest of fixed grid points to this file")
+    kit_values = commands.add_parser("kit", help="kit values from the Magic tech file and the combined models")
+    kit_values.add_argument("--kit", default="sky130A")
+    kit_values.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit_values.add_argument("--out", type=Path, help="generated TOML file (default: design/kit/KIT.toml)")
+    coil = commands.add_parser("spiral", help="spiral geometry for the band, its Crols model and the bench model")
+    coil.add_argument("--band", type=Path, default=spiral.DEFAULT_BAND)
+    coil.add_argument("--kit-values", type=Path, default=spiral.DEFAULT_KIT)
+    coil.add_argument("--out", type=Path, default=spiral.REPORT_PATH)
+    coil.add_argument("--model", type=Path, default=spiral.MODEL_PATH)
+    coil.add_argument("--plots", type=Path, help="write only the plots of Q against frequency (the paper's example and the band's spiral) here")
+    coil.add_argument("--compare", action="store_true", help="print the three inductances over a range of geometries, and write nothing")
+    coil.add_argument("--ngspice", action="store_true", help="run the bench model in ngspice at each corner against the tool's figures, and write nothing")
+    coil.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     hand = commands.add_parser("hand", help="hold docs/design.md's hand table against an ngspice operating point")
     hand.add_argument("--root", type=Path, default=Path.cwd())
     args = parser.parse_args(argv)
@@ -39,6 +50,12 @@ def main(argv=None):
     if args.command == "tables":
         args.argv = list(argv if argv is not None else sys.argv[1:])
         return tables.main(args)
+    if args.command == "kit":
+        args.argv = list(argv if argv is not None else sys.argv[1:])
+        return kit.main(args)
+    if args.command == "spiral":
+        args.argv = list(argv if argv is not None else sys.argv[1:])
+        return spiral.main(args)
     if args.command in STEPS:
         print(f"qtank {args.command}: not built yet ({STEPS[args.command]}); see signoff/pending", file=sys.stderr)
         return 2

@@ -6,6 +6,7 @@ from pathlib import Path
 
 LIMITS = Path("signoff/bpa_1g9.limits.toml")
 PROCESSES = ("tt", "ss", "ff")
+PASSIVE_CORNERS = ("typ", "high", "low")
 
 
 class CornerError(ValueError):
@@ -18,6 +19,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 def read_limits(path):
@@ -38,11 +41,15 @@ def corners(path=LIMITS):
     found = []
     for entry in entries:
         try:
-            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]))
+            corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
+                            str(entry.get("res", "typ")), str(entry.get("cap", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
         if corner.process not in PROCESSES:
             raise CornerError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
+        for kind in ("res", "cap"):
+            if getattr(corner, kind) not in PASSIVE_CORNERS:
+                raise CornerError(f"{path}: corner {corner.name} has {kind} {getattr(corner, kind)}, not one of {', '.join(PASSIVE_CORNERS)}")
         found.append(corner)
     return found
 

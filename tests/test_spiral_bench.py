@@ -1,0 +1,78 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from qtank import corners, spiral
+
+STACK = spiral.load_stack()
+BAND = spiral.read_band(spiral.DEFAULT_BAND)
+SHAPE = spiral.synthesise(BAND.target, STACK)
+CORNERS = {corner.name: corner for corner in corners.corners(BAND.limits)}
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / BAND.kit / "libs.tech/combined/sky130.lib.spice"
+FAULT = Path("tests/faults/spiral_fixed_loss.patch")
+
+
+def tool(corner):
+    return spiral.figures(SHAPE, STACK, corner.res, corner.cap, corner.temp, BAND.centre)
+
+
+def bench(corner, model=spiral.MODEL_PATH):
+    return spiral.ngspice_figures(model, BAND.model, corner, LIBRARY, BAND.centre)
+
+
+def test_inductance_and_q_at_tt():
+    corner = CORNERS["tt"]
+    assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=0.02)
+    assert bench(corner).q == pytest.approx(tool(corner).q, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["ss", "ff"])
+def test_loss_follows_the_corner(name):
+    corner = CORNERS[name]
+    assert bench(corner).loss == pytest.approx(tool(corner).loss, rel=0.02)
+
+
+def test_corners_move_the_loss_well_past_the_bound():
+    tt = tool(CORNERS["tt"]).loss
+    assert tool(CORNERS["ss"]).loss > 1.15 * tt
+    assert tool(CORNERS["ff"]).loss < 0.9 * tt
+
+
+def test_planted_fixed_loss_is_caught(tmp_path):
+    copy = tmp_path / "model.spice"
+    shutil.copy(spiral.MODEL_PATH, copy)
+    applied = subprocess.run(["patch", "--silent", str(copy), str(FAULT.resolve())], capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "sky130_fd_pr__res_generic" not in copy.read_text().split(".subckt")[1]
+    for name in ("ss", "ff"):
+        corner = CORNERS[name]
+        assert bench(corner, copy).loss != pytest.approx(tool(corner).loss, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_kit_resistor_against_ngspice(name, tmp_path):
+    # one met5 resistor alone: the kit's sheet, narrowing and temperature law, applied from 27 C
+    corner = CORNERS[name]
+    deck = tmp_path / "r.sp"
+    deck.write_text("\n".join([
+        f"* res_generic_m5 at {name}",
+        f".lib {LIBRARY} {spiral.model_section(corner)}",
+        f".temp {corner.temp:g}",
+        "v1 a 0 1",
+        "r1 a 0 sky130_fd_pr__res_generic_m5 w=10 l=1000",
+        ".control",
+        "op",
+        "let r = -1 / i(v1)",
+        'echo "resistance $&r"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("resistance ")]
+    assert result.returncode == 0 and len(lines) == 1, result.stdout + result.stderr
+    simulated = float(lines[0].split()[1])
+    hand = STACK.top.sheet(corner.res, corner.temp) * 1000 / STACK.top.effective_width(10, corner.res)
+    assert simulated == pytest.approx(hand, rel=1e-3)

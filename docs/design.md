@@ -61,6 +61,18 @@ W is the width of one finger, and nf fingers appear as m = nf in the schematic.
 
 The short-L mirrors follow drain voltage. In an operating point at ff, 1.89 V and -40 C (made while sizing, not kept as a bench) M5 carried 1.75 mA, 53% above tt, and the supply reached 2.98 mA. The DAC that replaces M5 must keep its legs' drain voltage near the reference's or use a longer L.
 
+## Tank loss
+
+The first benches attached a hand-valued spiral model: 5 nH in series with a fixed 10.9 ohm, and 60 fF from each port to ground. The benches now attach spiral_1g9_model, which `qtank spiral` writes for the synthesised met5 spiral (docs/spiral.md), and the hand model is gone. Its series loss runs through the kit's res_generic_m5 and _m4, so the res corner and the temperature reach the tank. In ngspice at 1.9 GHz, with port 2 grounded, the two compare as follows (the hand model in a run made for these notes, the generated one from `qtank spiral --ngspice`):
+
+| Corner | Hand model: loss (mS), Q | Generated model: loss (mS), Q |
+|---|---|---|
+| tt | 2.96, 5.23 | 2.55, 5.50 |
+| ss | 2.96, 5.23 | 3.17, 4.35 |
+| ff | 2.96, 5.23 | 2.14, 6.62 |
+
+So at tt the tank loses 14% less than it did, the loss now spreads from 2.14 mS at ff to 3.17 mS at ss where it stood still, and the spiral's own capacitance on `tank` rises from 60 fF to 166 fF plus 30 fF of feedthrough. The spread is narrower than the sheet resistance alone gives (in the plan, about 3 mS at tt, 4.2 to 4.5 mS at ss and 1.7 mS at ff), because the crowding part of the loss falls as the sheet resistance rises. The DAC's range comes from these figures with the sizing step.
+
 ## Layout
 
 layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (`make layout`). Each device is a generated cell with its own guard ring. The finger arrays carry two metal2 buses each, the inner strips above and the outer strips below, and the gates, which the generator contacts alternately top and bottom at L = 0.15 um, are strapped on both rows. Nets between devices run as metal3 verticals and metal4 tracks. The vss rail is on metal3 under the rows, the vdd rail on metal3 above them, and the tank track on metal4 over the second row. The substrate taps join a metal1 spine on the left. The cell is 2019 um2 (bpa_1g9_core.area_um2 in the signoff run of docs/budget.md).

@@ -5,7 +5,7 @@ Each finding of the design review of the first plan is listed with the test or r
 | ID | Finding | Covered by |
 |---|---|---|
 | R1 | Q set before the centre step | Not yet. The controller's two passes come with build step 6 (signoff/pending, plan:controller). |
-| R2 | The spiral model did not follow the corner | Not yet. The spiral model with the kit's res_generic_m5 and _m4 comes with step 3, and the test of the bench's tank loss at ss and ff with step 5 (plan:spiral_model). |
+| R2 | The spiral model did not follow the corner | Covered. spiral_1g9_model, which `qtank spiral` writes, takes its series loss through the kit's res_generic_m5 and _m4. tests/test_spiral_bench.py holds the bench's tank loss at ss and ff within 2% of the tool's corner figures, and a planted copy with fixed resistors (tests/faults/spiral_fixed_loss.patch) fails that bound (docs/spiral.md). |
 | R3 | Calibrated codes did not reach the later analyses | Not yet. The cal command bench of two decks comes with step 6 (plan:bench_cal). |
 | R4 | The spiral's lvs and pex could never close | Not yet. The spiral cell on rm5 and rm4 comes with step 7 (plan:spiral_cell). |
 | R5 | The back-off fault cannot fail at ff alone | Not yet. The fault and the per-corner check come with step 8 (plan:fault_backoff_skipped, plan:fault_corner_check). |

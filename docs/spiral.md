@@ -1,0 +1,131 @@
+# Spiral
+
+The tank's inductor is a square met5 spiral with a met4 underpass, sized by `qtank spiral` from the band file (bands/bpa_1g9.toml) and the kit values that `qtank kit` reads. `make` runs both. The spiral sets the tank's loss at every corner, and with it the range of the current DAC, part of the noise figure and the centre, so its model follows the kit's res corner and temperature, and its inductance is held against two other methods.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `qtank kit --kit sky130A` | the combined models and the Magic tech file under $PDK_ROOT/sky130A | design/kit/sky130A.toml, every value with its file and line |
+| `qtank spiral` | the band file, design/kit/sky130A.toml, the corners in signoff/bpa_1g9.limits.toml | design/bpa_1g9/spiral.toml (geometry and figures per corner), benches/models/spiral_1g9_model.spice (the bench model) |
+| `qtank spiral --plots docs/spiral` | as above | the two plots on this page |
+| `qtank spiral --compare` | as above | prints the comparison table below |
+| `qtank spiral --ngspice` | as above, and the bench model | prints the bench model's figures from ngspice beside the tool's |
+
+Both generated files are committed, with the generating command in their first line, and tests fail if a fresh run differs from them.
+
+## Kit values
+
+`qtank kit` reads 72 values. Nothing is typed in, and a missing kit file, a garbled line or an unknown kit name stops it with the file and line.
+
+Two files give some quantities differently, and both are kept:
+
+| Quantity | Combined models | Magic tech file | Which serves what |
+|---|---|---|---|
+| met5 sheet resistance, typ/high/low (mohm/sq) | 27.5 / 32 / 22 | 29 / 36 / 21 | The models' value sets the spiral's loss, because the benches and signoff simulate the kit's res_generic_m5 device. Magic's value serves only Magic's own RC extraction of ordinary met5 wiring. |
+| met4 sheet resistance (mohm/sq) | 46 / 53 / 39 | 47 / 56 / 38 | The same split, for the underpass. |
+| via4 resistance a cut, typ (ohm) | 3.41 (sw_rcvia4) | 0.38 | The tool takes Magic's value, because the spiral cell's extraction will use it. No device in the models uses sw_rcvia4. With the models' value the two landings of 49 cuts would add 0.12 ohm, 1.3% of the spiral's series resistance at tt. |
+
+Magic's low-resistance variant gives via4 only 12 mohm a cut, against 380 typical and 891 high. We take it as written, and at 49 cuts a landing it moves the loss by under 0.2%.
+
+The kit's resistor models state `tref = 30`, but ngspice 45 applies their tc1 and tc2 from its own nominal temperature of 27 C. A res_generic_m5 at 85 C reads 1 + tc1 (85 - 27) + tc2 (85 - 27)^2 times its nominal value, not the same with 30 C. The tool follows the simulator, so its corner figures are those the benches see, and tests/test_spiral_bench.py holds one met5 resistor at each corner against it within 0.1%. The kit's intent would put met5's sheet resistance 1.0% lower at tt, 0.6% lower at ss and 1.4% lower at ff.
+
+## The model
+
+The Design of a 1.9 GHz CMOS RF Bandpass Amplifier (section II.4) gives the model of Crols et al. in four equations, with K_L = 1.3e-7 H/m. Our copy is garbled, (3) and (4) most of all, so here is our reading of every symbol.
+
+| Symbol | Our reading | Why |
+|---|---|---|
+| Ar | the outer area, d_out^2 | With it, (2) has the dimension of an inductance for any exponent a, and (5) then takes the winding's share through eta_Ar. |
+| eta_Ar | the winding's share of that area, 1 - (d_in/d_out)^2, with d_in = d_out - 2(nW + (n-1)S) | A hollow spiral loses inductance as its inner turns go. (2) with the exponent 5/3 follows the current-sheet law to within 15% from a quarter-filled to a full spiral (table below). |
+| eta_W | the width fill, W/(W+S) | |
+| a | 2 | For a full spiral the turn count is d_out/(2(W+S)), and the inductance goes as n^2 d_out. So W in (2) must turn into the pitch W+S, and that needs eta_W^2. Our copy gives no value. |
+| (3) | R_s = R_sh (l/W) F_skin (1 + W/delta), with l = Ar eta_Ar eta_W / W the track's length | Ar eta_Ar / W alone counts the spacing as metal. Our copy's bracket (1/W + 1/delta) becomes (1 + W/delta) once the track's squares are taken out. |
+| delta | not the skin depth, but the length W (omega_crit/omega)^2 times 10, so that W/delta = (omega/omega_crit)^2 / 10 | (4) as printed makes delta fall as 1/omega0^2 and rise with the square of the sheet resistance. That is the loss that the neighbouring turns' field drives into a track (current crowding), not the skin effect, whose depth falls only as omega^-1/2. |
+| K_R | set by omega_crit = 3.1 (W+S) R_sh / (mu0 W^2) | Our copy gives no value. We take omega_crit and the factor 1/10 from Kuhn and Ibrahim's analysis of current crowding in multiturn spirals (IEEE Transactions on Microwave Theory and Techniques, 2001), which has the same form as (3) and (4). |
+| eps_ox / t_ox in (5) | the kit's metal-to-substrate area capacitance of met5 (6.32 aF/um^2) | The tech file gives it directly. It equals eps0 times 3.83 over the kit's met5 height of 5.37 um. |
+
+The skin effect proper is a separate factor F_skin, the exact one-dimensional result for a strip that carries current on both faces, with the skin depth from the models' resistivity (sheet resistance times the tech file's thickness). met5 is 1.26 um thick and the skin depth at 1.9 GHz is 2.15 um at tt, so F_skin is 1.0007 there.
+
+The rest of the series loss is the met4 underpass, which crosses the turns and lands one pitch outside the outer turn, and its two landings of via4 cuts, counted as Magic's squares-grid rule places them. The shunt side follows the inductor equivalent circuit of Design Methods and Development Trends of RF Integrated Circuits (section III.3). (5) over the winding's area, plus the tech file's fringe capacitance along the outer and inner edges, goes half to each port. The underpass adds its own capacitance to the substrate at port 2, and its overlap with the turns it crosses is the feedthrough capacitance between the ports. Q is Im(Z)/Re(Z) at port 1 with port 2 and the substrate grounded, as the tank sees the spiral with its other end on vdd. The self-resonance is where that reactance crosses zero.
+
+### The inductance against two other methods
+
+Greenhouse's method sums the self inductance of each straight segment and the mutual inductance of every parallel pair, with the geometric mean distance of the two tracks and the sign of their currents. Mohan's current-sheet expression takes the turns, the mean diameter and the fill ratio. tests/test_spiral.py holds the three within 25% of each other at one geometry (5 turns, 12/2 um, 250 um outer), and holds Mohan's value, Crols's reading, Greenhouse's mutual term and the track length against hand calculations. This is the spread over a range of geometries (`qtank spiral --compare`):
+
+| Turns | W (um) | S (um) | Outer (um) | Inner (um) | Crols (nH) | Greenhouse (nH) | Mohan (nH) | Crols / Greenhouse | Crols / Mohan |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 | 6 | 2 | 100 | 72 | 0.601 | 0.670 | 0.707 | 0.897 | 0.850 |
+| 3 | 6 | 2 | 100 | 56 | 1.085 | 1.099 | 1.151 | 0.987 | 0.943 |
+| 5 | 6 | 2 | 100 | 24 | 1.840 | 1.638 | 1.702 | 1.123 | 1.081 |
+| 2 | 12 | 2 | 100 | 48 | 0.429 | 0.413 | 0.438 | 1.037 | 0.980 |
+| 2 | 6 | 2 | 200 | 172 | 1.726 | 1.902 | 1.976 | 0.907 | 0.873 |
+| 3 | 6 | 2 | 200 | 156 | 3.406 | 3.523 | 3.634 | 0.967 | 0.937 |
+| 5 | 6 | 2 | 200 | 124 | 7.239 | 7.023 | 7.197 | 1.031 | 1.006 |
+| 2 | 12 | 2 | 200 | 148 | 1.415 | 1.428 | 1.476 | 0.991 | 0.958 |
+| 3 | 12 | 2 | 200 | 120 | 2.522 | 2.421 | 2.490 | 1.042 | 1.013 |
+| 5 | 12 | 2 | 200 | 64 | 4.432 | 3.901 | 3.998 | 1.136 | 1.109 |
+| 2 | 6 | 2 | 300 | 272 | 3.088 | 3.318 | 3.427 | 0.931 | 0.901 |
+| 3 | 6 | 2 | 300 | 256 | 6.256 | 6.380 | 6.547 | 0.980 | 0.956 |
+| 5 | 6 | 2 | 300 | 224 | 14.092 | 13.773 | 14.045 | 1.023 | 1.003 |
+| 2 | 12 | 2 | 300 | 248 | 2.634 | 2.642 | 2.712 | 0.997 | 0.971 |
+| 3 | 12 | 2 | 300 | 220 | 4.948 | 4.807 | 4.911 | 1.030 | 1.008 |
+| 5 | 12 | 2 | 300 | 164 | 9.910 | 9.181 | 9.343 | 1.079 | 1.061 |
+
+Our reading runs 7 to 15% low on the sparse two-turn spirals of 6 um track and up to 14% high on densely filled ones. Greenhouse's sum sits 2 to 6% under Mohan's throughout.
+
+## Synthesis
+
+`qtank spiral` searches whole quarter turns from 1.5 to 10, widths from 2 to 30 um in 0.5 um steps and spacings from met5's minimum of 1.6 um to 4 um in 0.4 um steps. For each it solves the outer size that gives the band's inductance by (2), rounds it to 0.01 um, and keeps the geometry with the best Q at the centre at tt. A geometry must fit the band's outer size, keep met5's and met4's minimum width and spacing from the tech file, hold at least one via4 cut in a landing, resonate at least twice the centre, and have its Crols inductance within 5% of both Greenhouse's and Mohan's. Without that last bound the search chose a dense 6-turn spiral on which our reading runs 19% above Greenhouse, taking the error as Q.
+
+For bpa_1g9 (5 nH, at most 250 um outer) the result is 4 turns, 12 um wide, 2.8 um apart and 247.21 um outer, with an inner opening of 134.41 um (design/bpa_1g9/spiral.toml). Greenhouse gives it 4.79 nH and Mohan 4.90 nH, 4.4% and 2.0% under the 5.00 nH of our reading.
+
+| Corner | Series R (ohm) | of which crowding (ohm) | Q | Tank loss (mS) | Self-resonance (GHz) |
+|---|---|---|---|---|---|
+| tt, 27 C | 9.31 | 2.04 | 5.50 | 2.55 | 5.05 |
+| ss, 85 C, res and cap high | 11.76 | 1.46 | 4.21 | 3.18 | 4.65 |
+| ff, -40 C, res and cap low | 7.73 | 3.35 | 6.74 | 2.13 | 5.28 |
+
+These figures come from `qtank spiral` (make spiral) on the kit values above. The tank loss is the real part of the port's admittance at 1.9 GHz. Two things set it apart from the plan's estimate of 3, 4.2 to 4.5 and 1.7 mS. First, the spiral is now designed rather than guessed, and its loss at tt is 14% under the hand model's. Second, the crowding loss falls as the sheet resistance rises, so the corners spread less than the sheet resistance does: ss is 1.25 times tt and ff 0.84 times, where the sheet resistance alone gives 1.40 and 0.61.
+
+The crowding term rests on Kuhn and Ibrahim's low-frequency form, and at 1.9 GHz this spiral sits at 1.7 times omega_crit at tt, 1.2 at ss and 2.8 at ff. Past about omega_crit the form overstates the rise, so the ff loss here is likely high. The figures also leave out the substrate's own loss: Crols's model was made for lowly doped substrates, and ours is treated the same way. The plan notes that the kit's three inductor models reach Q of 8.7 to 12.9 at 1.9 GHz. Under this model a met5 spiral of 5 nH reaches 5.5. An area cap of 300 or 400 um raised it only to 5.52 in a run made for these notes, because wider tracks lose to crowding what they save in DC resistance.
+
+## The bench model
+
+`qtank spiral` writes the subcircuit spiral_1g9_model (ports p1, p2 and sub), which the benches attach with p1 on `tank`, p2 on vdd and sub on ground. It has its own name, never the spiral cell's, so that signoff's extraction of the cell never replaces it.
+
+| Element | Value at tt | Role |
+|---|---|---|
+| rturns | res_generic_m5, 12 um wide, 3040.15 um long | the turns' DC loss, with the skin factor at the centre in its length |
+| runder | res_generic_m4, 12 um wide, 59.2 um long | the underpass |
+| rvias | 0.0155 ohm | the two landings of 49 via4 cuts |
+| lmain | 1.578 nH | Crols's inductance, less what the eddy branch carries |
+| leddy, reddy | 3.430 nH in parallel with a res_generic_m5 of 819 ohm | the crowding loss |
+| cfeed | 29.5 fF | underpass overlap, between the ports |
+| cox1, cox2 | 165.7 fF, 176.0 fF | oxide capacitance to sub |
+
+The kit's resistors carry signoff's res corner and the temperature into the loss. The crowding loss must instead fall as the sheet resistance rises, and a resistor R_e in parallel with an inductance L_e does that: while R_e is well above omega L_e, the pair adds (omega L_e)^2 / R_e of series resistance, which rises as f^2 and falls as R_e rises. R_e is a res_generic_m5 drawn 100 times the track's width, so the kit's corner narrowing does not reach it. It is a model element, not a drawn wire. At tt R_e is 20 times omega L_e, and lmain is lowered so the total inductance at the centre stays that of (2). At ff R_e falls to 12 times omega L_e, and the branch's inductance falls with it, which lowers the bench's inductance by 0.2% from its value at tt. The capacitors are typical and ideal, so at ss and ff the bench's effective inductance and Q differ from the tool's, which use the tech file's cap corners. Its loss does not depend on them.
+
+`qtank spiral --ngspice` (make spiral-check) gave, in ngspice 45 at 1.9 GHz:
+
+| Corner | Effective L, bench / tool (nH) | Q, bench / tool | Loss, bench / tool (mS) |
+|---|---|---|---|
+| tt | 5.781 / 5.781 | 5.501 / 5.501 | 2.550 / 2.550 |
+| ss | 5.771 / 5.930 | 4.352 / 4.209 | 3.168 / 3.177 |
+| ff | 5.770 / 5.700 | 6.624 / 6.743 | 2.143 / 2.133 |
+
+tests/test_spiral_bench.py holds the bench's effective inductance and Q at tt, and its loss at ss and ff, within 2% of the tool. A planted copy of the model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch) fails that bound at both corners, since the tool's ss and ff losses lie 25% and 16% from tt.
+
+## The paper's example on met5
+
+The paper's Figure 6 shows Q against frequency for 4 turns, 10 um wide, 2 um apart and 100 um outer. The figure did not survive in our copy, so we re-ran the geometry on met5 at tt. Crols's reading gives 0.89 nH and Greenhouse's sum 0.75 nH, and both curves below use the same loss and capacitance. Q peaks at about 4.5 near 4 GHz. This curve gates nothing.
+
+![Q of the paper's example on met5](spiral/example_q.png)
+
+The same plot for the bpa_1g9 spiral:
+
+![Q of the bpa_1g9 spiral](spiral/bpa_1g9_q.png)
+
+## Open points
+
+- The spiral cell itself, with its turns on rm5 and its underpass on rm4, and its read-back against design/bpa_1g9/spiral.toml, are not drawn yet (plan:spiral_cell, plan:spiral_readback).
+- Sizing must carry the spread of the three inductances (up to 4.4% at this geometry) in the centre's allocation, or choose one.
+- The crowding term is an estimate at ff, and the substrate loss is left out. No field solver is on this machine to check either.

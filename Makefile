@@ -5,9 +5,9 @@ VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup kit spiral spiral-plots spiral-check tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup kit spiral spiral-plots spiral-check size tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
-all: kit spiral tables signoff
+all: kit spiral tables size signoff
 
 setup: $(VENV)/ready
 
@@ -30,6 +30,10 @@ spiral-plots: kit
 # the bench model in ngspice at each corner against the tool's figures
 spiral-check: spiral
 	$(VENV)/bin/qtank spiral --ngspice
+
+# every size, code width and predicted figure of the band; generated and committed
+size: kit spiral tables
+	$(VENV)/bin/qtank size bands/bpa_1g9.toml
 
 # gm/ID tables of both devices at the specification's corners, into build/tables
 tables: build/tables/report.txt
@@ -55,7 +59,7 @@ build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
 signoff: layout
 	signoff run $(CONFIG)
 
-test: setup kit spiral layout tables
+test: setup kit spiral layout tables size
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 

@@ -3,11 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from qtank import corners, handcheck, kit, spiral, tables
+from qtank import corners, handcheck, kit, size, spiral, tables
 
 # steps of the sizing flow, in order; none is built yet
 STEPS = {
-    "size": "design.toml with every size, code width and predicted figure",
     "netlist": "the core's netlist, the spiral model and bench parameters",
     "layout": "Magic layout of the core and the spiral",
     "views": "xschem symbol, LEF and Verilog-A model",
@@ -43,6 +42,11 @@ def main(argv=None):
     coil.add_argument("--compare", action="store_true", help="print the three inductances over a range of geometries, and write nothing")
     coil.add_argument("--ngspice", action="store_true", help="run the bench model in ngspice at each corner against the tool's figures, and write nothing")
     coil.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    sizing = commands.add_parser("size", help="design.toml with every size, code width and predicted figure")
+    sizing.add_argument("band", type=Path, nargs="?", default=spiral.DEFAULT_BAND)
+    sizing.add_argument("--tables", type=Path, default=size.DEFAULT_TABLES)
+    sizing.add_argument("--kit-values", type=Path, default=spiral.DEFAULT_KIT)
+    sizing.add_argument("--out", type=Path, default=size.DEFAULT_OUT)
     hand = commands.add_parser("hand", help="hold docs/design.md's hand table against an ngspice operating point")
     hand.add_argument("--root", type=Path, default=Path.cwd())
     args = parser.parse_args(argv)
@@ -53,6 +57,9 @@ def main(argv=None):
     if args.command == "kit":
         args.argv = list(argv if argv is not None else sys.argv[1:])
         return kit.main(args)
+    if args.command == "size":
+        args.argv = list(argv if argv is not None else sys.argv[1:])
+        return size.main(args)
     if args.command == "spiral":
         args.argv = list(argv if argv is not None else sys.argv[1:])
         return spiral.main(args)

@@ -31,6 +31,8 @@ UNITS = {
     **{f"{layer}_{size}": "um" for layer in ("met4", "met5", "via4") for size in ("height", "thickness")},
     **{f"{metal}_rsh_magic_{corner}": "ohm/sq" for metal in METALS for corner in CORNERS},
     **{f"via4_cut_r_{corner}": "ohm" for corner in CORNERS},
+    **{f"poly_rsh_magic_{corner}": "ohm/sq" for corner in CORNERS},
+    **{f"poly_contact_r_{corner}": "ohm" for corner in CORNERS},
     **{f"via4_cut_r_models_{corner}": "ohm" for corner in CORNERS},
     **{f"{metal}_area_cap{suffix}": "aF/um^2" for metal in METALS for suffix in ("", "_high", "_low")},
     **{f"{metal}_fringe_cap{suffix}": "aF/um" for metal in METALS for suffix in ("", "_high", "_low")},
@@ -39,6 +41,7 @@ UNITS = {
     "met5_sidewall_offset": "um",
     **{f"{metal}_{rule}": "um" for metal in ("met5", "met4") for rule in ("min_width", "min_spacing")},
     "via4_min_width": "um",
+    "mim_min_width": "um",
     "via4_spacing": "um",
     "via4_met5_surround": "um",
     "via4_cut_border": "um",
@@ -217,6 +220,10 @@ def read_tech(root, kit, values):
             record(values, name, resistance, tech, line, -3)
         line, (resistance,) = statement(scope, f"via4_cut_r_{corner}", ["contact", "via4"], 1)
         record(values, f"via4_cut_r_{corner}", resistance, tech, line, -3)
+        line, (resistance,) = statement(scope, f"poly_rsh_magic_{corner}", ["resist", "(allpolynonres)/active"], 1)
+        record(values, f"poly_rsh_magic_{corner}", resistance, tech, line, -3)
+        line, (resistance,) = statement(scope, f"poly_contact_r_{corner}", ["contact", "pc,xpc"], 1)
+        record(values, f"poly_contact_r_{corner}", resistance, tech, line, -3)
 
     # parasitic capacitance
     for corner, scope in scopes.items():
@@ -244,6 +251,7 @@ def read_tech(root, kit, values):
         ("via4_min_width", ["width", "v4/m4"]),
         ("via4_spacing", ["spacing", "v4", "v4"]),
         ("via4_met5_surround", ["surround", "v4/m5", "*m5,rm5"]),
+        ("mim_min_width", ["width", "*mimcap"]),
     ]
     for name, words in rules:
         line, (distance,) = statement(drc, name, words, 1, tail=True)

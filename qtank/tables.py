@@ -30,12 +30,12 @@ VGS_STEP, VSB_STEP = 0.025, 0.1
 VDS_SEGMENTS = ((0.0, 0.2, 0.025), (0.25, 1.8, 0.05))
 VGS = np.round(np.arange(0, 1.8 + 1e-9, VGS_STEP), 4)
 VDS = np.round(np.concatenate([np.arange(a, b + 1e-9, step) for a, b, step in VDS_SEGMENTS]), 4)
-VSB = np.round(np.arange(0, 1.2 + 1e-9, VSB_STEP), 4)
+VSB = np.round(np.arange(0, 1.6 + 1e-9, VSB_STEP), 4)
 
 # noise sub-grid, one .noise run a point
 NOISE_VGS = np.round(np.arange(0, 1.8 + 1e-9, 0.05), 4)
 NOISE_VDS = np.array([0.0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8])
-NOISE_VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2])
+NOISE_VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.6])
 
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "VT", "CGG", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL", "EF")
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgb", "cdd", "css",
@@ -405,14 +405,15 @@ class Table:
         return parts
 
     def _interpolate(self, quantity, axes):
+        return self._interpolate_many((quantity,), axes)[..., 0]
+
+    def _interpolate_many(self, quantities, axes):
         """scipy's pchip on the grid, narrowed to the four nodes around each scalar coordinate.
 
         Pchip's slope at a node depends on the two intervals beside it only, so the narrowed grid gives the
-        same values as the whole one and saves most of the time of a lookup.
+        same values as the whole one and saves most of the time of a lookup. The quantities share one
+        interpolator, stacked on a last axis.
         """
-        values = np.asarray(self.fields[quantity], dtype=float)
-        if values.ndim == 0:
-            return np.full(axes[0].shape, float(values))
         window = []
         for axis, grid in zip(axes, self.grid):
             if axis.ndim == 0 or np.all(axis == axis.flat[0]):
@@ -420,9 +421,15 @@ class Table:
                 window.append(slice(start, start + 4))
             else:
                 window.append(slice(None))
+        stacked = []
+        for quantity in quantities:
+            values = np.asarray(self.fields[quantity], dtype=float)
+            stacked.append(np.full(tuple(len(g[w]) for g, w in zip(self.grid, window)), float(values))
+                           if values.ndim == 0 else values[tuple(window)])
         grid = tuple(g[w] for g, w in zip(self.grid, window))
-        interpolate = RegularGridInterpolator(grid, values[tuple(window)], method="pchip")
-        return interpolate(np.stack([a.ravel() for a in axes], axis=-1)).reshape(axes[0].shape)
+        interpolate = RegularGridInterpolator(grid, np.stack(stacked, axis=-1), method="pchip")
+        points = np.stack([a.ravel() for a in axes], axis=-1)
+        return interpolate(points).reshape(axes[0].shape + (len(quantities),))
 
     def check_point(self, **point):
         for axis, values in zip(("L", "VGS", "VDS", "VSB"), self.grid):
@@ -448,6 +455,16 @@ class Table:
             with np.errstate(divide="ignore", invalid="ignore"):
                 result = result / self._interpolate(parts[1], axes)
         return float(result) if result.ndim == 0 else result
+
+    def lookup_many(self, names, L, VGS, VDS, VSB):
+        """Several plain quantities at one VGS, or along VGS, from one interpolator; a dict of name to value."""
+        self.check_point(L=L, VGS=VGS, VDS=VDS, VSB=VSB)
+        for name in names:
+            if name.upper() not in QUANTITIES:
+                raise TableError(f"{self.path}: no quantity {name}")
+        axes = np.broadcast_arrays(*(np.asarray(x, dtype=float) for x in (L, VGS, VDS, VSB)))
+        result = self._interpolate_many(tuple(n.upper() for n in names), axes)
+        return {name: (float(result[..., i]) if result.ndim == 1 else result[..., i]) for i, name in enumerate(names)}
 
     def vgs(self, L, VDS, VSB, GM_ID=None, ID_W=None):
         """VGS at a gm/ID or at a current density, for a scalar L, VDS and VSB.

@@ -124,7 +124,7 @@ def test_device_or_width_the_tables_lack_fails(device, width):
 
 # the grid's edges, on the built tt table
 
-EDGES = {"L": (0.15, 3.0), "VGS": (0.0, 1.8), "VDS": (0.0, 1.8), "VSB": (0.0, 1.2)}
+EDGES = {"L": (0.15, 3.0), "VGS": (0.0, 1.8), "VDS": (0.0, 1.8), "VSB": (0.0, float(tables.VSB[-1]))}
 INSIDE = {"L": 0.5, "VGS": 0.9, "VDS": 0.9, "VSB": 0.3}
 
 

@@ -1,0 +1,1452 @@
+"""Sizing of the stage from the band file, the gm/ID tables and the spiral model, with its calibration modelled at each corner."""
+
+import math
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from qtank import corners as corners_module
+from qtank import kit as kit_module
+from qtank import spiral as spiral_module
+from qtank import tables
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+KELVIN = 273.15
+
+FINGER = tables.WIDTHS[0]
+SHORT = 0.15
+DEFAULT_TABLES = Path("build/tables")
+DEFAULT_OUT = Path("design/bpa_1g9/design.toml")
+
+# M1's drain, held by the cascode's gate bias
+M1_VDS = 0.5
+
+# blocking capacitor of the benches' 50 ohm source
+SOURCE_BLOCK = 10e-12
+
+# M1's gate feed from its bias, a res_xhigh_po
+GATE_FEED = 47e3
+
+# M4's gate RC from the tank's DC level
+M4_GATE_R = 100e3
+M4_GATE_C = 2e-12
+
+# The cell's G0 per code and corner is held within this of its mean over the 40 mismatch samples. This is an
+# allowance until those samples run (plan:samples40), not a measured spread.
+G0_MISMATCH = 0.05
+
+# the oscillation frequency sits below the gain peak by this, with this spread (the first core read 0.44 to 0.75%)
+PULL = (0.0060, 0.0016)
+
+# The amplitude above the edge goes as AMPLITUDE_SHAPE Vov sqrt(excess). A square-law pair gives sqrt(32/3) = 3.27
+# and an exponential one 2.0. 2.52 is what the second review's run of the first cell read (29 mV times the root of
+# the excess in percent, benches/review/detector_edge.sp) with Vov from the tt table at that cell's bias.
+AMPLITUDE_SHAPE = 2.52
+
+# wiring limits that design.toml gives the layout, in ohm at tt, scaled by met4's sheet resistance at each corner
+WIRING = {
+    "m1_source": 1.0,
+    "m1_gate": 2.0,
+    "tank_track": 0.3,
+    "cell_source": 0.5,
+}
+
+# the kick of the steering move, from the plan's L4 (55 mV at 0.1 ns), and the level it must settle to
+STEER_KICK = 0.055
+SETTLED = 0.002
+
+
+class SizeError(ValueError):
+    pass
+
+
+# band file
+
+@dataclass(frozen=True)
+class Band:
+    name: str
+    centre: float
+    kit: str
+    limits: Path
+    spec: dict
+    load: dict
+    corners: tuple
+    design: dict
+    spiral: spiral_module.Band
+
+
+SPEC_KEYS = ("gain_db_min", "f0_mhz_min", "f0_mhz_max", "bw_mhz_min", "bw_mhz_max", "ring_decay_db_min",
+             "nf_db_max", "idd_ma_max")
+LOAD_KEYS = ("output_ff", "source_ohm", "iref_ua")
+DESIGN_KEYS = ("nf_db_target", "idd_ma_target", "dac_spare", "window_codes_min", "bank_lsb_max", "layout_tank_ff",
+               "detector_ua", "count_window_us")
+
+
+def read_band(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"no band file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+
+    def numbers(table, keys):
+        if not isinstance(data.get(table), dict):
+            raise SizeError(f"{path}: no [{table}] table")
+        found = {}
+        for key in keys:
+            value = data[table].get(key)
+            if value is None:
+                raise SizeError(f"{path}: [{table}] has no {key}")
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizeError(f"{path}: [{table}] {key} is garbled: {value!r}")
+            found[key] = float(value)
+        return found
+
+    spec = numbers("spec", SPEC_KEYS)
+    load = numbers("load", LOAD_KEYS)
+    design = numbers("design", DESIGN_KEYS)
+    trip = data.get("design", {}).get("trip_mv")
+    if not (isinstance(trip, list) and len(trip) == 2 and all(isinstance(v, (int, float)) for v in trip)
+            and 0 < trip[0] <= trip[1]):
+        raise SizeError(f"{path}: [design] trip_mv must be [lowest, highest] in mV, got {trip!r}")
+    design["trip_mv"] = (float(trip[0]), float(trip[1]))
+    for key, value in (*spec.items(), *load.items(), *design.items()):
+        if key != "trip_mv" and value <= 0:
+            raise SizeError(f"{path}: {key} must be positive")
+    if spec["f0_mhz_min"] >= spec["f0_mhz_max"] or spec["bw_mhz_min"] >= spec["bw_mhz_max"]:
+        raise SizeError(f"{path}: a window's lower limit is not below its upper one")
+
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise SizeError(f"{path} lists no [[corner]]")
+    try:
+        corner_list = tuple(corners_module.Corner(str(e["name"]), str(e["process"]), float(e["vdd"]), float(e["temp"]),
+                                                  str(e.get("res", "typ")), str(e.get("cap", "typ"))) for e in entries)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{path}: a corner lacks or garbles {error}") from None
+    try:
+        kit = str(data["kit"])
+        centre = float(data["centre_mhz"]) * 1e6
+        limits = Path(data["limits"])
+        name = str(data["name"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"{path}: missing or garbled {error}") from None
+    try:
+        coil = spiral_module.read_band(path)
+    except spiral_module.SpiralError as error:
+        raise SizeError(str(error)) from None
+    return Band(name, centre, kit, limits, spec, load, corner_list, design, coil)
+
+
+def band_against_limits(band):
+    """The differences between the band file and the locked limits file; empty when they agree."""
+    limits = corners_module.read_limits(band.limits)
+    rows = {row["name"]: row for row in limits.get("spec", [])}
+    expected = {
+        "gain_db_min": ("gain", "min"), "f0_mhz_min": ("centre", "min"), "f0_mhz_max": ("centre", "max"),
+        "bw_mhz_min": ("bandwidth", "min"), "bw_mhz_max": ("bandwidth", "max"), "ring_decay_db_min": ("ringing", "min"),
+        "nf_db_max": ("noise_figure", "max"), "idd_ma_max": ("supply_current", "max"),
+    }
+    found = []
+    for key, (row, bound) in expected.items():
+        if row not in rows or bound not in rows[row]:
+            found.append(f"the limits file has no {bound} of {row}")
+        elif float(rows[row][bound]) != band.spec[key]:
+            found.append(f"{key} is {band.spec[key]:g}, the limits file's {row} {bound} is {rows[row][bound]}")
+    if list(band.corners) != corners_module.corners(band.limits):
+        found.append("the corners differ from the limits file's")
+    if band.kit != "sky130A" or limits.get("kit") != "sky130":
+        found.append(f"kit {band.kit} is not the limits file's {limits.get('kit')}")
+    return found
+
+
+# devices from the tables
+
+QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL")
+
+
+@dataclass(frozen=True)
+class Device:
+    """Small-signal figures of a device of a total width (um), in A, S, F and A^2/Hz."""
+    width: float
+    length: float
+    vgs: float
+    vds: float
+    vsb: float
+    id: float
+    gm: float
+    gds: float
+    gmb: float
+    cgs: float
+    cgd: float
+    cgb: float
+    cdd: float
+    css: float
+    sth: float
+    sfl: float
+    ef: float
+
+    @property
+    def gm_id(self):
+        return self.gm / self.id
+
+    def noise(self, frequency):
+        return self.sth + self.sfl / frequency ** self.ef
+
+
+def _device(per_um, width, length, vgs, vds, vsb, ef):
+    scaled = {q.lower(): per_um[q] * width for q in QUANTITIES}
+    return Device(width, length, vgs, vds, vsb, **scaled, ef=ef)
+
+
+class Curves:
+    """One corner's nfet table, read along the few curves that sizing needs and kept for reuse."""
+
+    def __init__(self, table, corner):
+        self.table = table
+        self.corner = corner
+        self.cache = {}
+
+    def _lookup(self, length, vgs, vds, vsb):
+        try:
+            return self.table.lookup_many(QUANTITIES, L=length, VGS=vgs, VDS=vds, VSB=vsb)
+        except tables.TableError as error:
+            raise SizeError(f"{self.corner.name}: {error}") from None
+
+    def flicker_slope(self, length):
+        key = ("ef", length)
+        if key not in self.cache:
+            self.cache[key] = float(self.table.lookup("EF", L=length, VGS=0.9, VDS=0.5, VSB=0.0))
+        return self.cache[key]
+
+    def point(self, length, width, vgs, vds, vsb):
+        key = ("point", length, round(vgs, 4), round(vds, 4), round(vsb, 4))
+        if key not in self.cache:
+            self.cache[key] = {q: float(v) for q, v in self._lookup(length, key[2], key[3], key[4]).items()}
+        return _device(self.cache[key], width, length, vgs, vds, vsb, self.flicker_slope(length))
+
+    def at_density(self, length, width, current, vds, vsb):
+        """A device carrying a current, with its VGS read from the ID curve at its VDS and VSB."""
+        key = ("vgs", length, round(vds, 3), round(vsb, 3))
+        if key not in self.cache:
+            grid = np.round(np.arange(0.3, 1.5001, 0.01), 4)
+            values = self._lookup(length, grid, key[2], key[3])
+            self.cache[key] = (grid, {q: np.asarray(v) for q, v in values.items()})
+        grid, values = self.cache[key]
+        density = current / width
+        if not values["ID"][0] < density < values["ID"][-1]:
+            raise SizeError(f"{self.corner.name}: {density * 1e6:.3g} uA/um is off the table at L {length}")
+        vgs = float(np.interp(density, values["ID"], grid))
+        per_um = {q: float(np.interp(vgs, grid, v)) for q, v in values.items()}
+        return _device(per_um, width, length, vgs, vds, vsb, self.flicker_slope(length))
+
+    def cell(self, tank, vdd):
+        """M3 and M4 per um over the source node's voltage, both gates at the tank's DC level, M3's drain on vdd."""
+        key = ("cell", round(tank, 3), round(vdd, 3))
+        if key not in self.cache:
+            nodes = np.round(np.arange(0.35, min(1.575, tank - 0.15) + 1e-9, 0.025), 4)
+            m3 = [self._lookup(SHORT, round(tank - v, 4), round(vdd - v, 4), v) for v in nodes]
+            m4 = [self._lookup(SHORT, round(tank - v, 4), round(tank - v, 4), v) for v in nodes]
+            dense = np.linspace(nodes[0], nodes[-1], 600)
+            curves = {}
+            for name, points in (("m3", m3), ("m4", m4)):
+                curves[name] = {q: np.interp(dense, nodes, [float(p[q]) for p in points]) for q in QUANTITIES}
+            self.cache[key] = (dense, curves)
+        return self.cache[key]
+
+    def dac(self, length, vgs):
+        """DAC legs per um at the reference's VGS, over their drain voltage."""
+        key = ("dac", length, round(vgs, 4))
+        if key not in self.cache:
+            nodes = np.round(np.arange(0.3, 1.3001, 0.05), 4)
+            points = [self._lookup(length, round(vgs, 4), v, 0.0) for v in nodes]
+            self.cache[key] = (nodes, {q: np.array([float(p[q]) for p in points]) for q in QUANTITIES})
+        return self.cache[key]
+
+    def reference_vgs(self, length, width, current):
+        key = ("reference", length, width, current)
+        if key not in self.cache:
+            def error(vgs):
+                return float(self.table.lookup("ID", L=length, VGS=vgs, VDS=vgs, VSB=0.0)) * width - current
+            self.cache[key] = round(brentq(error, 0.3, 1.5, xtol=1e-6), 5)
+        return self.cache[key]
+
+
+# the design
+
+@dataclass(frozen=True)
+class Sizes:
+    m1_fingers: int
+    m1_current: float
+    m3_fingers: int
+    m4_fingers: int
+    dac_length: float
+    dac_base_fingers: int
+    dac_lsb_fingers: int
+    dac_bits: int
+    bank_unit: float
+    bank_bits: int
+    bank_switch_fingers: int
+    fixed_cap: float
+    backoff: int
+    open_bits: tuple = ()
+
+    # the DAC's reference diode: one finger of its length carries iref
+    dac_reference_fingers: int = 1
+
+    def tail_fingers(self, gcode):
+        return self.dac_base_fingers + gcode * self.dac_lsb_fingers
+
+    @property
+    def gcode_max(self):
+        return 2 ** self.dac_bits - 1
+
+    @property
+    def ccode_max(self):
+        return 2 ** self.bank_bits - 1
+
+
+@dataclass
+class Context:
+    band: Band
+    curves: dict
+    stack: spiral_module.Stack
+    coil: spiral_module.Spiral
+    values: dict
+
+    def wiring(self, corner, name):
+        under = self.stack.under
+        return WIRING[name] * under.sheet(corner.res, corner.temp) / under.sheet("typ", spiral_module.SIMULATOR_TNOM)
+
+    @property
+    def iref(self):
+        return self.band.load["iref_ua"] * 1e-6
+
+
+def mim(values, side, cap="typ"):
+    """cap_mim_m3_1 of a square side in um, as the kit's model computes it, in F."""
+    effective = side + values[f"mim_dw_{cap}"].value
+    return values[f"mim_ca_{cap}"].value * 1e-15 * effective ** 2
+
+
+def gate_resistance(ctx, corner, sizes):
+    """M1's gate: poly contacted at both finger ends by our own straps, one contact an end, plus the feed."""
+    poly = ctx.values[f"poly_rsh_magic_{corner.res}"].value
+    contact = ctx.values[f"poly_contact_r_{corner.res}"].value
+    finger = poly * FINGER / (12 * SHORT) + contact / 2
+    return finger / sizes.m1_fingers + ctx.wiring(corner, "m1_gate")
+
+
+# operating point of one state
+
+@dataclass(frozen=True)
+class State:
+    """A code pair; running is det_en low, with M2 carrying M1's current into the tank."""
+    gcode: int
+    ccode: int
+    running: bool
+
+
+@dataclass
+class Point:
+    corner: corners_module.Corner
+    tank: float
+    m1: Device
+    m2: Device
+    m2_off: Device
+    m3: Device
+    m4: Device
+    dac: Device
+    vs: float
+    tail: float
+    switch_on: Device
+    switch_off: Device
+    gate: float
+
+
+def tank_level(ctx, corner, sizes, running):
+    resistance = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, 0.0).total
+    return corner.vdd - (sizes.m1_current if running else 0.0) * resistance
+
+
+def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
+    curves = ctx.curves[corner.name]
+    # on a 10 mV grid, so that the cell's and M2's curves are read a few times a corner
+    tank = round(round(tank_level(ctx, corner, sizes, state.running) / 0.01) * 0.01, 3)
+    width1 = sizes.m1_fingers * FINGER
+    m1 = curves.at_density(SHORT, width1, sizes.m1_current, M1_VDS, 0.0)
+    m2 = curves.at_density(SHORT, width1, sizes.m1_current, tank - M1_VDS, M1_VDS)
+    m2_off = curves.point(SHORT, width1, 0.0, tank - M1_VDS, M1_VDS)
+
+    # tail from the DAC: the legs follow the reference's VGS, and their current depends on s
+    reference = curves.reference_vgs(sizes.dac_length, sizes.dac_reference_fingers * FINGER, ctx.iref)
+    dac_nodes, dac = curves.dac(sizes.dac_length, reference)
+    leg_width = sizes.tail_fingers(state.gcode) * FINGER
+    dense, cell = curves.cell(tank, corner.vdd)
+    width3, width4 = sizes.m3_fingers * FINGER, sizes.m4_fingers * FINGER
+    carried = width3 * cell["m3"]["ID"] + width4 * cell["m4"]["ID"]
+    supplied = leg_width * np.interp(dense, dac_nodes, dac["ID"])
+    balance = carried - supplied
+    if not balance[0] > 0 > balance[-1]:
+        raise SizeError(f"{corner.name}: the cell and the DAC at code {state.gcode} find no common source voltage")
+    vs = float(np.interp(0.0, balance[::-1], dense[::-1]))
+    tail = float(np.interp(vs, dense, supplied))
+
+    def at(name, width, vgs, vds):
+        per_um = {q: float(np.interp(vs, dense, cell[name][q])) for q in QUANTITIES}
+        return _device(per_um, width, SHORT, vgs, vds, vs, curves.flicker_slope(SHORT))
+
+    m3 = at("m3", width3, tank - vs, corner.vdd - vs)
+    m4 = at("m4", width4, tank - vs, tank - vs)
+    if g0_scale != 1.0:
+        m3 = replace(m3, gm=m3.gm * g0_scale)
+        m4 = replace(m4, gm=m4.gm * g0_scale)
+    dac_device = _device({q: float(np.interp(vs, dac_nodes, dac[q])) for q in QUANTITIES}, leg_width,
+                         sizes.dac_length, reference, vs, 0.0, curves.flicker_slope(sizes.dac_length))
+    switch_width = sizes.bank_switch_fingers * FINGER
+    # the tables stop at 1.8 V, so the switch's gate at ff's 1.89 V is read at 1.8 V, slightly pessimistic
+    switch_on = curves.point(SHORT, switch_width, min(corner.vdd, float(curves.table.grid[1][-1])), 0.0, 0.0)
+    switch_off = curves.point(SHORT, switch_width, 0.0, 0.9, 0.0)
+    return Point(corner, tank, m1, m2, m2_off, m3, m4, dac_device, vs, tail, switch_on, switch_off,
+                 gate_resistance(ctx, corner, sizes))
+
+
+# the tank node
+
+@dataclass
+class Network:
+    total: complex
+    spiral: complex
+    cell: complex
+    cascode: complex
+    caps: complex
+    bank: complex
+    y_ss: complex
+    ratio: complex
+    cell_tank: complex
+    transfer: complex
+    m2_noise: complex
+    node: complex
+
+
+def network(ctx, sizes, state, point, frequency):
+    """Every admittance on the tank node at one frequency, with the cell's source node solved out."""
+    corner = point.corner
+    omega = 2 * math.pi * frequency
+
+    loss = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
+    loss += ctx.wiring(corner, "tank_track")
+    shunt = spiral_module.capacitances(ctx.coil, ctx.stack, corner.cap)
+    inductance = spiral_module.crols_inductance(ctx.coil)
+    y_spiral = 1 / (loss + 1j * omega * inductance) + 1j * omega * (shunt.port1 + shunt.feedthrough)
+
+    # css holds M3's gate-source capacitance, which returns to the tank
+    m3, m4, dac = point.m3, point.m4, point.dac
+    g_source = 1 / (1 / dac.gds + ctx.wiring(corner, "cell_source"))
+    y_ss = (m3.gm + m3.gmb + m3.gds + m4.gm + m4.gmb + m4.gds + g_source
+            + 1j * omega * (m3.css + m4.css + dac.cdd))
+    ratio = (m3.gm + m4.gds + 1j * omega * m3.cgs) / y_ss
+    cell_tank = m4.gm + m4.gmb + m4.gds + 1j * omega * m3.cgs
+    y_cell = (-(m4.gm + m4.gmb) * ratio + m4.gds * (1 - ratio) + 1j * omega * m3.cgs * (1 - ratio)
+              + 1j * omega * (m3.cgd + m3.cgb + m4.cdd))
+
+    # M1's drain node carries M1, M2 and the off steering cascode
+    node = point.m1.gds + 1j * omega * (point.m1.cdd + point.m2.css + point.m2_off.css)
+    if state.running:
+        m2 = point.m2
+        through = m2.gm + m2.gmb + m2.gds + node
+        y_cascode = m2.gds * node / through + 1j * omega * m2.cdd
+        transfer = (m2.gm + m2.gmb) / through
+        m2_noise = node / through
+    else:
+        y_cascode = 1j * omega * point.m2_off.cdd
+        transfer = m2_noise = 0j
+
+    unit = mim(ctx.values, sizes.bank_unit, corner.cap)
+    y_bank = 0j
+    for bit in range(sizes.bank_bits):
+        count = 2 ** bit
+        y_unit = 1j * omega * unit * count
+        if state.ccode >> bit & 1 and bit not in sizes.open_bits:
+            y_bank += 1 / (1 / y_unit + 1 / (point.switch_on.gds * count))
+        else:
+            y_bank += 1 / (1 / y_unit + 1 / (1j * omega * point.switch_off.cdd * count))
+    fixed = mim(ctx.values, sizes.fixed_cap, corner.cap)
+    others = (ctx.band.design["layout_tank_ff"] + ctx.band.load["output_ff"]) * 1e-15
+    y_caps = 1j * omega * (fixed + others) + y_bank
+    total = y_spiral + y_cell + y_cascode + y_caps
+    return Network(total, y_spiral, y_cell, y_cascode, y_caps, y_bank, y_ss, ratio, cell_tank, transfer, m2_noise, node)
+
+
+def resonance(ctx, sizes, state, point, low=None, high=None):
+    """The frequency at which the tank's susceptance crosses zero."""
+    centre = ctx.band.centre
+    low, high = low or 0.7 * centre, high or 1.4 * centre
+
+    def susceptance(frequency):
+        return network(ctx, sizes, state, point, frequency).total.imag
+    if susceptance(low) * susceptance(high) > 0:
+        raise SizeError(f"{point.corner.name}: the tank does not resonate between {low / 1e9:.3g} and {high / 1e9:.3g} GHz")
+    return brentq(susceptance, low, high, xtol=1e3)
+
+
+# gain, bandwidth and noise
+
+def input_transfer(ctx, point, frequency):
+    """Gate voltage over the source's EMF and over the pin's voltage, with M1's input capacitance."""
+    omega = 2 * math.pi * frequency
+    m1 = point.m1
+    # the cascode holds M1's drain, so Cgd sees about twice the gate swing
+    z_gate = 1 / (1j * omega * (m1.cgs + m1.cgb + 2 * m1.cgd))
+    source = ctx.band.load["source_ohm"] + 1 / (1j * omega * SOURCE_BLOCK)
+    series = point.gate + ctx.wiring(point.corner, "m1_source")
+    from_pin = z_gate / (series + z_gate)
+    from_source = z_gate / (source + series + z_gate)
+    return from_source, from_pin, source, series, z_gate
+
+
+def effective_gm(ctx, point):
+    degeneration = ctx.wiring(point.corner, "m1_source")
+    return point.m1.gm / (1 + (point.m1.gm + point.m1.gmb) * degeneration)
+
+
+def gain(ctx, sizes, state, point, frequency):
+    net = network(ctx, sizes, state, point, frequency)
+    _, from_pin, *_ = input_transfer(ctx, point, frequency)
+    return abs(effective_gm(ctx, point) * net.transfer * from_pin / net.total)
+
+
+@dataclass
+class Response:
+    peak: float
+    gain_db: float
+    bandwidth: float
+    net: float
+    q: float
+
+
+def response(ctx, sizes, state, point):
+    """Gain peak, its frequency and the -3 dB bandwidth, for a stable tank."""
+    centre = resonance(ctx, sizes, state, point)
+    net = network(ctx, sizes, state, point, centre).total.real
+    if net <= 0:
+        raise SizeError(f"{point.corner.name}: the tank oscillates at gcode {state.gcode}")
+    offsets = np.linspace(-0.01, 0.01, 81)
+    values = [gain(ctx, sizes, state, point, centre * (1 + x)) for x in offsets]
+    best = int(np.argmax(values))
+    lo, hi = centre * (1 + offsets[max(best - 1, 0)]), centre * (1 + offsets[min(best + 1, len(offsets) - 1)])
+    grid = np.linspace(lo, hi, 41)
+    values = [gain(ctx, sizes, state, point, f) for f in grid]
+    peak = float(grid[int(np.argmax(values))])
+    top = max(values)
+
+    def below(frequency):
+        return gain(ctx, sizes, state, point, frequency) - top / math.sqrt(2)
+    span = 0.5 * ctx.band.centre
+    lower = brentq(below, peak - span, peak, xtol=1e3)
+    upper = brentq(below, peak, peak + span, xtol=1e3)
+    bandwidth = upper - lower
+    return Response(peak, 20 * math.log10(top), bandwidth, net, peak / bandwidth)
+
+
+def noise(ctx, sizes, state, point, frequency):
+    """Noise factor from a 50 ohm source at 290 K, and each source's share of the added noise."""
+    corner = point.corner
+    hot = corner.temp + KELVIN
+    net = network(ctx, sizes, state, point, frequency)
+    from_source, _, source, series, z_gate = input_transfer(ctx, point, frequency)
+    gm = effective_gm(ctx, point) * net.transfer
+    reference = abs(gm * from_source) ** 2 * 4 * BOLTZMANN * T0 * ctx.band.load["source_ohm"]
+
+    around = source + series + z_gate
+    pin_node = z_gate / (series + z_gate) * (source * (series + z_gate) / around)
+    shares = {
+        "m1": point.m1.noise(frequency) * abs(net.transfer) ** 2,
+        "gate_and_source_wiring": 4 * BOLTZMANN * hot * series * abs(gm * z_gate / around) ** 2,
+        "m1_gate_feed": 4 * BOLTZMANN * hot / GATE_FEED * abs(gm * pin_node) ** 2,
+        "m2": point.m2.noise(frequency) * abs(net.m2_noise) ** 2,
+        "m3": point.m3.noise(frequency) * abs(net.cell_tank / net.y_ss) ** 2,
+        "m4": point.m4.noise(frequency) * abs(1 - net.cell_tank / net.y_ss) ** 2,
+        "dac": point.dac.noise(frequency) * abs(net.cell_tank / net.y_ss) ** 2,
+        "spiral": 4 * BOLTZMANN * hot * net.spiral.real,
+        "bank": 4 * BOLTZMANN * hot * net.bank.real,
+    }
+    factor = 1 + sum(shares.values()) / reference
+    return factor, {name: value / reference for name, value in shares.items()}
+
+
+# large signal and the calibration
+
+def amplitude(point, net):
+    """Steady oscillation amplitude at the tank (V peak), 0 if the tank is stable.
+
+    The cell acts as a source-coupled pair driven by the tank, so its negative conductance falls with the
+    amplitude A as G0 (1 - (A / (AMPLITUDE_SHAPE Vov))^2), with Vov = 2 / (gm/ID) of M3 and M4, and the
+    oscillation settles where it meets the rest of the loss.
+    """
+    g0 = -net.cell.real
+    rest = net.total.real + g0
+    if net.total.real >= 0 or g0 <= 0:
+        return 0.0
+    overdrive = 2 / (0.5 * (point.m3.gm_id + point.m4.gm_id))
+    return AMPLITUDE_SHAPE * overdrive * math.sqrt(1 - rest / g0)
+
+
+@dataclass
+class Edge:
+    codes: list
+    nets: list
+    amplitudes: list
+    frequencies: list
+
+
+def sweep(ctx, corner, sizes, ccode, g0_scale=1.0, running=False):
+    """Every gcode at one ccode: net conductance, amplitude and the frequency of zero susceptance."""
+    found = Edge([], [], [], [])
+    for gcode in range(sizes.gcode_max + 1):
+        state = State(gcode, ccode, running)
+        point = operating_point(ctx, corner, sizes, state, g0_scale)
+        frequency = resonance(ctx, sizes, state, point)
+        net = network(ctx, sizes, state, point, frequency)
+        found.codes.append(gcode)
+        found.nets.append(net.total.real)
+        found.amplitudes.append(amplitude(point, net))
+        found.frequencies.append(frequency)
+    return found
+
+
+def falls_at(edge, trip):
+    """The code at which det falls on the walk down: the highest code whose amplitude stays under the trip."""
+    under = [c for c, a in zip(edge.codes, edge.amplitudes) if a < trip]
+    return max(under) if under else None
+
+
+def stable_edge(edge):
+    """The highest code with positive net loss below the first oscillating code."""
+    oscillating = [c for c, g in zip(edge.codes, edge.nets) if g < 0]
+    return (min(oscillating) - 1) if oscillating else None
+
+
+@dataclass
+class Calibration:
+    corner: str
+    trip: float
+    passes: list
+    gcode: int
+    ccode: int
+    clamped: bool
+    failed: str
+
+
+def count_of(ctx, frequency):
+    return math.floor(frequency * ctx.band.design["count_window_us"] * 1e-6)
+
+
+def calibrate(ctx, corner, sizes, table, trip, g0_scale=1.0, backoff=None):
+    """The controller's two passes at one corner and trip amplitude, in the model."""
+    backoff = sizes.backoff if backoff is None else backoff
+    ccode = (sizes.ccode_max + 1) // 2
+    passes = []
+    gcode = 0
+    clamped = False
+    for number in (1, 2):
+        edge = sweep(ctx, corner, sizes, ccode, g0_scale)
+        if edge.amplitudes[-1] < trip:
+            return Calibration(corner.name, trip, passes, sizes.gcode_max, ccode, False, "no_trip")
+        fall = falls_at(edge, trip)
+        if fall is None:
+            return Calibration(corner.name, trip, passes, 0, ccode, False, "oscillates_at_zero")
+        counted = edge.frequencies[fall + 1] * (1 - PULL[0])
+        count = count_of(ctx, counted)
+        gcode = fall - backoff
+        clamped = gcode < 0
+        gcode = max(gcode, 0)
+        step = table_step(table, count)
+        passes.append(dict(number=number, ccode=ccode, fall=fall, edge=stable_edge(edge), count=count, step=step,
+                           gcode=gcode))
+        if number == 2 and abs(step) <= 1:
+            break
+        ccode = int(min(max(ccode + step, 0), sizes.ccode_max))
+    return Calibration(corner.name, trip, passes, gcode, ccode, clamped, "")
+
+
+# count-to-code table
+
+def count_table(ctx, nominal_capacitance, lsb_capacitance, gap):
+    """Steps of ccode for each count, by the 1/sqrt(C) law, so that the gain peak lands on the centre."""
+    window = ctx.band.design["count_window_us"] * 1e-6
+    target = ctx.band.centre * (1 - gap) * window
+    rows = {}
+    for count in range(int(target * 0.9), int(target * 1.1) + 1):
+        ratio = (count / target) ** 2
+        rows[count] = int(round(nominal_capacitance * (ratio - 1) / lsb_capacitance))
+    return rows
+
+
+def table_step(table, count):
+    keys = sorted(table)
+    count = min(max(count, keys[0]), keys[-1])
+    return table[count]
+
+
+# context
+
+def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFAULT_KIT):
+    band = read_band(band_path)
+    if band.kit != "sky130A":
+        raise SizeError(f"kit {band.kit}: the tables and kit values are built for sky130A only")
+    try:
+        values = kit_module.load(kit_values)
+        stack = spiral_module.Stack.from_kit(values)
+        coil = spiral_module.synthesise(band.spiral.target, stack).check(stack)
+    except (kit_module.KitError, spiral_module.SpiralError) as error:
+        raise SizeError(str(error)) from None
+    curves = {}
+    for corner in band.corners:
+        try:
+            table = tables.open_table(tables_root, corner.name, "nfet_01v8")
+        except tables.TableError as error:
+            raise SizeError(str(error)) from None
+        curves[corner.name] = Curves(table, corner)
+    return Context(band, curves, stack, coil, values)
+
+
+# sizing
+
+def tank_capacitance(ctx, sizes, state, point, frequency):
+    """Half the slope of the susceptance, the capacitance that sets the bandwidth."""
+    step = frequency * 1e-4
+    upper = network(ctx, sizes, state, point, frequency + step).total.imag
+    lower = network(ctx, sizes, state, point, frequency - step).total.imag
+    return (upper - lower) / (2 * 2 * math.pi * step) / 2
+
+
+def bandwidth_estimate(ctx, sizes, state, point):
+    frequency = resonance(ctx, sizes, state, point)
+    net = network(ctx, sizes, state, point, frequency).total.real
+    return net / (2 * math.pi * tank_capacitance(ctx, sizes, state, point, frequency)), frequency
+
+
+def dac_length(ctx):
+    """The DAC's length from the tables: the one whose legs follow the reference most closely over the corners."""
+    best = None
+    for length in (0.5, 1.0, 2.0):
+        ratios = []
+        for corner in ctx.band.corners:
+            curves = ctx.curves[corner.name]
+            vgs = curves.reference_vgs(length, FINGER, ctx.iref)
+            nodes, legs = curves.dac(length, vgs)
+            for vs in (0.75, 0.95):
+                ratios.append(float(np.interp(vs, nodes, legs["ID"])) * FINGER / ctx.iref)
+        spread = max(ratios) / min(ratios) - 1
+        if best is None or spread < best[1]:
+            best = (length, spread)
+    return best
+
+
+def conductances(ctx, corner, sizes, ccode, fingers, running=False):
+    """Net conductance and the cell's G0 at the resonance for a tail of so many DAC fingers."""
+    trial = replace(sizes, dac_base_fingers=fingers, dac_lsb_fingers=1)
+    state = State(0, ccode, running)
+    point = operating_point(ctx, corner, trial, state)
+    frequency = resonance(ctx, trial, state, point)
+    net = network(ctx, trial, state, point, frequency)
+    return net.total.real, -net.cell.real, frequency, tank_capacitance(ctx, trial, state, point, frequency)
+
+
+def size_bank(ctx, sizes):
+    """Fixed MIM, bank unit and width: the centre at every corner inside the bank's range, the LSB within the band's bound.
+
+    Each corner's need is the MIM capacitance at the centre on top of the devices, the spiral and the load, in
+    typical MIM terms, so that the MIM's own corner is counted.
+    """
+    values = ctx.values
+    empty = replace(sizes, fixed_cap=0.0, bank_bits=0)
+    needs, totals = {}, {}
+    for corner in ctx.band.corners:
+        state = State(0, 0, True)
+        point = operating_point(ctx, corner, empty, state)
+        susceptance = network(ctx, empty, state, point, ctx.band.centre).total.imag
+        extra = -susceptance / (2 * math.pi * ctx.band.centre)
+        needs[corner.name] = extra * values["mim_ca_typ"].value / values[f"mim_ca_{corner.cap}"].value
+        totals[corner.name] = tank_capacitance(ctx, empty, state, point, ctx.band.centre) + extra
+    low, high = min(needs.values()), max(needs.values())
+    lsb_bound = 2 * ctx.band.design["bank_lsb_max"] * min(totals.values())
+
+    # the largest unit whose step, with the off switch in series and the MIM's high corner, stays within the bound
+    switch_off = ctx.curves["tt"].point(SHORT, sizes.bank_switch_fingers * FINGER, 0.0, 0.9, 0.0).cdd
+
+    def step(side, cap="typ"):
+        unit = mim(values, side, cap)
+        return unit - unit * switch_off / (unit + switch_off)
+    side = values["mim_min_width"].value
+    if step(side, "high") > lsb_bound:
+        raise SizeError(f"the smallest MIM unit steps more than {lsb_bound * 1e15:.2f} fF")
+    while step(round(side + 0.01, 2), "high") <= lsb_bound:
+        side = round(side + 0.01, 2)
+    lsb = step(side)
+    span = 1.2 * (high - low) + 4 * lsb
+    bits = max(1, math.ceil(math.log2(span / lsb + 1)))
+    unit = mim(values, side)
+    offs = (2 ** bits - 1) * unit * switch_off / (unit + switch_off)
+    fixed = (low + high) / 2 - offs - 2 ** (bits - 1) * lsb
+    if fixed <= 0:
+        raise SizeError("the devices and the spiral already hold more capacitance than the centre allows")
+    fixed_side = round(math.sqrt(fixed / (values["mim_ca_typ"].value * 1e-15)) - values["mim_dw_typ"].value, 2)
+    return replace(sizes, bank_unit=side, bank_bits=bits, fixed_cap=fixed_side), dict(
+        needs_ff={k: round(v * 1e15, 2) for k, v in needs.items()}, lsb_bound_ff=lsb_bound * 1e15, lsb_ff=lsb * 1e15,
+        switch_off_ff=switch_off * 1e15, tank_pf={k: v * 1e12 for k, v in totals.items()})
+
+
+def size_dac(ctx, sizes):
+    """LSB, base and width of the DAC, and the back-off, from sweeps of the tail at each corner."""
+    design = ctx.band.design
+    window = (ctx.band.spec["bw_mhz_min"] * 1e6, ctx.band.spec["bw_mhz_max"] * 1e6)
+    ccode = (sizes.ccode_max + 1) // 2
+    curves = {}
+    for corner in ctx.band.corners:
+        rows = []
+        for fingers in range(10, 800, 10):
+            try:
+                net, g0, frequency, capacitance = conductances(ctx, corner, sizes, ccode, fingers)
+            except SizeError:
+                # below, the cell's source rises off the tables; above, the DAC runs out of drain voltage
+                if rows:
+                    break
+                continue
+            rows.append((fingers, net, g0, capacitance))
+            if net < -0.5 * (net + g0):
+                break
+        curves[corner.name] = rows
+
+    # LSB: the bandwidth window spans enough codes at every corner, with the mismatch allowance
+    slopes = []
+    for name, rows in curves.items():
+        fingers = np.array([r[0] for r in rows], dtype=float)
+        g0 = np.array([r[2] for r in rows])
+        slopes.append(float(np.max(np.gradient(g0, fingers))))
+    capacitance = min(r[3] for rows in curves.values() for r in rows)
+    window_conductance = 2 * math.pi * capacitance * (window[1] - window[0])
+    lsb = max(1, round(window_conductance / (2 * design["window_codes_min"]) / max(slopes)))
+
+    # full scale: trips ss with its highest loss, the mismatch and the spare
+    needed = {}
+    for name, rows in curves.items():
+        rest = [r[1] + r[2] for r in rows]
+        target = (1 + design["dac_spare"]) * max(rest) / (1 - G0_MISMATCH)
+        reach = [r[0] for r in rows if r[2] >= target]
+        needed[name] = reach[0] if reach else None
+    if any(v is None for v in needed.values()):
+        raise SizeError(f"the cell can't reach {1 + design['dac_spare']:.1f} times the loss at every corner")
+    return curves, lsb, max(needed.values())
+
+
+def backoff_codes(ctx, sizes, trips):
+    """The back-off that puts the calibrated bandwidth nearest the middle of the window, in log terms, at every corner."""
+    window = (ctx.band.spec["bw_mhz_min"] * 1e6, ctx.band.spec["bw_mhz_max"] * 1e6)
+    ccode = (sizes.ccode_max + 1) // 2
+    sweeps = {}
+    for corner in ctx.band.corners:
+        for scale in (1 - G0_MISMATCH, 1 + G0_MISMATCH):
+            sweeps[corner.name, scale] = sweep(ctx, corner, sizes, ccode, scale)
+    best = None
+    for k in range(1, sizes.gcode_max // 2):
+        margins = []
+        for (name, scale), edge in sweeps.items():
+            corner = next(c for c in ctx.band.corners if c.name == name)
+            for trip in trips:
+                fall = falls_at(edge, trip)
+                if fall is None or fall - k < 0:
+                    margins.append(-10.0)
+                    continue
+                state = State(fall - k, ccode, True)
+                point = operating_point(ctx, corner, sizes, state, scale)
+                bandwidth, _ = bandwidth_estimate(ctx, sizes, state, point)
+                if bandwidth <= 0:
+                    margins.append(-10.0)
+                    continue
+                margins.append(min(math.log(bandwidth / window[0]), math.log(window[1] / bandwidth)))
+        if best is None or min(margins) > best[1]:
+            best = (k, min(margins))
+    return best
+
+
+# The noise target's point is kept while its supply at ss stays within this share of the specification's limit,
+# since extraction took about 1 dB of noise figure on the first core and little supply.
+SUPPLY_SHARE = 0.93
+
+OVERHEAD_BRANCHES = 4  # iref's own diode, the mirror leg, the pfet mirror and the cascode bias, each at iref
+
+
+def overhead(ctx):
+    return OVERHEAD_BRANCHES * ctx.iref + ctx.band.design["detector_ua"] * 1e-6
+
+
+def tail_for_bandwidth(ctx, corner, sizes, bandwidth, ccode=None):
+    """Tail fingers, operating point, state and sizes at which the running tank has about this bandwidth."""
+    ccode = (sizes.ccode_max + 1) // 2 if ccode is None else ccode
+
+    def attempt(fingers):
+        trial = replace(sizes, dac_base_fingers=fingers, dac_lsb_fingers=1)
+        state = State(0, ccode, True)
+        point = operating_point(ctx, corner, trial, state)
+        return bandwidth_estimate(ctx, trial, state, point)[0], (fingers, point, state, trial)
+
+    low, high = 2, 1024
+    if attempt(high)[0] > bandwidth:
+        raise SizeError(f"{corner.name}: no tail brings the bandwidth down to {bandwidth / 1e6:.0f} MHz")
+    while high - low > 1:
+        middle = (low + high) // 2
+        low, high = (middle, high) if attempt(middle)[0] > bandwidth else (low, middle)
+    return attempt(low)[1]
+
+
+def noise_point(ctx, corner, sizes):
+    """Noise figure and supply at the middle of the bandwidth window, the calibrated case in outline."""
+    middle = math.sqrt(ctx.band.spec["bw_mhz_min"] * ctx.band.spec["bw_mhz_max"]) * 1e6
+    fingers, point, state, trial = tail_for_bandwidth(ctx, corner, sizes, middle)
+    frequency = resonance(ctx, trial, state, point)
+    factor, shares = noise(ctx, trial, state, point, frequency)
+    supply = sizes.m1_current + point.tail + overhead(ctx)
+    return 10 * math.log10(factor), supply, shares, point
+
+
+def choose_front(ctx, sizes):
+    """M1's fingers and current and the cell's fingers, from the noise figure and the supply at ss.
+
+    For each shape the current that meets the noise target is found, and the one with the least supply is kept. When
+    that supply is over the band's supply target, the point at the supply target is found too, and the noise point
+    is kept while its supply stays within the specification's limit.
+    """
+    ss = max(ctx.band.corners, key=lambda c: c.temp)
+    target = ctx.band.design["nf_db_target"]
+    supply_target = ctx.band.design["idd_ma_target"] * 1e-3
+    rows = []
+
+    def evaluate(cell, fingers, current):
+        trial = replace(sizes, m1_fingers=fingers, m1_current=current, m3_fingers=cell, m4_fingers=cell)
+        nf, supply, shares, point = noise_point(ctx, ss, trial)
+        rows.append(dict(cell=cell, fingers=fingers, current=current, nf_db=nf, supply=supply))
+        return nf, supply, trial
+
+    shapes = [(cell, fingers) for cell in (32, 40) for fingers in (60, 80, 100)]
+    at_noise, at_supply = [], []
+    for cell, fingers in shapes:
+        low, high = 0.8e-3, 3.0e-3
+        if evaluate(cell, fingers, high)[0] > target:
+            continue
+        for _ in range(9):
+            middle = (low + high) / 2
+            low, high = (middle, high) if evaluate(cell, fingers, middle)[0] > target else (low, middle)
+        at_noise.append(evaluate(cell, fingers, high))
+        low, high = 0.5e-3, 3.0e-3
+        for _ in range(9):
+            middle = (low + high) / 2
+            low, high = (middle, high) if evaluate(cell, fingers, middle)[1] < supply_target else (low, middle)
+        at_supply.append(evaluate(cell, fingers, low))
+    if not at_noise and not at_supply:
+        raise SizeError("no front end meets the noise target at ss within 3 mA in M1")
+    noise_best = min(at_noise, key=lambda r: r[1]) if at_noise else None
+    supply_best = min(at_supply, key=lambda r: r[0]) if at_supply else None
+    limit = ctx.band.spec["idd_ma_max"] * 1e-3
+    if noise_best and (noise_best[1] <= supply_target or noise_best[1] <= SUPPLY_SHARE * limit):
+        chosen, binding = noise_best, "noise" if noise_best[1] > supply_target else "none"
+    else:
+        chosen, binding = supply_best, "supply"
+    summary = dict(binding=binding,
+                   noise_point=dict(nf_db=noise_best[0], idd_ma=noise_best[1] * 1e3) if noise_best else {},
+                   supply_point=dict(nf_db=supply_best[0], idd_ma=supply_best[1] * 1e3) if supply_best else {})
+    return chosen[2], summary, rows
+
+
+def edge_fingers(rows, scale):
+    """Tail fingers at which the net conductance crosses zero, with the cell's G0 scaled for mismatch."""
+    fingers = np.array([r[0] for r in rows], dtype=float)
+    net = np.array([r[1] + r[2] - scale * r[2] for r in rows])
+    if not net[0] > 0 > net[-1]:
+        raise SizeError("the tail sweep does not cross the oscillation edge")
+    return float(np.interp(0.0, net[::-1], fingers[::-1]))
+
+
+def size_tail(ctx, sizes, trips):
+    """The DAC's LSB, base and width and the back-off, repeated until the back-off settles."""
+    curves, lsb, full = size_dac(ctx, sizes)
+    ff = min(ctx.band.corners, key=lambda c: c.temp)
+    edge = edge_fingers(curves[ff.name], 1 + G0_MISMATCH)
+    backoff = 6
+    for _ in range(4):
+        base = int(edge - (backoff + 2) * lsb)
+        if base < 1:
+            raise SizeError(f"the DAC's base can't leave the ff edge {backoff + 2} codes above code 0")
+        bits = max(1, math.ceil(math.log2((full - base) / lsb + 1)))
+        sizes = replace(sizes, dac_base_fingers=base, dac_lsb_fingers=lsb, dac_bits=bits, backoff=backoff)
+        found, margin = backoff_codes(ctx, sizes, trips)
+        if found == backoff:
+            break
+        backoff = found
+    sizes = replace(sizes, backoff=backoff)
+    return sizes, dict(lsb_fingers=lsb, full_scale_fingers=full, ff_edge_fingers=edge, window_margin=margin)
+
+
+# predictions
+
+@dataclass
+class Prediction:
+    corner: str
+    calibration: Calibration
+    figures: dict
+
+
+def predict(ctx, sizes, corner, table, trip, g0_scale=1.0, backoff=None):
+    calibration = calibrate(ctx, corner, sizes, table, trip, g0_scale, backoff)
+    if calibration.failed:
+        return Prediction(corner.name, calibration, {})
+    state = State(calibration.gcode, calibration.ccode, True)
+    point = operating_point(ctx, corner, sizes, state, g0_scale)
+    frequency = resonance(ctx, sizes, state, point)
+    net = network(ctx, sizes, state, point, frequency)
+    g0 = -net.cell.real
+    if net.total.real <= 0:
+        figures = dict(oscillates=1, g0_ms=g0 * 1e3, gcode=calibration.gcode, ccode=calibration.ccode,
+                       f0_mhz=frequency / 1e6, idd_ma=(sizes.m1_current + point.tail + overhead(ctx)) * 1e3)
+        return Prediction(corner.name, calibration, figures)
+    result = response(ctx, sizes, state, point)
+    factor, shares = noise(ctx, sizes, state, point, result.peak)
+    capacitance = tank_capacitance(ctx, sizes, state, point, frequency)
+    decay = 20 * math.log10(math.e) * 200e-9 * result.net / (2 * capacitance)
+    figures = dict(
+        gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6, ring_decay_db=decay,
+        nf_db=10 * math.log10(factor), idd_ma=(sizes.m1_current + point.tail + overhead(ctx)) * 1e3,
+        g0_ms=g0 * 1e3, q=result.q, gcode=calibration.gcode, ccode=calibration.ccode,
+        net_ms=result.net * 1e3, tail_ma=point.tail * 1e3, vs_v=point.vs, tank_pf=capacitance * 1e12)
+    return Prediction(corner.name, calibration, dict(figures, shares=shares))
+
+
+def failing_rows(ctx, figures):
+    spec = ctx.band.spec
+    if not figures:
+        return ["calibration"]
+    if figures.get("oscillates"):
+        return ["gain", "bandwidth", "ringing", "noise_figure"]
+    rows = []
+    if figures["gain_db"] < spec["gain_db_min"]:
+        rows.append("gain")
+    if not spec["f0_mhz_min"] <= figures["f0_mhz"] <= spec["f0_mhz_max"]:
+        rows.append("centre")
+    if not spec["bw_mhz_min"] <= figures["bw_mhz"] <= spec["bw_mhz_max"]:
+        rows.append("bandwidth")
+    if figures["ring_decay_db"] < spec["ring_decay_db_min"]:
+        rows.append("ringing")
+    if figures["nf_db"] > spec["nf_db_max"]:
+        rows.append("noise_figure")
+    if figures["idd_ma"] > spec["idd_ma_max"]:
+        rows.append("supply_current")
+    return rows
+
+
+def worst(values, key, highest=True):
+    """The corner whose figure is worst: the highest or the lowest, and the first of equals."""
+    items = list(values.items())
+    pick = max if highest else min
+    return pick(items, key=lambda item: item[1][key])[0]
+
+
+# the whole sizing
+
+def nominal_trip(ctx):
+    low, high = ctx.band.design["trip_mv"]
+    return math.sqrt(low * high) * 1e-3
+
+
+def trips(ctx):
+    return tuple(v * 1e-3 for v in ctx.band.design["trip_mv"])
+
+
+def build_table(ctx, sizes, gap):
+    tt = ctx.band.corners[0]
+    state = State(0, (sizes.ccode_max + 1) // 2, False)
+    point = operating_point(ctx, tt, sizes, state)
+    capacitance = tank_capacitance(ctx, sizes, state, point, ctx.band.centre)
+    unit = mim(ctx.values, sizes.bank_unit)
+    off = point.switch_off.cdd
+    lsb = unit - unit * off / (unit + off)
+    return count_table(ctx, capacitance, lsb, gap), capacitance, lsb
+
+
+def design(ctx):
+    band = ctx.band
+    length, spread = dac_length(ctx)
+    sizes = Sizes(m1_fingers=80, m1_current=1.4e-3, m3_fingers=32, m4_fingers=32, dac_length=length,
+                  dac_base_fingers=40, dac_lsb_fingers=2, dac_bits=6, bank_unit=2.0, bank_bits=6,
+                  bank_switch_fingers=1, fixed_cap=14.0, backoff=6)
+    sizes, _ = size_bank(ctx, sizes)
+    sizes, front, _ = choose_front(ctx, sizes)
+    sizes, bank = size_bank(ctx, sizes)
+    sizes, tail = size_tail(ctx, sizes, trips(ctx))
+
+    # the table's offset: the count sits below the calibrated gain peak by the back-off's capacitance and the pull
+    gap = 0.0
+    for _ in range(2):
+        table, capacitance, lsb = build_table(ctx, sizes, gap)
+        offsets = []
+        for corner in band.corners:
+            prediction = predict(ctx, sizes, corner, table, nominal_trip(ctx))
+            if not prediction.figures or prediction.figures.get("oscillates"):
+                raise SizeError(f"{corner.name}: the calibration fails ({prediction.calibration.failed or 'oscillates'})")
+            # the frequency that a count at the final ccode would see
+            final = sweep(ctx, corner, sizes, prediction.calibration.ccode)
+            fall = falls_at(final, nominal_trip(ctx))
+            counted = final.frequencies[fall + 1] * (1 - PULL[0])
+            offsets.append(1 - counted / (prediction.figures["f0_mhz"] * 1e6))
+        gap = float(np.mean(offsets))
+    table, capacitance, lsb = build_table(ctx, sizes, gap)
+    return sizes, dict(front=front, bank=bank, tail=tail, dac_spread=spread, gap=gap, offsets=offsets,
+                       table=table, table_capacitance=capacitance, table_lsb=lsb)
+
+
+def predictions(ctx, sizes, table):
+    found = {}
+    for corner in ctx.band.corners:
+        found[corner.name] = predict(ctx, sizes, corner, table, nominal_trip(ctx))
+    spread = {}
+    for corner in ctx.band.corners:
+        cases = []
+        for trip in trips(ctx):
+            for scale in (1 - G0_MISMATCH, 1 + G0_MISMATCH):
+                cases.append(predict(ctx, sizes, corner, table, trip, scale).figures)
+        spread[corner.name] = cases
+    return found, spread
+
+
+def fault_predictions(ctx, sizes, table):
+    """What each planted fault of the specification should do at each corner."""
+    faults = {
+        "m3_half_width": (replace(sizes, m3_fingers=sizes.m3_fingers // 2), None),
+        "msb_open": (replace(sizes, open_bits=(sizes.bank_bits - 1,)), None),
+        "backoff_skipped": (sizes, 0),
+    }
+    found = {}
+    for name, (trial, backoff) in faults.items():
+        found[name] = {}
+        for corner in ctx.band.corners:
+            prediction = predict(ctx, trial, corner, table, nominal_trip(ctx), backoff=backoff)
+            found[name][corner.name] = dict(fails=failing_rows(ctx, prediction.figures),
+                                            **{k: v for k, v in prediction.figures.items() if k != "shares"})
+    return found
+
+
+def allocation(ctx, sizes, found, spread, details):
+    """The centre's 1%, item by item, in percent of the centre, and the model's own worst centre error beside it."""
+    centre = ctx.band.centre
+    lsb_steps = []
+    for corner in ctx.band.corners:
+        figures = found[corner.name].figures
+        state = State(figures["gcode"], figures["ccode"], True)
+        here = resonance(ctx, sizes, state, operating_point(ctx, corner, sizes, state))
+        nearby = State(figures["gcode"], min(figures["ccode"] + 1, sizes.ccode_max), True)
+        there = resonance(ctx, sizes, nearby, operating_point(ctx, corner, sizes, nearby))
+        lsb_steps.append(abs(here - there) / centre)
+    counts = ctx.band.design["count_window_us"] * 1e-6 * centre
+    offsets = details["offsets"]
+    items = {
+        "bank_rounding": 100 * max(lsb_steps) / 2,
+        "count_resolution": 100 / counts,
+        "table_backoff_and_steering": 100 * (max(offsets) - min(offsets)) / 2,
+        "large_signal_pull": 100 * PULL[1],
+    }
+    items["total"] = sum(items.values())
+    centres = [f["f0_mhz"] * 1e6 for cases in spread.values() for f in cases if f and "f0_mhz" in f]
+    centres += [p.figures["f0_mhz"] * 1e6 for p in found.values()]
+    items["modelled_worst"] = 100 * max(abs(f / centre - 1) for f in centres)
+    return items
+
+
+def steering(ctx, sizes, found):
+    """Centre and G0 with det_en high (M2 off, steering on) against low, at the calibrated codes."""
+    rows = {}
+    for corner in ctx.band.corners:
+        figures = found[corner.name].figures
+        values = {}
+        for running in (False, True):
+            state = State(figures["gcode"], figures["ccode"], running)
+            point = operating_point(ctx, corner, sizes, state)
+            frequency = resonance(ctx, sizes, state, point)
+            net = network(ctx, sizes, state, point, frequency)
+            values[running] = (frequency, -net.cell.real, point.tank)
+        rows[corner.name] = dict(
+            centre_shift_percent=100 * (values[True][0] / values[False][0] - 1),
+            g0_shift_ms=1e3 * (values[True][1] - values[False][1]),
+            tank_dc_shift_mv=1e3 * (values[True][2] - values[False][2]))
+    return rows
+
+
+def window_codes(ctx, sizes, ccodes):
+    """Codes whose running bandwidth lies inside the window, at each corner's calibrated ccode."""
+    low, high = ctx.band.spec["bw_mhz_min"] * 1e6, ctx.band.spec["bw_mhz_max"] * 1e6
+    found = {}
+    for corner in ctx.band.corners:
+        inside = 0
+        for gcode in range(sizes.gcode_max + 1):
+            state = State(gcode, ccodes[corner.name], True)
+            bandwidth, _ = bandwidth_estimate(ctx, sizes, state, operating_point(ctx, corner, sizes, state))
+            inside += low <= bandwidth <= high
+        found[corner.name] = inside
+    return found
+
+
+def trip_shifts(ctx, sizes, ccodes):
+    """Codes by which det falls above the highest stable code, at each corner and each end of the trip range."""
+    found = {}
+    for corner in ctx.band.corners:
+        edge = sweep(ctx, corner, sizes, ccodes[corner.name])
+        found[corner.name] = {f"at_{round(trip * 1e3):d}_mv": falls_at(edge, trip) - stable_edge(edge)
+                              for trip in trips(ctx)}
+    return found
+
+
+def supply_drift(ctx, sizes, found, change=0.05):
+    """Running bandwidth at the calibrated codes with vdd moved by the fraction given, both ways."""
+    rows = {}
+    for corner in ctx.band.corners:
+        figures = found[corner.name].figures
+        row = {}
+        for sign, name in ((-1, "lower"), (1, "higher")):
+            moved = replace(corner, vdd=round(corner.vdd * (1 + sign * change), 3))
+            state = State(figures["gcode"], figures["ccode"], True)
+            bandwidth, _ = bandwidth_estimate(ctx, sizes, state, operating_point(ctx, moved, sizes, state))
+            row[f"bw_mhz_vdd_{name}"] = bandwidth / 1e6
+        rows[corner.name] = row
+    return rows
+
+
+def drift(ctx, sizes, found):
+    """Temperature change after calibration that keeps the bandwidth in its window and the tank stable, both ways.
+
+    The spiral's loss follows the kit's sheet resistance. The cell's G0 at a fixed tail is taken to fall by
+    G0_TEMPERATURE of itself a kelvin, from the second review's run of the first cell; the tables hold no other
+    temperature. A tail reference that rises with absolute temperature raises G0 by about
+    G0_CURRENT_EXPONENT times its own rise.
+    """
+    window = (ctx.band.spec["bw_mhz_min"], ctx.band.spec["bw_mhz_max"])
+    found_windows = {}
+    for ptat in (False, True):
+        rows = {}
+        for corner in ctx.band.corners:
+            figures = found[corner.name].figures
+            state = State(figures["gcode"], figures["ccode"], True)
+            point = operating_point(ctx, corner, sizes, state)
+            frequency = resonance(ctx, sizes, state, point)
+            net = network(ctx, sizes, state, point, frequency)
+            capacitance = tank_capacitance(ctx, sizes, state, point, frequency)
+            g0 = -net.cell.real
+            rest = net.total.real + g0
+            spiral_now = net.spiral.real
+
+            def bandwidth(delta):
+                moved = replace(corner, temp=corner.temp + delta)
+                loss = spiral_module.series_loss(ctx.coil, ctx.stack, moved.res, moved.temp, frequency).total
+                loss += ctx.wiring(moved, "tank_track")
+                inductance = spiral_module.crols_inductance(ctx.coil)
+                spiral_then = (1 / (loss + 2j * math.pi * frequency * inductance)).real
+                scale = 1 - G0_TEMPERATURE * delta
+                if ptat:
+                    scale *= (1 + delta / (corner.temp + KELVIN)) ** G0_CURRENT_EXPONENT
+                return (rest - spiral_now + spiral_then - g0 * scale) / (2 * math.pi * capacitance) / 1e6
+
+            def limit(direction):
+                for step in range(1, 401):
+                    value = bandwidth(direction * step * 0.5)
+                    if not window[0] <= value <= window[1]:
+                        return direction * (step - 1) * 0.5
+                return direction * 200.0
+            rows[corner.name] = dict(cooler_k=limit(-1), warmer_k=limit(1))
+        found_windows["ptat_tail" if ptat else "fixed_tail"] = rows
+    return found_windows
+
+
+# G0 of the cell at a fixed tail against temperature, from the second review's case 1 (3.82 mS at 85 C, 4.87 mS
+# at -40 C), relative to their mean; and against the tail, for the drift window
+G0_TEMPERATURE = (4.87 - 3.82) / 125 / ((4.87 + 3.82) / 2)
+G0_CURRENT_EXPONENT = 0.75
+
+
+def settling(ctx, sizes):
+    """Time for the steering move's ring to fall below SETTLED, with the steering ramped over 1 ns."""
+    ramp = 1e-9
+    found = {}
+    for corner in ctx.band.corners:
+        state = State(0, (sizes.ccode_max + 1) // 2, False)
+        point = operating_point(ctx, corner, sizes, state)
+        frequency = resonance(ctx, sizes, state, point)
+        net = network(ctx, sizes, state, point, frequency).total.real
+        capacitance = tank_capacitance(ctx, sizes, state, point, frequency)
+        fast = 0.1e-9
+        phase = math.pi * frequency
+        kick = STEER_KICK * abs(math.sin(phase * ramp) / (phase * ramp)) / abs(math.sin(phase * fast) / (phase * fast))
+        tau = 2 * capacitance / net
+        found[corner.name] = dict(kick_mv=kick * 1e3, tau_ns=tau * 1e9,
+                                  settle_ns=max(0.0, tau * math.log(kick / SETTLED)) * 1e9)
+    return found
+
+
+def dwell(ctx, sizes, found, trip):
+    """The hold of each code: time for the oscillation one code past the edge to grow from 1 mV to the trip."""
+    longest = 0.0
+    for corner in ctx.band.corners:
+        figures = found[corner.name].figures
+        state = State(min(figures["gcode"] + sizes.backoff + 1, sizes.gcode_max), figures["ccode"], False)
+        point = operating_point(ctx, corner, sizes, state)
+        frequency = resonance(ctx, sizes, state, point)
+        net = network(ctx, sizes, state, point, frequency).total.real
+        capacitance = tank_capacitance(ctx, sizes, state, point, frequency)
+        if net < 0:
+            longest = max(longest, math.log(trip / 1e-3) * 2 * capacitance / -net)
+    return longest
+
+
+# design.toml
+
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, float):
+        return f"{value:.6g}"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_value(v) for v in value) + "]"
+    return str(value)
+
+
+def _tables(prefix, data, lines):
+    plain = {k: v for k, v in data.items() if not isinstance(v, dict)}
+    if plain:
+        lines += ["", f"[{prefix}]"] + [f"{k} = {_value(v)}" for k, v in plain.items()]
+    for key, value in data.items():
+        if isinstance(value, dict):
+            _tables(f"{prefix}.{key}", value, lines)
+
+
+def render(command, sections):
+    lines = [f"# generated by: {command}; do not edit"]
+    for name, data in sections.items():
+        _tables(name, data, lines)
+    return "\n".join(lines) + "\n"
+
+
+def results(ctx):
+    """Everything that design.toml holds, as nested dicts."""
+    sizes, details = design(ctx)
+    table = details["table"]
+    found, spread = predictions(ctx, sizes, table)
+    faults = fault_predictions(ctx, sizes, table)
+    centre = allocation(ctx, sizes, found, spread, details)
+    windows = drift(ctx, sizes, found)
+    settle = settling(ctx, sizes)
+    hold = dwell(ctx, sizes, found, max(trips(ctx)))
+    ccodes = {name: p.figures["ccode"] for name, p in found.items()}
+    iref = ctx.iref
+    unit = mim(ctx.values, sizes.bank_unit)
+    coil = ctx.coil
+    sections = {
+        "band": dict(name=ctx.band.name, centre_mhz=ctx.band.centre / 1e6, kit=ctx.band.kit),
+        "spiral": dict(turns=float(coil.turns), width_um=coil.width, spacing_um=coil.spacing, outer_um=coil.outer,
+                       inductance_nh=spiral_module.crols_inductance(coil) * 1e9),
+        "m1": dict(fingers=sizes.m1_fingers, finger_um=FINGER, length_um=SHORT, current_ma=sizes.m1_current * 1e3,
+                   gate="poly strapped at both ends of every finger", drain_v=M1_VDS),
+        "m2": dict(fingers=sizes.m1_fingers, finger_um=FINGER, length_um=SHORT, role="cascode"),
+        "m2s": dict(fingers=sizes.m1_fingers, finger_um=FINGER, length_um=SHORT, role="steering cascode, on while det_en is high"),
+        "m3": dict(fingers=sizes.m3_fingers, finger_um=FINGER, length_um=SHORT),
+        "m4": dict(fingers=sizes.m4_fingers, finger_um=FINGER, length_um=SHORT, gate_r_kohm=M4_GATE_R / 1e3,
+                   gate_c_pf=M4_GATE_C * 1e12),
+        "dac": dict(length_um=sizes.dac_length, finger_um=FINGER, reference_fingers=sizes.dac_reference_fingers,
+                    base_fingers=sizes.dac_base_fingers, lsb_fingers=sizes.dac_lsb_fingers, bits=sizes.dac_bits,
+                    base_ua=iref * sizes.dac_base_fingers / sizes.dac_reference_fingers * 1e6,
+                    lsb_ua=iref * sizes.dac_lsb_fingers / sizes.dac_reference_fingers * 1e6,
+                    full_scale_needed_fingers=details["tail"]["full_scale_fingers"],
+                    ff_edge_fingers=details["tail"]["ff_edge_fingers"], corner_spread=details["dac_spread"]),
+        "bank": dict(unit_um=sizes.bank_unit, unit_ff=unit * 1e15, bits=sizes.bank_bits,
+                     switch_fingers=sizes.bank_switch_fingers, lsb_ff=details["bank"]["lsb_ff"],
+                     lsb_bound_ff=details["bank"]["lsb_bound_ff"], fixed_um=sizes.fixed_cap,
+                     fixed_pf=mim(ctx.values, sizes.fixed_cap) * 1e12, needs_ff=details["bank"]["needs_ff"]),
+        "calibration": dict(backoff=sizes.backoff, trip_mv=list(ctx.band.design["trip_mv"]),
+                            count_window_us=ctx.band.design["count_window_us"], dwell_ns=hold * 1e9,
+                            count_offset=details["gap"],
+                            table=dict(first_count=min(table), steps=[table[k] for k in sorted(table)])),
+        "front_choice": details["front"],
+        "wiring_ohm": dict(WIRING),
+        "allocation_percent": centre,
+        "drift_k": windows,
+        "drift_supply": supply_drift(ctx, sizes, found),
+        "steering": steering(ctx, sizes, found),
+        "window_codes": window_codes(ctx, sizes, ccodes),
+        "trip_shift_codes": trip_shifts(ctx, sizes, ccodes),
+        "settling": settle,
+        "predicted": {},
+        "spread": {},
+        "faults": faults,
+    }
+    for name, prediction in found.items():
+        figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
+        sections["predicted"][name] = dict(figures, fails=failing_rows(ctx, prediction.figures))
+        sections["noise_shares"] = sections.get("noise_shares", {})
+        sections["noise_shares"][name] = prediction.figures.get("shares", {})
+    predicted = {name: p.figures for name, p in found.items()}
+    sections["worst"] = dict(
+        gain=worst(predicted, "gain_db", highest=False), bandwidth_low=worst(predicted, "bw_mhz", highest=False),
+        bandwidth_high=worst(predicted, "bw_mhz"), noise_figure=worst(predicted, "nf_db"),
+        supply_current=worst(predicted, "idd_ma"))
+    for name, cases in spread.items():
+        good = [c for c in cases if c and "bw_mhz" in c]
+        sections["spread"][name] = dict(
+            cases=len(cases), stable=len(good),
+            bw_mhz_min=min(c["bw_mhz"] for c in good), bw_mhz_max=max(c["bw_mhz"] for c in good),
+            f0_mhz_min=min(c["f0_mhz"] for c in good), f0_mhz_max=max(c["f0_mhz"] for c in good),
+            gain_db_min=min(c["gain_db"] for c in good))
+    return sizes, sections
+
+
+def unmet(ctx, sections):
+    """The limits that the predictions miss, each with its corner and figure."""
+    names = {"gain": "gain_db_min", "centre": "f0_mhz_min/max", "bandwidth": "bw_mhz_min/max",
+             "ringing": "ring_decay_db_min", "noise_figure": "nf_db_max", "supply_current": "idd_ma_max",
+             "calibration": "the calibration"}
+    found = []
+    for corner, figures in sections["predicted"].items():
+        for row in figures["fails"]:
+            found.append(f"{names[row]} at {corner}")
+    return found
+
+
+def main(args):
+    try:
+        ctx = context(args.band, args.tables, args.kit_values)
+        problems = band_against_limits(ctx.band) if args.band == spiral_module.DEFAULT_BAND else []
+        if problems:
+            raise SizeError(f"{args.band} disagrees with {ctx.band.limits}: " + "; ".join(problems))
+        sizes, sections = results(ctx)
+        missed = unmet(ctx, sections)
+        if missed:
+            raise SizeError("the band can't be met: " + ", ".join(missed))
+    except (SizeError, corners_module.CornerError) as error:
+        print(f"qtank size: {error}", file=sys.stderr)
+        return 2
+    command = shlex.join(["qtank", *args.argv])
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(render(command, sections))
+    print(f"qtank size: {args.out}")
+    for name, figures in sections["predicted"].items():
+        if "gain_db" in figures:
+            print(f"  {name}: gain {figures['gain_db']:.1f} dB, f0 {figures['f0_mhz']:.1f} MHz, bw {figures['bw_mhz']:.1f} MHz, "
+                  f"nf {figures['nf_db']:.2f} dB, idd {figures['idd_ma']:.2f} mA, gcode {figures['gcode']}, ccode {figures['ccode']}")
+        else:
+            print(f"  {name}: calibration fails")
+    return 0

@@ -2,7 +2,7 @@
 
 qtank sizes a Q-enhanced LC bandpass stage for one band of a wake-up receiver front end on sky130. bpa_1g9 is the first stage it sizes, centred on 1.9 GHz: a cascode input pair drives an on-chip spiral tank, and a negative-conductance cell across the tank makes up for the spiral's loss. A current DAC, a switched MIM bank, an amplitude detector and a calibration controller will set the stage's Q and centre after power-up.
 
-This is the first form of the core, sized by hand. It holds the input pair, the negative-conductance cell with a fixed tail and the bias. Of qtank's steps, the kit values (`qtank kit`), the gm/ID tables (`qtank tables`, docs/tables.md) and the spiral with its bench model (`qtank spiral`, docs/spiral.md) are built. The other sizing steps, the calibration parts and the spiral cell are not built yet, and signoff/pending lists every part of the specification that is still open.
+This is the first form of the core, sized by hand. It holds the input pair, the negative-conductance cell with a fixed tail and the bias. Of qtank's steps, the kit values (`qtank kit`), the gm/ID tables (`qtank tables`, docs/tables.md), the spiral with its bench model (`qtank spiral`, docs/spiral.md) and the sizing of the whole stage (`qtank size`, docs/sizing.md) are built. The sized stage is not drawn yet: the generated netlist and layout, the calibration parts and the spiral cell are not built, and signoff/pending lists every part of the specification that is still open.
 
 ## Pins of bpa_1g9_core
 
@@ -17,20 +17,20 @@ The spiral is not part of the core. It sits between `tank` and `vdd`, and benche
 
 ## Use
 
-    make         # reads the kit values, sizes the spiral, builds the gm/ID tables and the layout, and signs off bpa_1g9
-    make test    # sets up a Python environment, writes the kit values and the spiral, builds the tables and layout, runs the tests and the whole signoff run
+    make         # reads the kit values, sizes the spiral, builds the gm/ID tables, sizes the stage, builds the layout and signs off bpa_1g9
+    make test    # sets up a Python environment, writes the kit values, the spiral and the sizing, builds the tables and layout, runs the tests and the whole signoff run
 
 Both commands do their own set-up on a fresh machine. They need the sky130A kit under $PDK_ROOT (default /opt/pdk), ngspice 45, Magic, Netgen, KLayout, Python 3.11 and `signoff`, the sign-off command installed on the machine. The Python environment in .venv takes numpy, scipy and matplotlib, and pytest and pygmid for the tests, from PyPI. `signoff run signoff/bpa_1g9.toml` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends SIGNOFF OPEN at best.
 
-Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and the bench model), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-check` (the bench model in ngspice at each corner against the tool's figures), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
+Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and the bench model), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-check` (the bench model in ngspice at each corner against the tool's figures), `make size` (design/bpa_1g9/design.toml), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| qtank/ | the Python package; kit.py reads the kit values, tables.py builds and reads the gm/ID tables, spiral.py sizes and models the spiral |
+| qtank/ | the Python package; kit.py reads the kit values, tables.py builds and reads the gm/ID tables, spiral.py sizes and models the spiral, size.py sizes the stage |
 | bands/ | band files; bpa_1g9.toml is the default |
-| design/ | the kit values (design/kit, generated), and for bpa_1g9 the core's schematic and the spiral's geometry and figures (spiral.toml, generated) |
+| design/ | the kit values (design/kit, generated), and for bpa_1g9 the first core's schematic, the spiral's geometry and figures (spiral.toml, generated) and the sizing with its predictions (design.toml, generated) |
 | layout/ | the Magic Tcl script that draws the core |
 | benches/ | ngspice decks, the generated spiral model in benches/models, the review studies |
 | signoff/ | signoff's configuration, the locked limits copy and the pending list |

@@ -14,7 +14,7 @@ Both generated files are committed, with the generating command in their first l
 
 ## Kit values
 
-`qtank kit` reads 72 values. Nothing is typed in. A missing kit file or a garbled line stops it with the file and line, and an unknown kit name with the kit and PDK_ROOT.
+`qtank kit` reads 79 values. Nothing is typed in. A missing kit file or a garbled line stops it with the file and line, and an unknown kit name with the kit and PDK_ROOT.
 
 Two files give some quantities differently, and both are kept:
 

@@ -15,7 +15,7 @@ Each corner is one ngspice process with one thread, in its own folder under buil
 | L | 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2 and 3 um |
 | VGS | 0 to 1.8 V in 25 mV steps |
 | VDS | 0 to 0.2 V in 25 mV steps, then to 1.8 V in 50 mV steps |
-| VSB | 0 to 1.2 V in 100 mV steps |
+| VSB | 0 to 1.6 V in 100 mV steps |
 | Finger width | 4 um, nf = 1, for both devices |
 
 The pfet's VGS, VDS and VSB are magnitudes. Only 4 um fingers are held, the width that the layout draws for M1 to M5. Narrow fingers have a higher threshold (the first core's 1.35 um reference diode runs 16% below the density of a 4 um finger at the same VGS), so the sizing must never carry a density across widths. The first core's bias devices (nfet of 1.35 and 0.42 um, pfet of 2 um) are not in the tables. A sizing that draws another width adds it to `WIDTHS` in qtank/tables.py, which adds one instance per length to each corner's deck.
@@ -38,7 +38,7 @@ The tables use the names and signs of the gm/ID starter kit. Every current, cond
 
 ngspice's operating-point cgg is the intrinsic part alone and leaves out the overlap and fringe capacitance that the model adds as cgso, cgdo and cgbo, so the tables add them. At M1's bias (L = 0.15 um) the operating-point cgg alone is 40.6% below the gate capacitance that an AC run measures.
 
-Each point of a coarser sub-grid gets one `.noise` run at 1 Hz and 10 Hz. The sub-grid has VGS in 50 mV steps, VDS at 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V, and VSB at 0, 0.3, 0.6, 0.9 and 1.2 V. All instances share one output, a current-controlled source that senses both drain supplies, and ngspice gives each generator's part of it separately. STH is then carried onto the whole grid as its ratio to 4kT (gm + gds), and SFL as its ratio to ID squared, both interpolated in their logarithm with scipy. EF is one number for each instance, as BSIM4 defines it, and the build refuses a sweep in which it varies by more than 0.02.
+Each point of a coarser sub-grid gets one `.noise` run at 1 Hz and 10 Hz. The sub-grid has VGS in 50 mV steps, VDS at 0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5 and 1.8 V, and VSB at 0, 0.3, 0.6, 0.9, 1.2 and 1.6 V. All instances share one output, a current-controlled source that senses both drain supplies, and ngspice gives each generator's part of it separately. STH is then carried onto the whole grid as its ratio to 4kT (gm + gds), and SFL as its ratio to ID squared, both interpolated in their logarithm with scipy. EF is one number for each instance, as BSIM4 defines it, and the build refuses a sweep in which it varies by more than 0.02.
 
 ## Format and lookup
 
@@ -94,9 +94,11 @@ These figures were read from the tables of the timing run at VDS 0.9 V and VSB 0
 
 ## Build time
 
-The timing run was `taskset -c 0,1 make tables-timing` (`qtank tables --jobs 2 --op-slice`), started at 05:32 UTC on 2026-12-24 from an empty build/tables and held to two cores of this 8-core machine with nothing else running. It built the three corners in 53.9 s (ngspice 21.3 s at tt, 23.9 s at ss and 20.8 s at ff, two at a time), against a budget of 3 minutes on 2 cores. An earlier run of the same command, 14 minutes before and with the code as it stood then, took 65.0 s, which shows the spread between runs.
+The timing run was `taskset -c 0,1 make tables-timing` (`qtank tables --jobs 2 --op-slice`), started at 06:43 UTC on 2026-12-24 from an empty build/tables and held to two cores of this 8-core machine with nothing else running. It built the three corners in 73.8 s (ngspice 26.8 s at tt, 31.9 s at ss and 30.5 s at ff, two at a time), against a budget of 3 minutes on 2 cores. The grid then reached a VSB of 1.6 V. Two earlier runs with VSB up to 1.2 V took 53.9 s and 65.0 s, which shows both the cost of the wider grid and the spread between runs.
 
-In the same run, the VGS and VDS axes of one 4 um nfet at tt and VSB 0 were stepped one operating point at a time with alter and op, as the gm/ID starter kit's ngspice decks do, printing the same 16 parameters at each point. ngspice's own timing gave 0.33 ms a point after the netlist had loaded (0.46 ms in the earlier run). Scaled to the 778180 points of one corner's grid, that is 4.2 minutes a corner, or 13 minutes for the three corners on one core, before any noise run, against under 25 s a corner for the nested sweeps with the noise included.
+In the same run, the VGS and VDS axes of one 4 um nfet at tt and VSB 0 were stepped one operating point at a time with alter and op, as the gm/ID starter kit's ngspice decks do, printing the same 16 parameters at each point. ngspice's own timing gave 0.43 ms a point after the netlist had loaded (0.33 and 0.46 ms in the earlier runs). Scaled to the 1017620 points of one corner's grid, that is 7.2 minutes a corner, or 22 minutes for the three corners on one core, before any noise run, against under 35 s a corner for the nested sweeps with the noise included.
+
+The VSB axis reaches 1.6 V because the cell's source sits above 1.2 V at ff with a small tail. The sizing reads the cell there (docs/sizing.md).
 
 ## Misses
 

@@ -54,6 +54,7 @@ WIRING = {
     "m1_source": 1.0,
     "m1_gate": 2.0,
     "tank_track": 0.3,
+    "vdd_return": 0.3,
     "cell_source": 0.5,
 }
 
@@ -443,7 +444,7 @@ def network(ctx, sizes, state, point, frequency):
     omega = 2 * math.pi * frequency
 
     loss = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
-    loss += ctx.wiring(corner, "tank_track")
+    loss += ctx.wiring(corner, "tank_track") + ctx.wiring(corner, "vdd_return")
     shunt = spiral_module.capacitances(ctx.coil, ctx.stack, corner.cap)
     inductance = spiral_module.crols_inductance(ctx.coil)
     y_spiral = 1 / (loss + 1j * omega * inductance) + 1j * omega * (shunt.port1 + shunt.feedthrough)
@@ -1253,7 +1254,7 @@ def drift(ctx, sizes, found):
             def bandwidth(delta):
                 moved = replace(corner, temp=corner.temp + delta)
                 loss = spiral_module.series_loss(ctx.coil, ctx.stack, moved.res, moved.temp, frequency).total
-                loss += ctx.wiring(moved, "tank_track")
+                loss += ctx.wiring(moved, "tank_track") + ctx.wiring(moved, "vdd_return")
                 inductance = spiral_module.crols_inductance(ctx.coil)
                 spiral_then = (1 / (loss + 2j * math.pi * frequency * inductance)).real
                 scale = 1 - G0_TEMPERATURE * delta

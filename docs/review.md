@@ -8,17 +8,17 @@ Each finding of the design review of the first plan is listed with the test or r
 | R2 | The spiral model did not follow the corner | Covered. spiral_1g9_model, which `qtank spiral` writes, takes its series loss through the kit's res_generic_m5 and _m4. tests/test_spiral_bench.py holds the bench's tank loss at ss and ff within 2% of the tool's corner figures, and a planted copy with fixed resistors (tests/faults/spiral_fixed_loss.patch) fails that bound (docs/spiral.md). |
 | R3 | Calibrated codes did not reach the later analyses | Not yet. The cal command bench of two decks comes with step 6 (plan:bench_cal). |
 | R4 | The spiral's lvs and pex could never close | Not yet. The spiral cell on rm5 and rm4 comes with step 7 (plan:spiral_cell). |
-| R5 | The back-off fault cannot fail at ff alone | Predicted. design.toml's [faults.backoff_skipped] has the tank oscillating at tt and ff and ss at 14 MHz, so the fault fails at every corner, as this finding expected. The fault and the per-corner check come with step 8 (plan:fault_backoff_skipped, plan:fault_corner_check). |
+| R5 | The back-off fault cannot fail at ff alone | Predicted. design.toml's [faults.backoff_skipped] has the tank oscillating at ff, tt at 3 MHz (bandwidth and ringing fail) and ss at 11.6 MHz, so the fault fails at every corner, as this finding expected. The fault and the per-corner check come with step 8 (plan:fault_backoff_skipped, plan:fault_corner_check). |
 | R6 | The DAC's range was sized to the wrong ends | Covered in the sizing. The full scale trips ss with 40% to spare over its highest loss and the G0 allowance, and the base leaves the ff edge k + 2 codes above 0 (tests/test_size.py::test_dac_meets_its_ends). The DAC's circuit, its clamp and flags come with steps 5 and 6 (plan:dac). |
-| R7 | The detector trips several codes late | Covered in the sizing. The model walks down to the code at which det falls, and design.toml gives the shift above the stable edge at both ends of the 40 to 80 mV trip range (0 to 5 codes), which k and the base include. The detector comes with step 6 (plan:detector). |
+| R7 | The detector trips several codes late | Covered in the sizing. The model walks down to the code at which det falls, and design.toml gives the shift above the stable edge at both ends of the 40 to 80 mV trip range (1 to 5 codes), which k and the base include. The detector comes with step 6 (plan:detector). |
 | R8 | The MSB fault may void its own run | Not yet. The fault is run as soon as the bank is drawn, in step 7 (plan:fault_msb_open). |
 | R9 | The CI time rested on an unmeasured run | Covered. `make budget` timed a 1 us transient of the extracted core, and docs/budget.md corrects the cal-run estimate from it. The cal run's own count bound comes with the cal bench. |
-| R10 | The centre's 1% had no allocation | Covered in the sizing. design.toml's [allocation_percent] splits the 1% into bank rounding, count resolution, the table's residual and the pull, 0.55% in all, beside the model's worst error of 0.36% (tests/test_size.py::test_bank_lsb_and_allocation). The cal bench that measures the centre comes with step 6. |
-| R11 | The M3 fault sits on the bandwidth edge | Predicted, and listed as a miss. design.toml's [faults.m3_half_width] has the calibration making up for the half-width M3 at every corner (80 to 115 MHz), so the fault shows nowhere. The DAC keeps its margin. The fault run comes with step 8 (plan:fault_m3_half_width). |
+| R10 | The centre's 1% had no allocation | Covered in the sizing. design.toml's [allocation_percent] splits the 1% into bank rounding, count resolution, the table's residual and the pull, 0.57% in all, beside the model's worst error of 0.34% (tests/test_size.py::test_bank_lsb_and_allocation). The cal bench that measures the centre comes with step 6. |
+| R11 | The M3 fault sits on the bandwidth edge | Predicted, and listed as a miss. design.toml's [faults.m3_half_width] has the calibration making up for the half-width M3 at every corner (83 to 115 MHz), so the fault shows nowhere. The DAC keeps its margin. The fault run comes with step 8 (plan:fault_m3_half_width). |
 | R12 | A swap of gm3 and gm4 was invisible | Not yet. The gzero bench with unequal M3 and M4 comes with step 5 (plan:bench_gzero). |
 | R13 | The noise figure read low at hot corners | Not yet. The noiseless source with 4kT0R added by hand comes with the cal bench in step 6. |
 | R14 | M4's gate bias was not given | Covered for the bias. M4's gate is tied to vdd in the schematic, where the tank sits at DC through the spiral, and signoff's lvs holds the layout to it. The gzero bench, whose AC source carries vdd as its DC level, comes with step 5 (plan:bench_gzero). |
-| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth); tests/test_size.py::test_worst_corner_in_both_orders checks the choice. |
+| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth). tests/test_size.py::test_worst_corner_in_both_orders checks the choice. |
 
 ## Findings from measuring the first core
 
@@ -26,10 +26,10 @@ The design review also lists eight findings measured on the first core (F1 to F8
 
 | ID | Finding | Covered by |
 |---|---|---|
-| F1 | The noise figure binds at ss | Covered in the sizing. M1 and the cell are chosen at ss for the noise figure, with the gate resistance as drawn (both ends strapped), the tail's, the cell's and the spiral's noise and a 50 ohm source at 290 K. 5.5 dB needs 2.89 mA and 2.4 mA gives 6.25 dB, so the supply binds; the design predicts 6.18 dB at 2.30 mA (docs/sizing.md). The noise figure itself comes with the cal bench of step 6. |
-| F2 | M4's gate on vdd unbalances the cell | Covered in the sizing. M4's gate takes the tank's DC level through 100 kohm and 2 pF in the model, and design.toml's [steering] gives the centre and G0 shifts between det_en high and low (-0.45 to -0.55%, under 6 uS). The schematic still ties M4's gate to vdd until step 5 (plan:netlists, plan:bench_gzero). |
-| F3 | The G0 formula reads high | Covered in the sizing. G0 comes from the cell's admittance with its capacitances and output conductances at the centre; tests/test_size.py::test_g0_by_hand holds it between 0.7 and 1.05 of gm3 gm4 / (gm3 + gm4). The check against the gzero bench at each corner comes with step 5. |
-| F4 | The AC centre sits above the oscillation frequency | Covered in the sizing. The count-to-code table carries the mean offset between the count and the calibrated peak (0.82%), and the pull's spread is allocated (docs/sizing.md). The cal bench that shows what is left comes with step 6 (plan:bench_cal). |
+| F1 | The noise figure binds at ss | Covered in the sizing. M1 and the cell are chosen at ss for the noise figure, with the gate resistance as drawn (both ends strapped), the tail's, the cell's and the spiral's noise and a 50 ohm source at 290 K. 5.5 dB needs 2.95 mA and 2.4 mA gives 6.34 dB, so the supply binds. The design predicts 6.28 dB at 2.30 mA (docs/sizing.md). The noise figure itself comes with the cal bench of step 6. |
+| F2 | M4's gate on vdd unbalances the cell | Covered in the sizing. M4's gate takes the tank's DC level through 100 kohm and 2 pF in the model, and design.toml's [steering] gives the centre and G0 shifts between det_en high and low (-0.45 to -0.55%, under 7 uS). The schematic still ties M4's gate to vdd until step 5 (plan:netlists, plan:bench_gzero). |
+| F3 | The G0 formula reads high | Covered in the sizing. G0 comes from the cell's admittance with its capacitances and output conductances at the centre. tests/test_size.py::test_g0_by_hand holds it between 0.7 and 1.05 of gm3 gm4 / (gm3 + gm4). The check against the gzero bench at each corner comes with step 5. |
+| F4 | The AC centre sits above the oscillation frequency | Covered in the sizing. The count-to-code table carries the mean offset between the count and the calibrated peak (0.84%), and the pull's spread is allocated (docs/sizing.md). The cal bench that shows what is left comes with step 6 (plan:bench_cal). |
 | F5 | Short-L tail mirrors follow the corner | Covered in the sizing. The DAC's legs are 2 um long, chosen from the tables as the length that follows the reference most closely (1.3% over the corners), and the model takes their current at the drain voltage of `s`. The DAC's circuit comes with step 5 (plan:dac). |
 | F6 | The extracted netlist decides CI's time, and merging needs `mult` | Not yet. The project's reduced RC extraction, with merged fingers that carry both `m` and `mult`, comes with step 7 (plan:budget_cal_run). |
 | F7 | The layout cannot be regenerated and hides loss and noise | Covered in the sizing. design.toml gives the layout limits for the wiring and tap resistances, and the predictions count them at those limits, scaled for each corner's metal. `qtank layout`, which draws the core from design.toml, comes with step 5. |
@@ -52,7 +52,7 @@ A second reading of the plan raised four cases. We ran the shortest simulation t
 
 | Case | What we found | Rule for the part |
 |---|---|---|
-| 1. Cooling after calibration | With the tail current held, G0 of the cell rose from 3.82 to 4.87 mS between 85 C and -40 C (temperature_margin.sp), while the spiral's parallel loss from the kit's met5 coefficients fell from 3.66 to 2.31 mS. The net conductance moves by 2.4 mS, and by 1.3 mS from 27 C, against a 0.9 mS back-off. | The controller needs a recalibration request, with the temperature and supply drift that calls for it derived from the back-off, and a bench that calibrates at one end of the drift and measures at the other. The sizing now gives the window (design.toml's [drift_k]): with a fixed tail 32 K cooler at ss, with a PTAT tail 71.5 K. |
+| 1. Cooling after calibration | With the tail current held, G0 of the cell rose from 3.82 to 4.87 mS between 85 C and -40 C (temperature_margin.sp), while the spiral's parallel loss from the kit's met5 coefficients fell from 3.66 to 2.31 mS. The net conductance moves by 2.4 mS, and by 1.3 mS from 27 C, against a 0.9 mS back-off. | The controller needs a recalibration request, with the temperature and supply drift that calls for it derived from the back-off, and a bench that calibrates at one end of the drift and measures at the other. The sizing now gives the window (design.toml's [drift_k]): with a fixed tail 29 K cooler at ss, with a PTAT tail 64.5 K. |
 | 2. A tone at rfin during calibration | Not simulated, because the detector and controller do not exist. The algebra holds: -40 dBm from 50 ohm gives about 0.11 mA in the tank, which reaches a 100 mV trip with 1.1 mS of net loss left, and the counter counts the tone. | The signal path from rfin must be blocked while det_en is high, with M1 and M2 still biased, and the cal bench needs a case with an in-band tone. |
 | 3. The 25 ps step lowers the count | A tank kept oscillating by the core counted 1889.8 MHz at a 25 ps trapezoidal step and 1903.7 MHz at 1 ps, 0.73% low against the predicted (wh)^2/12 of 0.75% (integration_step.sp). Gear at 25 ps was 2.8% low. The large-signal pull was +3.3 MHz. | The count must come from a 5 ps step or a correction inside the bench, checked against a 5 ps run, and never from the controller's table. |
 | 4. det falls above the true edge | With an ideal tail stepped above the oscillation edge (detector_edge.sp), the amplitude grew as 29 mV times the square root of the excess in percent. A 100 mV trip needs 12% excess G0, about 3 codes of 0.11 mS, and a 50 mV trip under 1 code. | The detector's trip amplitude must be specified with its range over mismatch, k and the DAC base must include the resulting code shift, and cal must run at ss and ff with the threshold at both ends of that range. The sizing now takes the trip range as 40 to 80 mV and gives the shift at each corner (design.toml's [trip_shift_codes]). |

@@ -10,10 +10,10 @@ The band file holds the specification's limits, the corners, the load and the so
 
 The stage is modelled as one small-signal network at the tank node. Everything in it comes from the nfet tables at each corner or from the spiral model:
 
-- the spiral's admittance at the frequency in question, with its loss at the corner's res corner and temperature;
-- the cell, with its source node solved out, so that G0 carries the capacitances and output conductances at the centre and not only gm3 gm4 / (gm3 + gm4);
-- the cascode's output, or M2's off-state capacitance while det_en is high;
-- the fixed MIM, the bank, whose units each sit in series with their switch's on-resistance or off-capacitance, the 80 fF of layout capacitance on `tank` and the 50 fF load.
+- The spiral's admittance at the frequency in question, with its loss at the corner's res corner and temperature.
+- The cell, with its source node solved out, so that G0 carries the capacitances and output conductances at the centre and not only gm3 gm4 / (gm3 + gm4).
+- The cascode's output, or M2's off-state capacitance while det_en is high.
+- The fixed MIM, the bank, whose units each sit in series with their switch's on-resistance or off-capacitance, the 80 fF of layout capacitance on `tank` and the 50 fF load.
 
 The DAC's legs sit at the reference diode's VGS, and their current follows their drain voltage at `s` as the tables give it. The cell's operating point is solved so that M3 and M4 carry what the DAC supplies.
 
@@ -39,44 +39,44 @@ The sizing runs in this order:
 
 | Device | Fingers | W (um) | L (um) | Note |
 |---|---|---|---|---|
-| M1 | 80 | 4 | 0.15 | 1.564 mA, gate poly strapped at both ends of every finger, drain held at 0.5 V |
+| M1 | 80 | 4 | 0.15 | 1.530 mA, gate poly strapped at both ends of every finger, drain held at 0.5 V |
 | M2, M2s | 80 | 4 | 0.15 | cascode and steering cascode |
 | M3, M4 | 40 | 4 | 0.15 | M4's gate through 100 kohm and 2 pF from the tank's DC level |
 | DAC reference | 1 | 4 | 2 | carries iref |
-| DAC base | 3 | 4 | 2 | 30 uA |
+| DAC base | 4 | 4 | 2 | 40 uA |
 | DAC bits | 7 | 4 | 2 | LSB of 2 fingers, 20 uA |
-| Bank | 6 bits | | | cap_mim_m3_1 units of 2.15 um (10.6 fF), one 4/0.15 um switch finger a unit, LSB 9.23 fF against a bound of 11.46 fF |
-| Fixed MIM | | | | 13.01 um square, 0.346 pF |
+| Bank | 6 bits | | | cap_mim_m3_1 units of 2.14 um (10.5 fF), one 4/0.15 um switch finger a unit, LSB 9.14 fF against a bound of 11.40 fF |
+| Fixed MIM | | | | 13.02 um square, 0.347 pF |
 
-The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 182 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch; that range is the detector's specification for step 6.
+The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 136 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
 
 ## Predicted figures
 
 | Corner | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Ring decay (dB) | Noise figure (dB) | Supply (mA) | G0 (mS) | Q | gcode | ccode |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27.8 | 1899.9 | 106.8 | 591 | 4.73 | 2.04 | 1.89 | 17.8 | 17 | 33 |
-| ss | 27.5 | 1895.0 | 101.7 | 572 | 6.18 | 2.30 | 2.61 | 18.6 | 30 | 17 |
-| ff | 26.5 | 1904.6 | 146.7 | 805 | 3.07 | 1.82 | 1.05 | 13.0 | 6 | 53 |
+| tt | 27.4 | 1900.3 | 110.4 | 612 | 4.79 | 2.02 | 1.93 | 17.2 | 17 | 33 |
+| ss | 27.6 | 1900.6 | 99.7 | 561 | 6.28 | 2.30 | 2.71 | 19.1 | 31 | 16 |
+| ff | 26.4 | 1906.1 | 145.0 | 796 | 3.11 | 1.79 | 1.12 | 13.1 | 6 | 53 |
 
 The table is at the middle of the trip range (57 mV) with no mismatch. Across both ends of the trip range and both signs of the G0 allowance, the results spread as follows:
 
 | Corner | Bandwidth (MHz) | f0 (MHz) | Lowest gain (dB) |
 |---|---|---|---|
-| tt | 80.0 to 129.1 | 1896.0 to 1902.9 | 26.2 |
-| ss | 77.4 to 112.8 | 1893.6 to 1898.4 | 26.6 |
-| ff | 108.5 to 172.2 | 1901.2 to 1906.9 | 25.1 |
+| tt | 84.3 to 121.1 | 1896.5 to 1902.1 | 26.6 |
+| ss | 78.6 to 111.6 | 1895.2 to 1899.7 | 26.6 |
+| ff | 106.4 to 170.1 | 1902.8 to 1906.4 | 25.0 |
 
 Every row holds at every corner, and the bandwidth, centre and gain hold across the spread. The worst corners are ff for gain and for the widest bandwidth, and ss for the narrowest bandwidth, the noise figure and the supply. The supply counts M1, the tail, four 10 uA bias branches and 60 uA for the detector, which step 6 must keep to.
 
 ### Noise figure and supply
 
-The noise figure binds at ss. At 5.5 dB, the target that leaves room for extraction and mismatch, the stage needs 2.89 mA at ss. At the 2.4 mA supply target it reaches 6.25 dB. The sizing keeps the noise point only while its supply stays under 93% of the 3 mA limit (2.79 mA), so here the supply binds. The design sits at 2.30 mA and 6.18 dB at ss, which leaves 0.82 dB for extraction and mismatch against the 7 dB limit. The first core's RC extraction cost 1.0 dB, mostly through its vss tap mesh. The wiring limits below are what keep this design's cost lower.
+The noise figure binds at ss. At 5.5 dB, the target that leaves room for extraction and mismatch, the stage needs 2.95 mA at ss. At the 2.4 mA supply target it reaches 6.34 dB. The sizing keeps the noise point only while its supply stays under 93% of the 3 mA limit (2.79 mA), so here the supply binds. The design sits at 2.30 mA and 6.28 dB at ss, which leaves 0.72 dB for extraction and mismatch against the 7 dB limit. The first core's RC extraction cost 1.0 dB, mostly through its vss tap mesh. The wiring limits below are what keep this design's cost lower.
 
 These are the noise factor's added parts at ss, where 1 is the source's own noise:
 
 | M1 | M1's gate and source wiring | M2 | M3 | M4 | DAC | spiral | bank | M1's gate feed |
 |---|---|---|---|---|---|---|---|---|
-| 2.16 | 0.18 | 0.11 | 0.12 | 0.14 | 0.21 | 0.23 | 0.006 | 0.001 |
+| 2.19 | 0.18 | 0.11 | 0.13 | 0.15 | 0.23 | 0.25 | 0.006 | 0.001 |
 
 M1's drain noise uses the tables' thermal part and the flicker part at 1.9 GHz. The gate resistance is counted as drawn: the poly of each 4 um finger is contacted at both ends by our own straps, 48.2 ohm/sq over 4/0.15 um divided by 12, plus half of a 152 ohm poly contact, over 80 fingers, plus the feed's wiring. The kit's poly resistors are noiseless in ngspice, so the tool adds the 4kT/R of the 47 kohm gate feed by hand. M4's gate RC (100 kohm and 2 pF) is left out, because it filters its own noise to about 0.02 nV per root hertz at 1.9 GHz.
 
@@ -84,11 +84,11 @@ M1's drain noise uses the tables' thermal part and the flicker part at 1.9 GHz. 
 
 | Corner | Codes inside the bandwidth window | det falls above the stable edge by (codes, 40 mV trip) | by (codes, 80 mV trip) |
 |---|---|---|---|
-| tt | 12 | 1 | 4 |
-| ss | 15 | 0 | 3 |
+| tt | 13 | 1 | 4 |
+| ss | 15 | 1 | 4 |
 | ff | 9 | 1 | 5 |
 
-The full scale needs 160 fingers to trip ss with 40% to spare and the 5% G0 allowance, and 7 bits give 257. The ff edge sits at 29.9 fingers with the allowance, 13 codes above the 3-finger base, against the k + 2 that the base must leave.
+The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allowance, and 7 bits give 258. The ff edge sits at 30.7 fingers with the allowance, 13.3 codes above the 4-finger base, against the k + 2 = 13 that the base must leave.
 
 ### The centre's 1%
 
@@ -96,11 +96,11 @@ The full scale needs 160 fingers to trip ss with 40% to spare and the 5% G0 allo
 |---|---|
 | Bank rounding (half the largest LSB step at a calibrated code) | 0.21 |
 | Count resolution (one count in 950) | 0.11 |
-| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.07 |
+| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.09 |
 | Large-signal pull (half the first core's spread of 0.44 to 0.75%) | 0.16 |
-| Total | 0.55 |
+| Total | 0.57 |
 
-The model's own worst centre error, over the corners, trip ends and allowances above, is 0.36%. The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.45 to 0.55% lower and G0 moves by under 6 uS. The table's offset of 0.82% carries this together with the back-off's capacitance and the pull's mean of 0.6%.
+The model's own worst centre error, over the corners, trip ends and allowances above, is 0.34%. The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.45 to 0.55% lower and G0 moves by under 7 uS. The table's offset of 0.84% carries this together with the back-off's capacitance and the pull's mean of 0.6%.
 
 ### Drift after calibration
 
@@ -108,11 +108,11 @@ This is the temperature change after calibration that keeps the running bandwidt
 
 | Corner | Fixed tail: cooler (K) | Fixed tail: warmer (K) | PTAT tail: cooler (K) | PTAT tail: warmer (K) |
 |---|---|---|---|---|
-| tt | 49 | 78 | 197.5 | 125 |
-| ss | 32 | 61 | 71.5 | 98 |
-| ff | 123.5 | 79.5 | 90.5 | 136 |
+| tt | 50.5 | 71.5 | 197.5 | 116 |
+| ss | 29 | 59.5 | 64.5 | 96.5 |
+| ff | 126 | 77 | 92.5 | 133.5 |
 
-The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature is taken to raise G0 by 0.75 times its own rise. The PTAT tail widens the narrowest direction from 32 K to 71.5 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 71.5 K or warming by more than 98 K. A 5% change of vdd moves the bandwidth by at most 6.4% (ss, vdd lower) and keeps it inside the window at every corner.
+The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature is taken to raise G0 by 0.75 times its own rise. The PTAT tail widens the narrowest direction from 29 K to 64.5 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 64.5 K or warming by more than 96.5 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
 
 ### Steering and settling
 
@@ -127,6 +127,7 @@ The predictions count these resistances, and design.toml gives them to the layou
 | M1's source to vss, with its body taps | 1.0 |
 | M1's gate feed wiring | 2.0 |
 | Tank track, in series with the spiral | 0.3 |
+| vdd return from the spiral's port 2 to the pin | 0.3 |
 | Cell's source node to the DAC | 0.5 |
 
 The first core's taps sat 22 to 27 ohm from the vss pin, so these limits ask for a much denser tap and strap layout.
@@ -135,11 +136,11 @@ The first core's taps sat 22 to 27 ohm from the vss pin, so these limits ask for
 
 | Fault | tt | ss | ff |
 |---|---|---|---|
-| M3 at half width | passes (89.8 MHz) | passes (80.2 MHz) | passes (115.2 MHz) |
-| Bank MSB open | passes (1914.0 MHz, ccode 63) | bandwidth fails (53.1 MHz) | centre fails (2028.6 MHz) |
-| Back-off skipped | oscillates | bandwidth fails (14.1 MHz) | oscillates |
+| M3 at half width | passes (85.8 MHz) | passes (83.1 MHz) | passes (115.1 MHz) |
+| Bank MSB open | passes (1913.0 MHz, ccode 63) | bandwidth fails (53.6 MHz) | centre fails (2029.3 MHz) |
+| Back-off skipped | bandwidth and ringing fail (3.0 MHz) | bandwidth fails (11.6 MHz) | oscillates |
 
-The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, the code at which det fell still oscillates once M2 turns on at tt and ff, and ss lands at 14 MHz.
+The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, ff still oscillates once M2 turns on at the code at which det fell, tt lands at 3 MHz with its ring too slow, and ss at 11.6 MHz.
 
 ## Limits of the model
 

@@ -51,18 +51,11 @@ def main(argv=None):
     hand.add_argument("--root", type=Path, default=Path.cwd())
     args = parser.parse_args(argv)
 
-    if args.command == "tables":
+    steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": size.main}
+    if args.command in steps:
+        # the generated files name the command that wrote them
         args.argv = list(argv if argv is not None else sys.argv[1:])
-        return tables.main(args)
-    if args.command == "kit":
-        args.argv = list(argv if argv is not None else sys.argv[1:])
-        return kit.main(args)
-    if args.command == "size":
-        args.argv = list(argv if argv is not None else sys.argv[1:])
-        return size.main(args)
-    if args.command == "spiral":
-        args.argv = list(argv if argv is not None else sys.argv[1:])
-        return spiral.main(args)
+        return steps[args.command](args)
     if args.command in STEPS:
         print(f"qtank {args.command}: not built yet ({STEPS[args.command]}); see signoff/pending", file=sys.stderr)
         return 2

@@ -34,22 +34,26 @@ def read_limits(path):
 
 
 def corners(path=LIMITS):
-    limits = read_limits(path)
-    entries = limits.get("corner")
+    return parse(read_limits(path).get("corner"), path)
+
+
+def parse(entries, where):
+    """Corners from a list of [[corner]] tables, as the limits file and a band file write them."""
     if not isinstance(entries, list) or not entries:
-        raise CornerError(f"{path} lists no [[corner]]")
+        raise CornerError(f"{where} lists no [[corner]]")
     found = []
     for entry in entries:
         try:
             corner = Corner(str(entry["name"]), str(entry["process"]), float(entry["vdd"]), float(entry["temp"]),
                             str(entry.get("res", "typ")), str(entry.get("cap", "typ")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            name = entry.get("name", "?") if isinstance(entry, dict) else "?"
+            raise CornerError(f"{where}: corner {name} lacks or garbles {error}") from None
         if corner.process not in PROCESSES:
-            raise CornerError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
+            raise CornerError(f"{where}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
         for kind in ("res", "cap"):
             if getattr(corner, kind) not in PASSIVE_CORNERS:
-                raise CornerError(f"{path}: corner {corner.name} has {kind} {getattr(corner, kind)}, not one of {', '.join(PASSIVE_CORNERS)}")
+                raise CornerError(f"{where}: corner {corner.name} has {kind} {getattr(corner, kind)}, not one of {', '.join(PASSIVE_CORNERS)}")
         found.append(corner)
     return found
 

@@ -49,6 +49,10 @@ PULL = (0.0060, 0.0016)
 # the excess in percent, benches/review/detector_edge.sp) with Vov from the tt table at that cell's bias.
 AMPLITUDE_SHAPE = 2.52
 
+# G0 of the cell at a fixed tail falls with temperature by this of itself a kelvin, from the second review's case 1
+# (3.82 mS at 85 C, 4.87 mS at -40 C, against their mean); the tables hold one temperature a corner
+G0_TEMPERATURE = (4.87 - 3.82) / 125 / ((4.87 + 3.82) / 2)
+
 # wiring limits that design.toml gives the layout, in ohm at tt, scaled by met4's sheet resistance at each corner
 WIRING = {
     "m1_source": 1.0,
@@ -125,26 +129,12 @@ def read_band(path):
     if spec["f0_mhz_min"] >= spec["f0_mhz_max"] or spec["bw_mhz_min"] >= spec["bw_mhz_max"]:
         raise SizeError(f"{path}: a window's lower limit is not below its upper one")
 
-    entries = data.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise SizeError(f"{path} lists no [[corner]]")
     try:
-        corner_list = tuple(corners_module.Corner(str(e["name"]), str(e["process"]), float(e["vdd"]), float(e["temp"]),
-                                                  str(e.get("res", "typ")), str(e.get("cap", "typ"))) for e in entries)
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizeError(f"{path}: a corner lacks or garbles {error}") from None
-    try:
-        kit = str(data["kit"])
-        centre = float(data["centre_mhz"]) * 1e6
-        limits = Path(data["limits"])
-        name = str(data["name"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise SizeError(f"{path}: missing or garbled {error}") from None
-    try:
+        corner_list = tuple(corners_module.parse(data.get("corner"), path))
         coil = spiral_module.read_band(path)
-    except spiral_module.SpiralError as error:
+    except (corners_module.CornerError, spiral_module.SpiralError) as error:
         raise SizeError(str(error)) from None
-    return Band(name, centre, kit, limits, spec, load, corner_list, design, coil)
+    return Band(coil.name, coil.centre, coil.kit, coil.limits, spec, load, corner_list, design, coil)
 
 
 def band_against_limits(band):
@@ -438,16 +428,21 @@ class Network:
     node: complex
 
 
+def spiral_admittance(ctx, corner, frequency):
+    """The spiral from the tank with its other end on vdd, and the tank track and vdd return in series."""
+    loss = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
+    loss += ctx.wiring(corner, "tank_track") + ctx.wiring(corner, "vdd_return")
+    shunt = spiral_module.capacitances(ctx.coil, ctx.stack, corner.cap)
+    inductance = spiral_module.crols_inductance(ctx.coil)
+    return 1 / spiral_module.one_port(inductance, loss, shunt, frequency)
+
+
 def network(ctx, sizes, state, point, frequency):
     """Every admittance on the tank node at one frequency, with the cell's source node solved out."""
     corner = point.corner
     omega = 2 * math.pi * frequency
 
-    loss = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
-    loss += ctx.wiring(corner, "tank_track") + ctx.wiring(corner, "vdd_return")
-    shunt = spiral_module.capacitances(ctx.coil, ctx.stack, corner.cap)
-    inductance = spiral_module.crols_inductance(ctx.coil)
-    y_spiral = 1 / (loss + 1j * omega * inductance) + 1j * omega * (shunt.port1 + shunt.feedthrough)
+    y_spiral = spiral_admittance(ctx, corner, frequency)
 
     # css holds M3's gate-source capacitance, which returns to the tank
     m3, m4, dac = point.m3, point.m4, point.dac
@@ -1233,11 +1228,12 @@ def drift(ctx, sizes, found):
 
     The spiral's loss follows the kit's sheet resistance. The cell's G0 at a fixed tail is taken to fall by
     G0_TEMPERATURE of itself a kelvin, from the second review's run of the first cell; the tables hold no other
-    temperature. A tail reference that rises with absolute temperature raises G0 by about
-    G0_CURRENT_EXPONENT times its own rise.
+    temperature. A tail reference that rises with absolute temperature raises G0 by the slope of ln G0
+    against ln tail that the tables give at the calibrated code.
     """
     window = (ctx.band.spec["bw_mhz_min"], ctx.band.spec["bw_mhz_max"])
     found_windows = {}
+    slopes = {}
     for ptat in (False, True):
         rows = {}
         for corner in ctx.band.corners:
@@ -1251,15 +1247,19 @@ def drift(ctx, sizes, found):
             rest = net.total.real + g0
             spiral_now = net.spiral.real
 
+            # G0's slope against the tail at the calibrated code, from the tables
+            other = State(figures["gcode"] + (1 if figures["gcode"] < sizes.gcode_max else -1), figures["ccode"], True)
+            other_point = operating_point(ctx, corner, sizes, other)
+            other_g0 = -network(ctx, sizes, other, other_point, frequency).cell.real
+            exponent = math.log(other_g0 / g0) / math.log(other_point.tail / point.tail)
+            slopes[corner.name] = exponent
+
             def bandwidth(delta):
                 moved = replace(corner, temp=corner.temp + delta)
-                loss = spiral_module.series_loss(ctx.coil, ctx.stack, moved.res, moved.temp, frequency).total
-                loss += ctx.wiring(moved, "tank_track") + ctx.wiring(moved, "vdd_return")
-                inductance = spiral_module.crols_inductance(ctx.coil)
-                spiral_then = (1 / (loss + 2j * math.pi * frequency * inductance)).real
+                spiral_then = spiral_admittance(ctx, moved, frequency).real
                 scale = 1 - G0_TEMPERATURE * delta
                 if ptat:
-                    scale *= (1 + delta / (corner.temp + KELVIN)) ** G0_CURRENT_EXPONENT
+                    scale *= (1 + delta / (corner.temp + KELVIN)) ** exponent
                 return (rest - spiral_now + spiral_then - g0 * scale) / (2 * math.pi * capacitance) / 1e6
 
             def limit(direction):
@@ -1270,13 +1270,8 @@ def drift(ctx, sizes, found):
                 return direction * 200.0
             rows[corner.name] = dict(cooler_k=limit(-1), warmer_k=limit(1))
         found_windows["ptat_tail" if ptat else "fixed_tail"] = rows
+    found_windows["g0_tail_slope"] = slopes
     return found_windows
-
-
-# G0 of the cell at a fixed tail against temperature, from the second review's case 1 (3.82 mS at 85 C, 4.87 mS
-# at -40 C), relative to their mean; and against the tail, for the drift window
-G0_TEMPERATURE = (4.87 - 3.82) / 125 / ((4.87 + 3.82) / 2)
-G0_CURRENT_EXPONENT = 0.75
 
 
 def settling(ctx, sizes):

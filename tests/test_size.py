@@ -229,3 +229,8 @@ def test_supply_by_hand(ctx, sized):
     for corner, figures in sections["predicted"].items():
         hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 4 * 0.010 + 0.060
         assert figures["idd_ma"] == pytest.approx(hand, rel=1e-6), corner
+
+
+def test_garbled_corner_fails(tmp_path):
+    with pytest.raises(SizeError, match="res huge"):
+        size.read_band(edited(tmp_path, 'res = "high"', 'res = "huge"'))

@@ -354,3 +354,22 @@ def test_missing_vector_fails(tmp_path):
     path.write_bytes(_raw(["a"], [(0.0,)]))
     with pytest.raises(rawfile.RawError, match="no vector b"):
         rawfile.read_plots(path)[0]["b"]
+
+
+# several quantities from one interpolator
+
+def test_lookup_many_equals_single_lookups(nfet):
+    point = dict(L=0.15, VGS=0.77, VDS=0.55, VSB=0.3)
+    many = nfet.lookup_many(("ID", "GM", "CSS"), **point)
+    for name, value in many.items():
+        assert value == pytest.approx(nfet.lookup(name, **point), rel=1e-12)
+    along = np.array([0.5, 0.8, 1.1])
+    many = nfet.lookup_many(("GDS",), L=0.5, VGS=along, VDS=0.9, VSB=0.0)
+    assert np.allclose(many["GDS"], nfet.lookup("GDS", L=0.5, VGS=along, VDS=0.9, VSB=0.0), rtol=1e-12)
+
+
+def test_lookup_many_refuses_a_ratio_or_an_off_grid_point(nfet):
+    with pytest.raises(tables.TableError):
+        nfet.lookup_many(("GM_ID",), L=0.15, VGS=0.8, VDS=0.5, VSB=0.0)
+    with pytest.raises(tables.OffGridError):
+        nfet.lookup_many(("ID",), L=0.15, VGS=0.8, VDS=0.5, VSB=float(tables.VSB[-1]) + 0.01)

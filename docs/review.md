@@ -52,7 +52,7 @@ A second reading of the plan raised four cases. We ran the shortest simulation t
 
 | Case | What we found | Rule for the part |
 |---|---|---|
-| 1. Cooling after calibration | With the tail current held, G0 of the cell rose from 3.82 to 4.87 mS between 85 C and -40 C (temperature_margin.sp), while the spiral's parallel loss from the kit's met5 coefficients fell from 3.66 to 2.31 mS. The net conductance moves by 2.4 mS, and by 1.3 mS from 27 C, against a 0.9 mS back-off. | The controller needs a recalibration request, with the temperature and supply drift that calls for it derived from the back-off, and a bench that calibrates at one end of the drift and measures at the other. The sizing now gives the window (design.toml's [drift_k]): with a fixed tail 29 K cooler at ss, with a PTAT tail 64.5 K. |
+| 1. Cooling after calibration | With the tail current held, G0 of the cell rose from 3.82 to 4.87 mS between 85 C and -40 C (temperature_margin.sp), while the spiral's parallel loss from the kit's met5 coefficients fell from 3.66 to 2.31 mS. The net conductance moves by 2.4 mS, and by 1.3 mS from 27 C, against a 0.9 mS back-off. | The controller needs a recalibration request, with the temperature and supply drift that calls for it derived from the back-off, and a bench that calibrates at one end of the drift and measures at the other. The sizing now gives the window (design.toml's [drift_k]): with a fixed tail 29 K cooler at ss, with a PTAT tail 80.5 K. |
 | 2. A tone at rfin during calibration | Not simulated, because the detector and controller do not exist. The algebra holds: -40 dBm from 50 ohm gives about 0.11 mA in the tank, which reaches a 100 mV trip with 1.1 mS of net loss left, and the counter counts the tone. | The signal path from rfin must be blocked while det_en is high, with M1 and M2 still biased, and the cal bench needs a case with an in-band tone. |
 | 3. The 25 ps step lowers the count | A tank kept oscillating by the core counted 1889.8 MHz at a 25 ps trapezoidal step and 1903.7 MHz at 1 ps, 0.73% low against the predicted (wh)^2/12 of 0.75% (integration_step.sp). Gear at 25 ps was 2.8% low. The large-signal pull was +3.3 MHz. | The count must come from a 5 ps step or a correction inside the bench, checked against a 5 ps run, and never from the controller's table. |
 | 4. det falls above the true edge | With an ideal tail stepped above the oscillation edge (detector_edge.sp), the amplitude grew as 29 mV times the square root of the excess in percent. A 100 mV trip needs 12% excess G0, about 3 codes of 0.11 mS, and a 50 mV trip under 1 code. | The detector's trip amplitude must be specified with its range over mismatch, k and the DAC base must include the resulting code shift, and cal must run at ss and ff with the threshold at both ends of that range. The sizing now takes the trip range as 40 to 80 mV and gives the shift at each corner (design.toml's [trip_shift_codes]). |

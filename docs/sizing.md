@@ -108,11 +108,11 @@ This is the temperature change after calibration that keeps the running bandwidt
 
 | Corner | Fixed tail: cooler (K) | Fixed tail: warmer (K) | PTAT tail: cooler (K) | PTAT tail: warmer (K) |
 |---|---|---|---|---|
-| tt | 50.5 | 71.5 | 197.5 | 116 |
-| ss | 29 | 59.5 | 64.5 | 96.5 |
-| ff | 126 | 77 | 92.5 | 133.5 |
+| tt | 50.5 | 71.5 | 189.5 | 133.5 |
+| ss | 29 | 59.5 | 80.5 | 105 |
+| ff | 126 | 77 | 85 | 158.5 |
 
-The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature is taken to raise G0 by 0.75 times its own rise. The PTAT tail widens the narrowest direction from 29 K to 64.5 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 64.5 K or warming by more than 96.5 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
+The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature raises G0 by the slope of ln G0 against ln tail that the tables give at the calibrated code (0.85 at ss to 0.94 at ff). The PTAT tail widens the narrowest direction from 29 K to 80.5 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 80.5 K or warming by more than 105 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
 
 ### Steering and settling
 

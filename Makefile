@@ -59,7 +59,8 @@ build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
 signoff: layout
 	signoff run $(CONFIG)
 
-test: setup kit spiral layout tables size
+# the committed generated files are held against fresh runs in scratch folders, never rewritten here
+test: setup layout tables
 	$(VENV)/bin/pytest -q
 	signoff run $(CONFIG)
 
@@ -72,7 +73,7 @@ hand-sweep:
 	ngspice -b benches/hand_sweep.sp
 
 review-studies:
-	for deck in integration_step temperature_margin detector_edge; do ngspice -b benches/review/$$deck.sp; done
+	for deck in integration_step temperature_margin detector_edge large_signal_pull; do ngspice -b benches/review/$$deck.sp; done
 
 clean:
 	rm -rf build $(VENV)

@@ -1,5 +1,5 @@
 * bpa_1g9_core extracted, 1 us calibration-like transient at 25 ps, for the cal-run budget
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/signoff/bpa_1g9/netlists/bpa_1g9_core.spice
 .include benches/models/spiral_1g9_model.spice
 

@@ -1,5 +1,5 @@
 * nfet_01v8 gm/ID sweep for the hand sizing of bpa_1g9_core, tt 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 vd d 0 0.6
 vg g 0 0.7
 vb b 0 0

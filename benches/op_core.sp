@@ -1,5 +1,5 @@
 * bpa_1g9_core schematic operating point at tt, for the hand-sizing table
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/bpa_1g9/bpa_1g9_core.spice
 
 vdd vdd 0 1.8

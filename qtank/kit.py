@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 import shlex
 import sys
@@ -53,6 +54,26 @@ UNITS = {
 
 class KitError(ValueError):
     pass
+
+
+# the combined model library, under the kit's folder
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+
+def pdk_root():
+    """The kit's install folder, from $PDK_ROOT; make and .ci/run give its default."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; make and .ci/run set it to the kit's install folder")
+    return Path(root)
+
+
+def library(kit="sky130A"):
+    """The kit's model library as a deck loads it, through $PDK_ROOT, once the file is found there."""
+    root = pdk_root()
+    if not (root / kit / LIBRARY).is_file():
+        raise KitError(f"no {kit}/{LIBRARY} under PDK_ROOT {root}")
+    return f"$PDK_ROOT/{kit}/{LIBRARY}"
 
 
 @dataclass(frozen=True)
@@ -117,8 +138,8 @@ def record(values, name, value, text, line, scale=0):
     values[name] = KitValue(float(value.scaleb(scale)), UNITS[name], text.file, line)
 
 
-def read_kit(pdk_root, kit="sky130A"):
-    root = Path(pdk_root)
+def read_kit(kit="sky130A"):
+    root = pdk_root()
     if not (root / kit).is_dir():
         raise KitError(f"no kit {kit} under PDK_ROOT {root}")
     values = {}
@@ -131,7 +152,7 @@ def read_kit(pdk_root, kit="sky130A"):
 
 def read_models(root, kit, values):
     combined = f"{kit}/libs.tech/combined"
-    library = read_spice(root, f"{combined}/sky130.lib.spice")
+    library = read_spice(root, f"{kit}/{LIBRARY}")
     tt = library.part(lib_section(library.lines, "tt"), ".lib tt")
     line, (corner_factor,) = tt.numbers("corner_factor", r"\.param\s+corner_factor\s*=",
                                         rf"\.param\s+corner_factor\s*=\s*{NUMBER}\s*")
@@ -378,7 +399,7 @@ def main(args):
     command = shlex.join(["qtank", *args.argv])
     out = args.out or Path("design/kit") / f"{args.kit}.toml"
     try:
-        values = read_kit(args.pdk_root, args.kit)
+        values = read_kit(args.kit)
         write_values(out, values, command)
     except KitError as error:
         print(f"qtank kit: {error}", file=sys.stderr)

@@ -41,8 +41,10 @@ M4_GATE_C = 2e-12
 # allowance until those samples run (plan:samples40), not a measured spread.
 G0_MISMATCH = 0.05
 
-# the oscillation frequency sits below the gain peak by this, with this spread (the first core read 0.44 to 0.75%)
-PULL = (0.0060, 0.0016)
+# The steady oscillation sits above the small-signal centre at its own code by this fraction per mV^2 of its
+# amplitude: benches/review/large_signal_pull.sp, the sized cell at tt with an ideal tail, read 2.9e-7 at 25 to 80 mV
+# (0.05% at 43 mV, 0.18% at 80 mV). The network holds the rest, the cell's capacitance at each code.
+PULL_PER_MV2 = 2.9e-7
 
 # The amplitude above the edge goes as AMPLITUDE_SHAPE Vov sqrt(excess). A square-law pair gives sqrt(32/3) = 3.27
 # and an exponential one 2.0. 2.52 is what the second review's run of the first cell read (29 mV times the root of
@@ -152,11 +154,27 @@ def band_against_limits(band):
             found.append(f"the limits file has no {bound} of {row}")
         elif float(rows[row][bound]) != band.spec[key]:
             found.append(f"{key} is {band.spec[key]:g}, the limits file's {row} {bound} is {rows[row][bound]}")
-    if list(band.corners) != corners_module.corners(band.limits):
+    def by_name(corner_list):
+        return sorted(corner_list, key=lambda corner: corner.name)
+    if by_name(band.corners) != by_name(corners_module.corners(band.limits)):
         found.append("the corners differ from the limits file's")
     if band.kit != "sky130A" or limits.get("kit") != "sky130":
         found.append(f"kit {band.kit} is not the limits file's {limits.get('kit')}")
     return found
+
+
+def pick(by_corner, highest=True):
+    """The corner of the highest or the lowest figure, and the first of equals, from a figure for each corner."""
+    if not by_corner:
+        raise SizeError("no corner to pick from")
+    choose = max if highest else min
+    return choose(by_corner.items(), key=lambda item: item[1])[0]
+
+
+def nearest_middle(by_corner):
+    """The corner whose figure lies nearest the middle of the range of all of them, and the first of equals."""
+    middle = (max(by_corner.values()) + min(by_corner.values())) / 2
+    return pick({name: -abs(value - middle) for name, value in by_corner.items()})
 
 
 # devices from the tables
@@ -619,6 +637,16 @@ def sweep(ctx, corner, sizes, ccode, g0_scale=1.0, running=False):
     return found
 
 
+def pull(amplitude):
+    """The large-signal pull at an amplitude in V, as a fraction of the small-signal centre."""
+    return PULL_PER_MV2 * (amplitude * 1e3) ** 2
+
+
+def oscillation(edge, code):
+    """The frequency that the counter sees at a code: the zero of the susceptance, pulled up by the amplitude."""
+    return edge.frequencies[code] * (1 + pull(edge.amplitudes[code]))
+
+
 def falls_at(edge, trip):
     """The code at which det falls on the walk down: the highest code whose amplitude stays under the trip."""
     under = [c for c, a in zip(edge.codes, edge.amplitudes) if a < trip]
@@ -660,14 +688,13 @@ def calibrate(ctx, corner, sizes, table, trip, g0_scale=1.0, backoff=None):
         fall = falls_at(edge, trip)
         if fall is None:
             return Calibration(corner.name, trip, passes, 0, ccode, False, "oscillates_at_zero")
-        counted = edge.frequencies[fall + 1] * (1 - PULL[0])
-        count = count_of(ctx, counted)
+        count = count_of(ctx, oscillation(edge, fall + 1))
         gcode = fall - backoff
         clamped = gcode < 0
         gcode = max(gcode, 0)
         step = table_step(table, count)
         passes.append(dict(number=number, ccode=ccode, fall=fall, edge=stable_edge(edge), count=count, step=step,
-                           gcode=gcode))
+                           gcode=gcode, amplitude=edge.amplitudes[fall + 1]))
         if number == 2 and abs(step) <= 1:
             break
         ccode = int(min(max(ccode + step, 0), sizes.ccode_max))
@@ -711,6 +738,10 @@ def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFA
             table = tables.open_table(tables_root, corner.name, "nfet_01v8")
         except tables.TableError as error:
             raise SizeError(str(error)) from None
+        built = (str(table["PROCESS"]), float(np.squeeze(table["TEMP"])))
+        if built != (corner.process, corner.temp):
+            raise SizeError(f"corner {corner.name} is {corner.process} at {corner.temp:g} C, but its table was built "
+                            f"for {built[0]} at {built[1]:g} C")
         curves[corner.name] = Curves(table, corner)
     return Context(band, curves, stack, coil, values)
 
@@ -777,16 +808,20 @@ def size_bank(ctx, sizes):
     low, high = min(needs.values()), max(needs.values())
     lsb_bound = 2 * ctx.band.design["bank_lsb_max"] * min(totals.values())
 
-    # the largest unit whose step, with the off switch in series and the MIM's high corner, stays within the bound
-    switch_off = ctx.curves["tt"].point(SHORT, sizes.bank_switch_fingers * FINGER, 0.0, 0.9, 0.0).cdd
+    # An off switch in series shortens a unit's step, so the least off capacitance gives the largest step and sets
+    # the unit; the mean over the corners centres the bank.
+    offs_by_corner = {corner.name: ctx.curves[corner.name].point(SHORT, sizes.bank_switch_fingers * FINGER, 0.0, 0.9, 0.0).cdd
+                      for corner in ctx.band.corners}
+    least_off = offs_by_corner[pick(offs_by_corner, highest=False)]
+    switch_off = float(np.mean(list(offs_by_corner.values())))
 
-    def step(side, cap="typ"):
+    def step(side, cap="typ", off=switch_off):
         unit = mim(values, side, cap)
-        return unit - unit * switch_off / (unit + switch_off)
+        return unit - unit * off / (unit + off)
     side = values["mim_min_width"].value
-    if step(side, "high") > lsb_bound:
+    if step(side, "high", least_off) > lsb_bound:
         raise SizeError(f"the smallest MIM unit steps more than {lsb_bound * 1e15:.2f} fF")
-    while step(round(side + 0.01, 2), "high") <= lsb_bound:
+    while step(round(side + 0.01, 2), "high", least_off) <= lsb_bound:
         side = round(side + 0.01, 2)
     lsb = step(side)
     span = 1.2 * (high - low) + 4 * lsb
@@ -799,7 +834,8 @@ def size_bank(ctx, sizes):
     fixed_side = round(math.sqrt(fixed / (values["mim_ca_typ"].value * 1e-15)) - values["mim_dw_typ"].value, 2)
     return replace(sizes, bank_unit=side, bank_bits=bits, fixed_cap=fixed_side), dict(
         needs_ff={k: round(v * 1e15, 2) for k, v in needs.items()}, lsb_bound_ff=lsb_bound * 1e15, lsb_ff=lsb * 1e15,
-        switch_off_ff=switch_off * 1e15, tank_pf={k: v * 1e12 for k, v in totals.items()})
+        switch_off_ff={k: v * 1e15 for k, v in offs_by_corner.items()}, tank_pf={k: v * 1e12 for k, v in totals.items()},
+        picks=dict(bank_low=pick(needs, highest=False), bank_high=pick(needs), bank_lsb=pick(offs_by_corner, highest=False)))
 
 
 def size_dac(ctx, sizes):
@@ -842,7 +878,7 @@ def size_dac(ctx, sizes):
         needed[name] = reach[0] if reach else None
     if any(v is None for v in needed.values()):
         raise SizeError(f"the cell can't reach {1 + design['dac_spare']:.1f} times the loss at every corner")
-    return curves, lsb, max(needed.values())
+    return curves, lsb, needed
 
 
 def backoff_codes(ctx, sizes, trips):
@@ -915,21 +951,30 @@ def noise_point(ctx, corner, sizes):
     return 10 * math.log10(factor), supply, shares, point
 
 
-def choose_front(ctx, sizes):
-    """M1's fingers and current and the cell's fingers, from the noise figure and the supply at ss.
+def noise_corner(ctx, sizes):
+    """The corner of the highest noise figure at the starting shape, and every corner's figure."""
+    figures = {corner.name: noise_point(ctx, corner, sizes)[0] for corner in ctx.band.corners}
+    return corner_named(ctx, pick(figures)), figures
+
+
+def corner_named(ctx, name):
+    return next(corner for corner in ctx.band.corners if corner.name == name)
+
+
+def choose_front(ctx, sizes, corner):
+    """M1's fingers and current and the cell's fingers, from the noise figure and the supply at the noise corner.
 
     For each shape the current that meets the noise target is found, and the one with the least supply is kept. When
     that supply is over the band's supply target, the point at the supply target is found too, and the noise point
     is kept while its supply stays within the specification's limit.
     """
-    ss = max(ctx.band.corners, key=lambda c: c.temp)
     target = ctx.band.design["nf_db_target"]
     supply_target = ctx.band.design["idd_ma_target"] * 1e-3
     rows = []
 
     def evaluate(cell, fingers, current):
         trial = replace(sizes, m1_fingers=fingers, m1_current=current, m3_fingers=cell, m4_fingers=cell)
-        nf, supply, shares, point = noise_point(ctx, ss, trial)
+        nf, supply, shares, point = noise_point(ctx, corner, trial)
         rows.append(dict(cell=cell, fingers=fingers, current=current, nf_db=nf, supply=supply))
         return nf, supply, trial
 
@@ -949,7 +994,7 @@ def choose_front(ctx, sizes):
             low, high = (middle, high) if evaluate(cell, fingers, middle)[1] < supply_target else (low, middle)
         at_supply.append(evaluate(cell, fingers, low))
     if not at_noise and not at_supply:
-        raise SizeError("no front end meets the noise target at ss within 3 mA in M1")
+        raise SizeError(f"no front end meets the noise target at {corner.name} within 3 mA in M1")
     noise_best = min(at_noise, key=lambda r: r[1]) if at_noise else None
     supply_best = min(at_supply, key=lambda r: r[0]) if at_supply else None
     limit = ctx.band.spec["idd_ma_max"] * 1e-3
@@ -973,15 +1018,22 @@ def edge_fingers(rows, scale):
 
 
 def size_tail(ctx, sizes, trips):
-    """The DAC's LSB, base and width and the back-off, repeated until the back-off settles."""
-    curves, lsb, full = size_dac(ctx, sizes)
-    ff = min(ctx.band.corners, key=lambda c: c.temp)
-    edge = edge_fingers(curves[ff.name], 1 + G0_MISMATCH)
+    """The DAC's LSB, base and width and the back-off, repeated until the back-off settles.
+
+    The full scale comes from the corner that needs the most tail, and the base from the corner whose edge, with the
+    mismatch allowance raising G0, needs the least.
+    """
+    curves, lsb, needed = size_dac(ctx, sizes)
+    full_corner = pick(needed)
+    full = needed[full_corner]
+    edges = {name: edge_fingers(rows, 1 + G0_MISMATCH) for name, rows in curves.items()}
+    base_corner = pick(edges, highest=False)
+    edge = edges[base_corner]
     backoff = 6
     for _ in range(4):
         base = int(edge - (backoff + 2) * lsb)
         if base < 1:
-            raise SizeError(f"the DAC's base can't leave the ff edge {backoff + 2} codes above code 0")
+            raise SizeError(f"the DAC's base can't leave the {base_corner} edge {backoff + 2} codes above code 0")
         bits = max(1, math.ceil(math.log2((full - base) / lsb + 1)))
         sizes = replace(sizes, dac_base_fingers=base, dac_lsb_fingers=lsb, dac_bits=bits, backoff=backoff)
         found, margin = backoff_codes(ctx, sizes, trips)
@@ -989,7 +1041,9 @@ def size_tail(ctx, sizes, trips):
             break
         backoff = found
     sizes = replace(sizes, backoff=backoff)
-    return sizes, dict(lsb_fingers=lsb, full_scale_fingers=full, ff_edge_fingers=edge, window_margin=margin)
+    return sizes, dict(lsb_fingers=lsb, full_scale_fingers=full, edge_fingers=edge, window_margin=margin,
+                       full_scale_by_corner=needed, edge_by_corner=edges,
+                       picks=dict(dac_full_scale=full_corner, dac_base=base_corner))
 
 
 # predictions
@@ -1050,9 +1104,7 @@ def failing_rows(ctx, figures):
 
 def worst(values, key, highest=True):
     """The corner whose figure is worst: the highest or the lowest, and the first of equals."""
-    items = list(values.items())
-    pick = max if highest else min
-    return pick(items, key=lambda item: item[1][key])[0]
+    return pick({name: figures[key] for name, figures in values.items()}, highest)
 
 
 # the whole sizing
@@ -1066,10 +1118,9 @@ def trips(ctx):
     return tuple(v * 1e-3 for v in ctx.band.design["trip_mv"])
 
 
-def build_table(ctx, sizes, gap):
-    tt = ctx.band.corners[0]
+def build_table(ctx, sizes, gap, corner):
     state = State(0, (sizes.ccode_max + 1) // 2, False)
-    point = operating_point(ctx, tt, sizes, state)
+    point = operating_point(ctx, corner, sizes, state)
     capacitance = tank_capacitance(ctx, sizes, state, point, ctx.band.centre)
     unit = mim(ctx.values, sizes.bank_unit)
     off = point.switch_off.cdd
@@ -1084,14 +1135,20 @@ def design(ctx):
                   dac_base_fingers=40, dac_lsb_fingers=2, dac_bits=6, bank_unit=2.0, bank_bits=6,
                   bank_switch_fingers=1, fixed_cap=14.0, backoff=6)
     sizes, _ = size_bank(ctx, sizes)
-    sizes, front, _ = choose_front(ctx, sizes)
+    noisiest, starts = noise_corner(ctx, sizes)
+    sizes, front, _ = choose_front(ctx, sizes, noisiest)
+    front["nf_db_at_start"] = starts
     sizes, bank = size_bank(ctx, sizes)
     sizes, tail = size_tail(ctx, sizes, trips(ctx))
 
-    # the table's offset: the count sits below the calibrated gain peak by the back-off's capacitance and the pull
+    # the count-to-code table is built at the corner whose centre needs the middle of the bank
+    table_corner = corner_named(ctx, nearest_middle(bank["needs_ff"]))
+    picks = dict(noise_point=noisiest.name, **bank["picks"], **tail["picks"], count_table=table_corner.name)
+
+    # the table's offset: the count sits off the calibrated gain peak by the back-off's capacitance, the steering and the pull
     gap = 0.0
     for _ in range(2):
-        table, capacitance, lsb = build_table(ctx, sizes, gap)
+        table, capacitance, lsb = build_table(ctx, sizes, gap, table_corner)
         offsets = []
         for corner in band.corners:
             prediction = predict(ctx, sizes, corner, table, nominal_trip(ctx))
@@ -1100,12 +1157,27 @@ def design(ctx):
             # the frequency that a count at the final ccode would see
             final = sweep(ctx, corner, sizes, prediction.calibration.ccode)
             fall = falls_at(final, nominal_trip(ctx))
-            counted = final.frequencies[fall + 1] * (1 - PULL[0])
+            counted = oscillation(final, fall + 1)
             offsets.append(1 - counted / (prediction.figures["f0_mhz"] * 1e6))
         gap = float(np.mean(offsets))
-    table, capacitance, lsb = build_table(ctx, sizes, gap)
+    table, capacitance, lsb = build_table(ctx, sizes, gap, table_corner)
     return sizes, dict(front=front, bank=bank, tail=tail, dac_spread=spread, gap=gap, offsets=offsets,
-                       table=table, table_capacitance=capacitance, table_lsb=lsb)
+                       table=table, table_capacitance=capacitance, table_lsb=lsb, picks=picks)
+
+
+def spread_cases(ctx):
+    """Both ends of the trip range with both signs of the G0 allowance, each under its own name."""
+    cases = {}
+    for trip in trips(ctx):
+        for sign, scale in (("low", 1 - G0_MISMATCH), ("high", 1 + G0_MISMATCH)):
+            cases[f"trip_{round(trip * 1e3):d}_mv_g0_{sign}"] = (trip, scale)
+    return cases
+
+
+def case_text(ctx, case):
+    """A spread case as a reader would say it, for the refusal."""
+    trip, scale = spread_cases(ctx)[case]
+    return f"trip {trip * 1e3:.0f} mV, G0 {100 * (scale - 1):+.0f}%"
 
 
 def predictions(ctx, sizes, table):
@@ -1114,11 +1186,8 @@ def predictions(ctx, sizes, table):
         found[corner.name] = predict(ctx, sizes, corner, table, nominal_trip(ctx))
     spread = {}
     for corner in ctx.band.corners:
-        cases = []
-        for trip in trips(ctx):
-            for scale in (1 - G0_MISMATCH, 1 + G0_MISMATCH):
-                cases.append(predict(ctx, sizes, corner, table, trip, scale).figures)
-        spread[corner.name] = cases
+        spread[corner.name] = {name: predict(ctx, sizes, corner, table, trip, scale)
+                               for name, (trip, scale) in spread_cases(ctx).items()}
     return found, spread
 
 
@@ -1152,14 +1221,20 @@ def allocation(ctx, sizes, found, spread, details):
         lsb_steps.append(abs(here - there) / centre)
     counts = ctx.band.design["count_window_us"] * 1e-6 * centre
     offsets = details["offsets"]
+
+    # the table corrects the pull at the nominal case's last count; a spread case counts at another amplitude
+    def last_pull(prediction):
+        return pull(prediction.calibration.passes[-1]["amplitude"])
+    pull_moves = [abs(last_pull(case) - last_pull(found[name])) for name, cases in spread.items()
+                  for case in cases.values() if case.calibration.passes]
     items = {
         "bank_rounding": 100 * max(lsb_steps) / 2,
         "count_resolution": 100 / counts,
         "table_backoff_and_steering": 100 * (max(offsets) - min(offsets)) / 2,
-        "large_signal_pull": 100 * PULL[1],
+        "large_signal_pull": 100 * max(pull_moves),
     }
     items["total"] = sum(items.values())
-    centres = [f["f0_mhz"] * 1e6 for cases in spread.values() for f in cases if f and "f0_mhz" in f]
+    centres = [p.figures["f0_mhz"] * 1e6 for cases in spread.values() for p in cases.values() if "f0_mhz" in p.figures]
     centres += [p.figures["f0_mhz"] * 1e6 for p in found.values()]
     items["modelled_worst"] = 100 * max(abs(f / centre - 1) for f in centres)
     return items
@@ -1303,8 +1378,11 @@ def dwell(ctx, sizes, found, trip):
         frequency = resonance(ctx, sizes, state, point)
         net = network(ctx, sizes, state, point, frequency).total.real
         capacitance = tank_capacitance(ctx, sizes, state, point, frequency)
-        if net < 0:
-            longest = max(longest, math.log(trip / 1e-3) * 2 * capacitance / -net)
+        hold = math.log(trip / 1e-3) * 2 * capacitance / -net if net < 0 else 0.0
+        if not hold > 0:
+            raise SizeError(f"{corner.name}: the dwell is not positive, because the tank does not grow one code past "
+                            f"its calibrated edge (net {net * 1e3:.3g} mS at gcode {state.gcode})")
+        longest = max(longest, hold)
     return longest
 
 
@@ -1331,8 +1409,8 @@ def _tables(prefix, data, lines):
             _tables(f"{prefix}.{key}", value, lines)
 
 
-def render(command, sections):
-    lines = [f"# generated by: {command}; do not edit"]
+def render(command, band_file, sections):
+    lines = [f"# generated by: {command}; do not edit", f"# band file: {band_file}"]
     for name, data in sections.items():
         _tables(name, data, lines)
     return "\n".join(lines) + "\n"
@@ -1368,11 +1446,14 @@ def results(ctx):
                     base_ua=iref * sizes.dac_base_fingers / sizes.dac_reference_fingers * 1e6,
                     lsb_ua=iref * sizes.dac_lsb_fingers / sizes.dac_reference_fingers * 1e6,
                     full_scale_needed_fingers=details["tail"]["full_scale_fingers"],
-                    ff_edge_fingers=details["tail"]["ff_edge_fingers"], corner_spread=details["dac_spread"]),
+                    edge_fingers=details["tail"]["edge_fingers"], corner_spread=details["dac_spread"],
+                    full_scale_needed_by_corner=details["tail"]["full_scale_by_corner"],
+                    edge_fingers_by_corner=details["tail"]["edge_by_corner"]),
         "bank": dict(unit_um=sizes.bank_unit, unit_ff=unit * 1e15, bits=sizes.bank_bits,
                      switch_fingers=sizes.bank_switch_fingers, lsb_ff=details["bank"]["lsb_ff"],
                      lsb_bound_ff=details["bank"]["lsb_bound_ff"], fixed_um=sizes.fixed_cap,
-                     fixed_pf=mim(ctx.values, sizes.fixed_cap) * 1e12, needs_ff=details["bank"]["needs_ff"]),
+                     fixed_pf=mim(ctx.values, sizes.fixed_cap) * 1e12, needs_ff=details["bank"]["needs_ff"],
+                     switch_off_ff=details["bank"]["switch_off_ff"]),
         "calibration": dict(backoff=sizes.backoff, trip_mv=list(ctx.band.design["trip_mv"]),
                             count_window_us=ctx.band.design["count_window_us"], dwell_ns=hold * 1e9,
                             count_offset=details["gap"],
@@ -1392,57 +1473,90 @@ def results(ctx):
     }
     for name, prediction in found.items():
         figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
-        sections["predicted"][name] = dict(figures, fails=failing_rows(ctx, prediction.figures))
+        sections["predicted"][name] = dict(figures, failed=prediction.calibration.failed,
+                                           fails=failing_rows(ctx, prediction.figures))
         sections["noise_shares"] = sections.get("noise_shares", {})
         sections["noise_shares"][name] = prediction.figures.get("shares", {})
     predicted = {name: p.figures for name, p in found.items()}
-    sections["worst"] = dict(
-        gain=worst(predicted, "gain_db", highest=False), bandwidth_low=worst(predicted, "bw_mhz", highest=False),
-        bandwidth_high=worst(predicted, "bw_mhz"), noise_figure=worst(predicted, "nf_db"),
-        supply_current=worst(predicted, "idd_ma"))
+    # the corner that each quantity is sized at, and below them the worst corner of each predicted row
+    sections["worst"] = dict(details["picks"])
+    complete = {name: figures for name, figures in predicted.items() if "gain_db" in figures}
+    if len(complete) == len(predicted):
+        sections["worst"].update(
+            gain=worst(predicted, "gain_db", highest=False), bandwidth_low=worst(predicted, "bw_mhz", highest=False),
+            bandwidth_high=worst(predicted, "bw_mhz"), noise_figure=worst(predicted, "nf_db"),
+            supply_current=worst(predicted, "idd_ma"))
     for name, cases in spread.items():
-        good = [c for c in cases if c and "bw_mhz" in c]
-        sections["spread"][name] = dict(
-            cases=len(cases), stable=len(good),
-            bw_mhz_min=min(c["bw_mhz"] for c in good), bw_mhz_max=max(c["bw_mhz"] for c in good),
-            f0_mhz_min=min(c["f0_mhz"] for c in good), f0_mhz_max=max(c["f0_mhz"] for c in good),
-            gain_db_min=min(c["gain_db"] for c in good))
+        sections["spread"][name] = {}
+        for case, prediction in cases.items():
+            figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
+            sections["spread"][name][case] = dict(figures, failed=prediction.calibration.failed,
+                                                  fails=failing_rows(ctx, prediction.figures))
     return sizes, sections
 
 
+# each row's figure, its unit and the band's limits on it
+ROWS = {
+    "gain": ("gain_db", "dB", "gain_db_min", None),
+    "centre": ("f0_mhz", "MHz", "f0_mhz_min", "f0_mhz_max"),
+    "bandwidth": ("bw_mhz", "MHz", "bw_mhz_min", "bw_mhz_max"),
+    "ringing": ("ring_decay_db", "dB", "ring_decay_db_min", None),
+    "noise_figure": ("nf_db", "dB", None, "nf_db_max"),
+    "supply_current": ("idd_ma", "mA", None, "idd_ma_max"),
+}
+
+
+def limit_text(ctx, row):
+    _, unit, low, high = ROWS[row]
+    spec = ctx.band.spec
+    if low and high:
+        return f"{spec[low]:g} to {spec[high]:g} {unit}"
+    return f"at least {spec[low]:g} {unit}" if low else f"at most {spec[high]:g} {unit}"
+
+
+def miss_text(ctx, row, where, figures, failed):
+    """One unmet row at one corner or spread case: the figure reached and the limit."""
+    if row == "calibration":
+        return f"calibration at {where}: fails ({failed or 'no figures'})"
+    if figures.get("oscillates"):
+        return f"{row} at {where}: the tank oscillates at gcode {figures['gcode']}, limit {limit_text(ctx, row)}"
+    key, unit, _, _ = ROWS[row]
+    return f"{row} at {where}: {figures[key]:.4g} {unit}, limit {limit_text(ctx, row)}"
+
+
 def unmet(ctx, sections):
-    """The limits that the predictions miss, each with its corner and figure."""
-    names = {"gain": "gain_db_min", "centre": "f0_mhz_min/max", "bandwidth": "bw_mhz_min/max",
-             "ringing": "ring_decay_db_min", "noise_figure": "nf_db_max", "supply_current": "idd_ma_max",
-             "calibration": "the calibration"}
+    """Every row that a prediction or a spread case misses, each with its corner or case, its figure and the limit."""
     found = []
     for corner, figures in sections["predicted"].items():
         for row in figures["fails"]:
-            found.append(f"{names[row]} at {corner}")
+            found.append(miss_text(ctx, row, corner, figures, figures.get("failed", "")))
+    for corner, cases in sections["spread"].items():
+        for case, figures in cases.items():
+            for row in figures["fails"]:
+                found.append(miss_text(ctx, row, f"{corner} ({case_text(ctx, case)})", figures, figures["failed"]))
     return found
 
 
 def main(args):
     try:
         ctx = context(args.band, args.tables, args.kit_values)
-        problems = band_against_limits(ctx.band) if args.band == spiral_module.DEFAULT_BAND else []
+        problems = band_against_limits(ctx.band)
         if problems:
             raise SizeError(f"{args.band} disagrees with {ctx.band.limits}: " + "; ".join(problems))
+        out = args.out or Path("design") / ctx.band.name / "design.toml"
+        spiral_module.claim(out, args.band)
         sizes, sections = results(ctx)
         missed = unmet(ctx, sections)
         if missed:
-            raise SizeError("the band can't be met: " + ", ".join(missed))
-    except (SizeError, corners_module.CornerError) as error:
+            raise SizeError("the band can't be met:\n  " + "\n  ".join(missed))
+    except (SizeError, corners_module.CornerError, spiral_module.SpiralError) as error:
         print(f"qtank size: {error}", file=sys.stderr)
         return 2
     command = shlex.join(["qtank", *args.argv])
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(command, sections))
-    print(f"qtank size: {args.out}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(render(command, spiral_module.band_record(args.band), sections))
+    print(f"qtank size: {out}")
     for name, figures in sections["predicted"].items():
-        if "gain_db" in figures:
-            print(f"  {name}: gain {figures['gain_db']:.1f} dB, f0 {figures['f0_mhz']:.1f} MHz, bw {figures['bw_mhz']:.1f} MHz, "
-                  f"nf {figures['nf_db']:.2f} dB, idd {figures['idd_ma']:.2f} mA, gcode {figures['gcode']}, ccode {figures['ccode']}")
-        else:
-            print(f"  {name}: calibration fails")
+        print(f"  {name}: gain {figures['gain_db']:.1f} dB, f0 {figures['f0_mhz']:.1f} MHz, bw {figures['bw_mhz']:.1f} MHz, "
+              f"nf {figures['nf_db']:.2f} dB, idd {figures['idd_ma']:.2f} mA, gcode {figures['gcode']}, ccode {figures['ccode']}")
     return 0

@@ -14,6 +14,7 @@ import scipy.io
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from qtank import corners as corners_module
+from qtank import kit as kit_module
 from qtank.rawfile import RawError, read_plots
 
 BOLTZMANN = 1.380649e-23
@@ -40,7 +41,6 @@ NOISE_VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.6])
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "VT", "CGG", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL", "EF")
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgb", "cdd", "css",
          "cgso", "cgdo", "cgbo", "capbd", "capbs")
-KIT_FILE = "libs.tech/combined/sky130.lib.spice"
 FLICKER = "1overf"
 
 
@@ -54,15 +54,15 @@ class OffGridError(TableError):
 
 # kit and corners
 
-def kit_library(pdk_root, pdk, limits=corners_module.LIMITS):
-    """The combined model library of the kit, checked before any run starts."""
+def kit_library(pdk, limits=corners_module.LIMITS):
+    """The combined model library of the kit as the decks load it, checked before any run starts."""
     name = corners_module.kit(limits)
     if name != "sky130":
         raise TableError(f"{limits} names kit '{name}'; the tables are built for kit sky130 only")
-    library = Path(pdk_root) / pdk / KIT_FILE
-    if not library.is_file():
-        raise TableError(f"kit {pdk}: no model library {library} (PDK_ROOT is {pdk_root})")
-    return library
+    try:
+        return kit_module.library(pdk)
+    except kit_module.KitError as error:
+        raise TableError(f"kit {pdk}: {error}") from None
 
 
 def ngspice_version():
@@ -359,10 +359,10 @@ def table_path(root, corner, device, width):
     return Path(root) / corner / f"{device}_w{width:g}.mat"
 
 
-def build(root, corner_list, library, pdk_root, jobs, command):
+def build(root, corner_list, library, jobs, command):
     """Builds every corner's tables under root, the corners side by side; returns seconds per corner and in all."""
     root = Path(root)
-    info = {"kit": str(library.relative_to(pdk_root)), "ngspice": ngspice_version(), "command": command}
+    info = {"kit": library.removeprefix("$PDK_ROOT/"), "ngspice": ngspice_version(), "command": command}
     start = time.monotonic()
 
     def one(corner):
@@ -659,7 +659,6 @@ def grid_points():
 # command
 
 def main(args):
-    pdk_root = Path(args.pdk_root)
     command = " ".join(["qtank"] + args.argv)
     try:
         corner_list = corners_module.corners(args.limits)
@@ -668,11 +667,11 @@ def main(args):
             if unknown:
                 raise TableError(f"{args.limits} has no corner {', '.join(sorted(unknown))}")
             corner_list = [c for c in corner_list if c.name in args.corner]
-        library = kit_library(pdk_root, args.pdk, args.limits)
+        library = kit_library(args.pdk, args.limits)
         jobs = args.jobs or min(len(corner_list), len(os.sched_getaffinity(0)))
         report = []
         if not args.no_build:
-            seconds, total = build(args.out, corner_list, library, pdk_root, jobs, command)
+            seconds, total = build(args.out, corner_list, library, jobs, command)
             report += [f"corner {name}: ngspice {value:.1f} s" for name, value in seconds.items()]
             report.append(f"tables of {len(corner_list)} corners in {args.out}: {total:.1f} s, "
                           f"{jobs} ngspice runs side by side on {len(os.sched_getaffinity(0))} cores")

@@ -1,6 +1,7 @@
 import os
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import pytest
 from qtank import cli, kit
 
 ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = kit.pdk_root()
 COMMITTED = ROOT / "design" / "kit" / "sky130A.toml"
 NOMINAL = "sky130A/libs.tech/combined/continuous/parameters_res_nom.spice"
 TECH = "sky130A/libs.tech/magic/sky130A.tech"
@@ -17,11 +18,12 @@ TECH = "sky130A/libs.tech/magic/sky130A.tech"
 
 @pytest.fixture(scope="module")
 def values():
-    return kit.read_kit(PDK_ROOT)
+    return kit.read_kit()
 
 
 @pytest.fixture
-def kit_copy(tmp_path):
+def kit_copy(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     shutil.copytree(PDK_ROOT / "sky130A/libs.tech/combined", tmp_path / "sky130A/libs.tech/combined")
     (tmp_path / "sky130A/libs.tech/magic").mkdir()
     shutil.copy(PDK_ROOT / TECH, tmp_path / TECH)
@@ -72,14 +74,14 @@ def test_every_name_has_its_unit(values):
 # broken kits
 
 def test_copied_kit_reads_the_same(kit_copy, values):
-    assert kit.read_kit(kit_copy) == values
+    assert kit.read_kit() == values
 
 
 @pytest.mark.parametrize("relative", ["sky130A/libs.tech/combined/continuous/parameters_res_high.spice", TECH])
 def test_missing_kit_file_fails(kit_copy, relative):
     (kit_copy / relative).unlink()
     with pytest.raises(kit.KitError, match=re.escape(relative)):
-        kit.read_kit(kit_copy)
+        kit.read_kit()
 
 
 @pytest.mark.parametrize("relative, pattern, replacement", [
@@ -89,18 +91,18 @@ def test_missing_kit_file_fails(kit_copy, relative):
 def test_garbled_line_fails(kit_copy, relative, pattern, replacement):
     number = mangle(kit_copy, relative, pattern, replacement)
     with pytest.raises(kit.KitError, match=re.escape(f"{relative}:{number}:")):
-        kit.read_kit(kit_copy)
+        kit.read_kit()
 
 
 def test_value_missing_from_its_variant_fails(kit_copy):
     mangle(kit_copy, TECH, r"(\s*defaultperimeter\s+allm5\s+metal5\s+44\.91)", "")
     with pytest.raises(kit.KitError, match=r"met5_fringe_cap_high not found in .*sky130A\.tech"):
-        kit.read_kit(kit_copy)
+        kit.read_kit()
 
 
 def test_unknown_kit_fails(tmp_path, capsys):
     out = tmp_path / "nokit.toml"
-    assert cli.main(["kit", "--kit", "nokit", "--pdk-root", str(PDK_ROOT), "--out", str(out)]) == 2
+    assert cli.main(["kit", "--kit", "nokit", "--out", str(out)]) == 2
     error = capsys.readouterr().err
     assert error.startswith("qtank kit: ") and "nokit" in error and str(PDK_ROOT) in error
     assert not out.exists()
@@ -134,3 +136,33 @@ def test_load_rejects_a_garbled_file(values, tmp_path, pattern, replacement):
 def test_load_of_a_missing_file_fails(tmp_path):
     with pytest.raises(kit.KitError, match="no kit values file"):
         kit.load(tmp_path / "sky130A.toml")
+
+
+# the kit through PDK_ROOT
+
+def test_kit_is_found_through_pdk_root(tmp_path, monkeypatch):
+    assert kit.library("sky130A") == "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match=f"no sky130A/libs.tech/combined/sky130.lib.spice under PDK_ROOT {tmp_path}"):
+        kit.library("sky130A")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.pdk_root()
+
+
+def test_deck_without_a_kit_under_pdk_root_fails(tmp_path):
+    result = subprocess.run(["ngspice", "-b", "benches/op_core.sp"], cwd=ROOT, capture_output=True, text=True,
+                            timeout=120, env=dict(os.environ, PDK_ROOT=str(tmp_path)))
+    output = result.stdout + result.stderr
+    assert result.returncode != 0
+    assert "Could not find library file $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in output, output
+
+
+def test_no_deck_names_the_install_path():
+    decks = sorted(ROOT.glob("benches/**/*.sp"))
+    assert decks
+    for deck in decks:
+        for line in deck.read_text().splitlines():
+            if line.lower().startswith((".lib", ".include")) and "sky130" in line:
+                assert "$PDK_ROOT/" in line, f"{deck}: {line}"
+

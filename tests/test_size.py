@@ -1,15 +1,20 @@
 import math
-import tomllib
+import os
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+from scipy.optimize import brentq
 
-from qtank import cli, corners, size
+import scratch
+from qtank import cli, size, spiral
 from qtank.size import SizeError, State
 
 BAND = Path("bands/bpa_1g9.toml")
-DESIGN = Path("design/bpa_1g9/design.toml")
+LIMITS = Path("signoff/bpa_1g9.limits.toml")
 
 
 @pytest.fixture(scope="module")
@@ -24,11 +29,14 @@ def sized(ctx):
 
 @pytest.fixture(scope="module")
 def point(ctx, sized):
+    return calibrated(ctx, sized, "tt")
+
+
+def calibrated(ctx, sized, name):
     sizes, sections = sized
-    tt = ctx.band.corners[0]
-    figures = sections["predicted"]["tt"]
+    figures = sections["predicted"][name]
     state = State(figures["gcode"], figures["ccode"], True)
-    return sizes, state, size.operating_point(ctx, tt, sizes, state)
+    return sizes, state, size.operating_point(ctx, size.corner_named(ctx, name), sizes, state)
 
 
 # the band file against the limits
@@ -87,15 +95,152 @@ def test_unknown_kit_fails(tmp_path, capsys):
     assert error.startswith("qtank size: ") and "nokit" in error
 
 
-def test_band_that_cannot_be_met_names_its_limit(tmp_path, capsys):
+def test_band_that_cannot_be_met_prints_its_figures(tmp_path, capsys):
+    # a 60 dB band with a limits file that asks for it
+    limits = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    assert text.count('name = "gain"\nfigure = "cal.gain_db"\nmin = 20') == 1
+    limits.write_text(text.replace('name = "gain"\nfigure = "cal.gain_db"\nmin = 20', 'name = "gain"\nfigure = "cal.gain_db"\nmin = 60'))
     band = edited(tmp_path, "gain_db_min = 20", "gain_db_min = 60")
+    band.write_text(band.read_text().replace(f'limits = "{LIMITS}"', f'limits = "{limits}"'))
     assert cli.main(["size", str(band), "--out", str(tmp_path / "design.toml")]) == 2
     error = capsys.readouterr().err
-    assert "can't be met" in error and "gain_db_min at tt" in error
+    assert "can't be met" in error
+    for corner in ("tt", "ss", "ff"):
+        line = next(line for line in error.splitlines() if line.strip().startswith(f"gain at {corner}: "))
+        figure = float(line.split(": ")[1].split(" dB")[0])
+        assert 20 < figure < 60 and line.endswith("limit at least 60 dB"), line
     assert not (tmp_path / "design.toml").exists()
 
 
-# predictions against hand calculations
+def test_edited_band_given_by_any_path_is_refused(tmp_path, capsys):
+    band = edited(tmp_path, "bw_mhz_max = 190", "bw_mhz_max = 200")
+    out = tmp_path / "design.toml"
+    for spelling in (str(band.resolve()), os.path.relpath(band, Path.cwd())):
+        assert cli.main(["size", spelling, "--out", str(out)]) == 2
+        error = capsys.readouterr().err
+        assert "disagrees with" in error and "bw_mhz_max is 200" in error, (spelling, error)
+        assert not out.exists()
+
+
+# hand sums of the tank, from its parts
+
+def mim_by_hand(ctx, corner, side):
+    """cap_mim_m3_1 as the kit's model computes it: the area capacitance times the square of the drawn side plus its bias."""
+    values = ctx.values
+    return values[f"mim_ca_{corner.cap}"].value * 1e-15 * (side + values[f"mim_dw_{corner.cap}"].value) ** 2
+
+
+def wiring_by_hand(ctx, corner, name):
+    under = ctx.stack.under
+    return size.WIRING[name] * under.sheet(corner.res, corner.temp) / under.sheet("typ", spiral.SIMULATOR_TNOM)
+
+
+def spiral_by_hand(ctx, corner, frequency):
+    """The spiral's admittance from its own series loss, inductance and oxide capacitance, with the tank track and
+    the vdd return in series."""
+    omega = 2 * math.pi * frequency
+    series = (spiral.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
+              + wiring_by_hand(ctx, corner, "tank_track") + wiring_by_hand(ctx, corner, "vdd_return"))
+    oxide = spiral.capacitances(ctx.coil, ctx.stack, corner.cap)
+    return 1 / complex(series, omega * spiral.crols_inductance(ctx.coil)) + 1j * omega * (oxide.port1 + oxide.feedthrough)
+
+
+def tank_by_hand(ctx, sizes, state, op, frequency):
+    """Capacitance and conductance on the tank, part by part, from the kit's formulas and the devices' figures."""
+    corner = op.corner
+    omega = 2 * math.pi * frequency
+    capacitance = {"fixed": mim_by_hand(ctx, corner, sizes.fixed_cap),
+                   "layout_and_load": (ctx.band.design["layout_tank_ff"] + ctx.band.load["output_ff"]) * 1e-15,
+                   "bank": 0.0}
+    conductance = {"bank": 0.0}
+    unit = mim_by_hand(ctx, corner, sizes.bank_unit)
+    for bit in range(sizes.bank_bits):
+        count = 2 ** bit
+        if state.ccode >> bit & 1:
+            # a unit through its on switch: a loss of (omega C)^2 R
+            capacitance["bank"] += unit * count
+            conductance["bank"] += (omega * unit * count) ** 2 / (op.switch_on.gds * count)
+        else:
+            off = op.switch_off.cdd * count
+            capacitance["bank"] += unit * count * off / (unit * count + off)
+
+    # M2 holds M1's drain, whose capacitance reaches the tank through M2's output conductance
+    m1, m2 = op.m1, op.m2
+    drain = complex(m1.gds, omega * (m1.cdd + m2.css + op.m2_off.css))
+    cascode = m2.gds * drain / (m2.gm + m2.gmb + m2.gds + drain)
+    capacitance["m2"] = m2.cdd + cascode.imag / omega
+    conductance["m2"] = cascode.real
+
+    # the cell: KCL at the common source, with the DAC's leg through the cell's source wiring
+    m3, m4, dac = op.m3, op.m4, op.dac
+    leg = 1 / (1 / dac.gds + wiring_by_hand(ctx, corner, "cell_source"))
+    common = complex(m3.gm + m3.gmb + m3.gds + m4.gm + m4.gmb + m4.gds + leg, omega * (m3.css + m4.css + dac.cdd))
+    follows = complex(m3.gm + m4.gds, omega * m3.cgs) / common
+    cell = (-(m4.gm + m4.gmb) * follows + m4.gds * (1 - follows) + 1j * omega * m3.cgs * (1 - follows)
+            + 1j * omega * (m3.cgd + m3.cgb + m4.cdd))
+    capacitance["cell"] = cell.imag / omega
+    conductance["cell"] = cell.real
+
+    coil = spiral_by_hand(ctx, corner, frequency)
+    conductance["spiral"] = coil.real
+    return capacitance, conductance, coil
+
+
+def centre_by_hand(ctx, sizes, state, op):
+    def susceptance(frequency):
+        capacitance, _, coil = tank_by_hand(ctx, sizes, state, op, frequency)
+        return 2 * math.pi * frequency * sum(capacitance.values()) + coil.imag
+    return brentq(susceptance, 0.7 * ctx.band.centre, 1.4 * ctx.band.centre, xtol=1e2)
+
+
+CORNER_NAMES = ("tt", "ss", "ff")
+
+
+@pytest.mark.parametrize("name", CORNER_NAMES)
+def test_centre_by_hand(ctx, sized, name):
+    sizes, state, op = calibrated(ctx, sized, name)
+    # the double count of the layout and load capacitance moves the centre by about 5%
+    assert size.resonance(ctx, sizes, state, op) == pytest.approx(centre_by_hand(ctx, sizes, state, op), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", CORNER_NAMES)
+def test_gain_and_q_by_hand(ctx, sized, name):
+    sizes, state, op = calibrated(ctx, sized, name)
+    frequency = centre_by_hand(ctx, sizes, state, op)
+    omega = 2 * math.pi * frequency
+    capacitance, conductance, _ = tank_by_hand(ctx, sizes, state, op, frequency)
+    net = sum(conductance.values())
+
+    # gain at the centre: M1 degenerated by its source wiring, its gate divider from the pin, and M2's transfer
+    m1, m2 = op.m1, op.m2
+    source = wiring_by_hand(ctx, op.corner, "m1_source")
+    gate = 1 / (1j * omega * (m1.cgs + m1.cgb + 2 * m1.cgd))
+    drain = complex(m1.gds, omega * (m1.cdd + m2.css + op.m2_off.css))
+    hand_gain = (m1.gm / (1 + (m1.gm + m1.gmb) * source) * abs(gate / (op.gate + source + gate))
+                 * abs((m2.gm + m2.gmb) / (m2.gm + m2.gmb + m2.gds + drain)) / net)
+    model_frequency = size.resonance(ctx, sizes, state, op)
+    assert 20 * math.log10(size.gain(ctx, sizes, state, op, model_frequency)) == pytest.approx(20 * math.log10(hand_gain), abs=0.1)
+
+    # Q: the bandwidth's capacitance is half the slope of the susceptance, and the spiral's own slope is not its
+    # inductance's alone, because its loss rises with frequency
+    step = frequency * 1e-4
+    slope = ((spiral_by_hand(ctx, op.corner, frequency + step).imag - spiral_by_hand(ctx, op.corner, frequency - step).imag)
+             / (2 * math.pi * 2 * step))
+    hand_q = omega * (sum(capacitance.values()) + slope) / 2 / net
+    assert size.response(ctx, sizes, state, op).q == pytest.approx(hand_q, rel=0.05)
+    assert -conductance["cell"] == pytest.approx(-size.network(ctx, sizes, state, op, frequency).cell.real, rel=0.01)
+
+
+def test_planted_double_count_fails_the_hand_sums(tmp_path):
+    package = scratch.patched_package(tmp_path, "double_count.patch")
+    result = subprocess.run([sys.executable, "-P", "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_size.py",
+                             "-k", "centre_by_hand or gain_and_q_by_hand"], cwd=scratch.ROOT, capture_output=True,
+                            text=True, timeout=900, env=dict(scratch.os.environ, PYTHONPATH=str(package)))
+    assert result.returncode == 1, result.stdout + result.stderr
+    for name in CORNER_NAMES:
+        assert f"FAILED tests/test_size.py::test_centre_by_hand[{name}]" in result.stdout, result.stdout
+
 
 def test_g0_by_hand(ctx, point):
     sizes, state, op = point
@@ -104,25 +249,6 @@ def test_g0_by_hand(ctx, point):
     hand = op.m3.gm * op.m4.gm / (op.m3.gm + op.m4.gm)
     # the capacitive and output-conductance terms take some of it; a factor of 2 would not pass
     assert 0.7 * hand < g0 < 1.05 * hand
-
-
-def test_centre_by_hand(ctx, point):
-    sizes, state, op = point
-    frequency = size.resonance(ctx, sizes, state, op)
-    capacitance = size.tank_capacitance(ctx, sizes, state, op, frequency)
-    inductance = size.spiral_module.crols_inductance(ctx.coil)
-    hand = 1 / (2 * math.pi * math.sqrt(inductance * capacitance))
-    assert frequency == pytest.approx(hand, rel=0.05)
-
-
-def test_gain_and_q_by_hand(ctx, point):
-    sizes, state, op = point
-    result = size.response(ctx, sizes, state, op)
-    capacitance = size.tank_capacitance(ctx, sizes, state, op, result.peak)
-    hand_gain = op.m1.gm / result.net
-    hand_q = 2 * math.pi * result.peak * capacitance / result.net
-    assert 10 ** (result.gain_db / 20) == pytest.approx(hand_gain, rel=0.25)
-    assert result.q == pytest.approx(hand_q, rel=0.1)
 
 
 def test_source_ratio_follows_m3_and_m4(ctx, sized):
@@ -150,6 +276,16 @@ def test_worst_corner_in_both_orders():
     assert size.worst(low_first, "nf_db", highest=False) == size.worst(high_first, "nf_db", highest=False) == "tt"
 
 
+def test_pick_in_both_orders():
+    for figures in ({"tt": 1.0, "ss": 3.0, "ff": 2.0}, {"ff": 2.0, "ss": 3.0, "tt": 1.0}):
+        assert size.pick(figures) == "ss"
+        assert size.pick(figures, highest=False) == "tt"
+        assert size.nearest_middle(figures) == "ff"
+    assert size.nearest_middle({"tt": 1.0, "ss": 1.9, "ff": 3.0}) == size.nearest_middle({"ff": 3.0, "ss": 1.9, "tt": 1.0}) == "ss"
+    with pytest.raises(SizeError, match="no corner"):
+        size.pick({})
+
+
 FIGURES = dict(gain_db=25.0, f0_mhz=1900.0, bw_mhz=100.0, ring_decay_db=100.0, nf_db=6.0, idd_ma=2.5)
 
 
@@ -167,9 +303,10 @@ def test_dac_meets_its_ends(ctx, sized):
     sizes, sections = sized
     dac = sections["dac"]
     full = dac["base_fingers"] + (2 ** dac["bits"] - 1) * dac["lsb_fingers"]
-    assert full >= dac["full_scale_needed_fingers"]
-    # the ff edge sits at least k plus two codes above code 0
-    assert (dac["ff_edge_fingers"] - dac["base_fingers"]) / dac["lsb_fingers"] >= sizes.backoff + 2
+    assert full >= max(dac["full_scale_needed_by_corner"].values()) == dac["full_scale_needed_fingers"]
+    # the lowest edge sits at least k plus two codes above code 0
+    assert dac["edge_fingers"] == min(dac["edge_fingers_by_corner"].values())
+    assert (dac["edge_fingers"] - dac["base_fingers"]) / dac["lsb_fingers"] >= sizes.backoff + 2
     for corner, count in sections["window_codes"].items():
         assert count >= 4, corner
 
@@ -188,12 +325,49 @@ def test_predictions_meet_the_band(sized):
         assert figures["idd_ma"] <= 2.4 + 1e-9
 
 
-def test_committed_design_matches_a_fresh_run(sized):
+def test_every_spread_case_is_judged(ctx, sized):
     _, sections = sized
-    committed = DESIGN.read_text()
-    command = committed.splitlines()[0].removeprefix("# generated by: ").removesuffix("; do not edit")
-    assert size.render(command, sections) == committed
-    assert tomllib.loads(committed)["predicted"]["tt"]["gcode"] == sections["predicted"]["tt"]["gcode"]
+    for corner, cases in sections["spread"].items():
+        assert sorted(cases) == sorted(size.spread_cases(ctx)), corner
+        for case, figures in cases.items():
+            assert figures["fails"] == size.failing_rows(ctx, figures) == [], (corner, case)
+            assert {"nf_db", "idd_ma", "bw_mhz", "gain_db", "f0_mhz"} <= set(figures), (corner, case)
+
+
+def test_unmet_names_each_spread_case(ctx):
+    wide = dict(FIGURES, bw_mhz=195.0, failed="", fails=["bandwidth"])
+    sections = {
+        "predicted": {"tt": dict(FIGURES, failed="", fails=[])},
+        "spread": {"ff": {"trip_40_mv_g0_high": wide,
+                          "trip_80_mv_g0_low": dict(failed="no_trip", fails=["calibration"]),
+                          "trip_80_mv_g0_high": dict(oscillates=1, gcode=9, failed="", fails=["gain"])}},
+    }
+    assert size.unmet(ctx, sections) == [
+        "bandwidth at ff (trip 40 mV, G0 +5%): 195 MHz, limit 60 to 190 MHz",
+        "calibration at ff (trip 80 mV, G0 -5%): fails (no_trip)",
+        "gain at ff (trip 80 mV, G0 +5%): the tank oscillates at gcode 9, limit at least 20 dB",
+    ]
+    sections["spread"] = {}
+    assert size.unmet(ctx, sections) == []
+
+
+def test_widened_allowance_is_refused_naming_the_row(tmp_path):
+    package = scratch.patched_package(tmp_path, "wide_allowance.patch")
+    out = tmp_path / "design.toml"
+    result = scratch.qtank(scratch.ROOT, ["size", "--out", str(out)], package)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "can't be met" in result.stderr and "bandwidth at ff (trip " in result.stderr and "G0 +15%)" in result.stderr, result.stderr
+    assert not out.exists()
+
+
+def test_dwell_refuses_a_tank_that_does_not_grow(ctx, sized):
+    sizes, sections = sized
+    found = {name: SimpleNamespace(figures=figures) for name, figures in sections["predicted"].items()}
+    trip = max(size.trips(ctx))
+    assert size.dwell(ctx, sizes, found, trip) * 1e9 == pytest.approx(sections["calibration"]["dwell_ns"])
+    # a DAC whose codes add no current never reaches the edge, so no dwell can be computed
+    with pytest.raises(SizeError, match="dwell is not positive"):
+        size.dwell(ctx, replace(sizes, dac_lsb_fingers=0), found, trip)
 
 
 def test_amplitude_by_hand(ctx, point):

@@ -1,17 +1,16 @@
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from qtank import corners, spiral
+from qtank import cli, corners, kit, spiral
 
 STACK = spiral.load_stack()
 BAND = spiral.read_band(spiral.DEFAULT_BAND)
 SHAPE = spiral.synthesise(BAND.target, STACK)
 CORNERS = {corner.name: corner for corner in corners.corners(BAND.limits)}
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / BAND.kit / "libs.tech/combined/sky130.lib.spice"
+LIBRARY = kit.library(BAND.kit)
 FAULT = Path("tests/faults/spiral_fixed_loss.patch")
 
 
@@ -25,14 +24,23 @@ def bench(corner, model=spiral.MODEL_PATH):
 
 def test_inductance_and_q_at_tt():
     corner = CORNERS["tt"]
-    assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=0.02)
-    assert bench(corner).q == pytest.approx(tool(corner).q, rel=0.02)
+    assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=spiral.BENCH_AGREEMENT)
+    assert bench(corner).q == pytest.approx(tool(corner).q, rel=spiral.BENCH_AGREEMENT)
+
+
+# listed miss: the bench model's inductance falls with the res corner while the tool holds it (S1 of the review of
+# the sizing); at ss it reads 2.7% low and Q 3.4% high, at ff within 2%
+@pytest.mark.parametrize("name", [pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="S1: inductance moves with the res corner")), "ff"])
+def test_inductance_and_q_at_other_corners(name):
+    corner = CORNERS[name]
+    assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=spiral.BENCH_AGREEMENT)
+    assert bench(corner).q == pytest.approx(tool(corner).q, rel=spiral.BENCH_AGREEMENT)
 
 
 @pytest.mark.parametrize("name", ["ss", "ff"])
 def test_loss_follows_the_corner(name):
     corner = CORNERS[name]
-    assert bench(corner).loss == pytest.approx(tool(corner).loss, rel=0.02)
+    assert bench(corner).loss == pytest.approx(tool(corner).loss, rel=spiral.BENCH_AGREEMENT)
 
 
 def test_corners_move_the_loss_well_past_the_bound():
@@ -41,15 +49,28 @@ def test_corners_move_the_loss_well_past_the_bound():
     assert tool(CORNERS["ff"]).loss < 0.9 * tt
 
 
-def test_planted_fixed_loss_is_caught(tmp_path):
+@pytest.fixture
+def fixed_loss(tmp_path):
     copy = tmp_path / "model.spice"
     shutil.copy(spiral.MODEL_PATH, copy)
     applied = subprocess.run(["patch", "--silent", str(copy), str(FAULT.resolve())], capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert "sky130_fd_pr__res_generic" not in copy.read_text().split(".subckt")[1]
+    return copy
+
+
+def test_planted_fixed_loss_is_caught(fixed_loss):
     for name in ("ss", "ff"):
         corner = CORNERS[name]
-        assert bench(corner, copy).loss != pytest.approx(tool(corner).loss, rel=0.02)
+        assert bench(corner, fixed_loss).loss != pytest.approx(tool(corner).loss, rel=spiral.BENCH_AGREEMENT)
+
+
+def test_ngspice_check_exits_on_a_miss(fixed_loss, capsys):
+    assert cli.main(["spiral", "--ngspice"]) == 0
+    assert "misses" not in capsys.readouterr().err
+    assert cli.main(["spiral", "--ngspice", "--model", str(fixed_loss)]) == 1
+    error = capsys.readouterr().err
+    assert "bench model misses loss at ss" in error and "bench model misses loss at ff" in error, error
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])

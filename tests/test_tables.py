@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build" / "tables"
 LIMITS = ROOT / "signoff" / "bpa_1g9.limits.toml"
 CORNERS = {c.name: c for c in corners.corners(LIMITS)}
-LIBRARY = tables.kit_library(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), LIMITS)
+LIBRARY = tables.kit_library(os.environ.get("PDK", "sky130A"), LIMITS)
 WIDTH = tables.WIDTHS[0]
 
 # device, corner, L, VGS, VDS, VSB; most are off the grid in VGS and VDS

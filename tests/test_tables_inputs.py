@@ -17,16 +17,17 @@ CASES = ROOT / "tests" / "cases"
 
 # kit and corners
 
-def test_missing_kit_file_fails(tmp_path):
-    with pytest.raises(tables.TableError, match="no model library"):
-        tables.kit_library(tmp_path, "sky130A", LIMITS)
+def test_missing_kit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tables.TableError, match=f"no sky130A/libs.tech/combined/sky130.lib.spice under PDK_ROOT {tmp_path}"):
+        tables.kit_library("sky130A", LIMITS)
 
 
 def test_kit_nokit_in_the_limits_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text(LIMITS.read_text().replace('kit = "sky130"', 'kit = "nokit"'))
     with pytest.raises(tables.TableError, match="nokit"):
-        tables.kit_library("/opt/pdk", "sky130A", limits)
+        tables.kit_library("sky130A", limits)
 
 
 def test_kit_nokit_on_the_command_line_fails(capsys, tmp_path):

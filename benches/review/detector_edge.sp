@@ -1,5 +1,5 @@
 * cell with an ideal tail in the 5 nH Q 5.5 tank, oscillation edge and amplitude above it
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 1.8
 xm3 vdd tank s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20

@@ -1,5 +1,5 @@
 * bpa_1g9_core oscillating in a 5 nH Q 5.5 tank, frequency versus tran step and method
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include design/bpa_1g9/bpa_1g9_core.spice
 
 vdd vdd 0 1.8

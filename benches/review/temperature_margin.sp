@@ -1,5 +1,5 @@
 * negative-conductance cell at a fixed ideal tail current, G0 and spiral loss versus temperature
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 1.8
 vt tank 0 dc 1.8 ac 1

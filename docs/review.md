@@ -13,12 +13,12 @@ Each finding of the design review of the first plan is listed with the test or r
 | R7 | The detector trips several codes late | Covered in the sizing. The model walks down to the code at which det falls, and design.toml gives the shift above the stable edge at both ends of the 40 to 80 mV trip range (1 to 5 codes), which k and the base include. The detector comes with step 6 (plan:detector). |
 | R8 | The MSB fault may void its own run | Not yet. The fault is run as soon as the bank is drawn, in step 7 (plan:fault_msb_open). |
 | R9 | The CI time rested on an unmeasured run | Covered. `make budget` timed a 1 us transient of the extracted core, and docs/budget.md corrects the cal-run estimate from it. The cal run's own count bound comes with the cal bench. |
-| R10 | The centre's 1% had no allocation | Covered in the sizing. design.toml's [allocation_percent] splits the 1% into bank rounding, count resolution, the table's residual and the pull, 0.57% in all, beside the model's worst error of 0.34% (tests/test_size.py::test_bank_lsb_and_allocation). The cal bench that measures the centre comes with step 6. |
+| R10 | The centre's 1% had no allocation | Covered in the sizing. design.toml's [allocation_percent] splits the 1% into bank rounding, count resolution, the table's residual and the pull, 0.50% in all, beside the model's worst error of 0.48% over the spread cases (tests/test_size.py::test_bank_lsb_and_allocation). The cal bench that measures the centre comes with step 6. |
 | R11 | The M3 fault sits on the bandwidth edge | Predicted, and listed as a miss. design.toml's [faults.m3_half_width] has the calibration making up for the half-width M3 at every corner (83 to 115 MHz), so the fault shows nowhere. The DAC keeps its margin. The fault run comes with step 8 (plan:fault_m3_half_width). |
 | R12 | A swap of gm3 and gm4 was invisible | Not yet. The gzero bench with unequal M3 and M4 comes with step 5 (plan:bench_gzero). |
 | R13 | The noise figure read low at hot corners | Not yet. The noiseless source with 4kT0R added by hand comes with the cal bench in step 6. |
 | R14 | M4's gate bias was not given | Covered for the bias. M4's gate is tied to vdd in the schematic, where the tank sits at DC through the spiral, and signoff's lvs holds the layout to it. The gzero bench, whose AC source carries vdd as its DC level, comes with step 5 (plan:bench_gzero). |
-| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth). tests/test_size.py::test_worst_corner_in_both_orders checks the choice. |
+| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth). The corners at which the noise point, the DAC's ends, the bank's ends and the table are sized come from the modelled figures at every corner too, and design.toml's [worst] names them. tests/test_generated.py holds them against the figures they were picked from, with the corners listed in both orders and for a band of our own with crossed R and C corners, where the bank's ends and the DAC's full scale move. |
 
 ## Findings from measuring the first core
 
@@ -29,7 +29,7 @@ The design review also lists eight findings measured on the first core (F1 to F8
 | F1 | The noise figure binds at ss | Covered in the sizing. M1 and the cell are chosen at ss for the noise figure, with the gate resistance as drawn (both ends strapped), the tail's, the cell's and the spiral's noise and a 50 ohm source at 290 K. 5.5 dB needs 2.95 mA and 2.4 mA gives 6.34 dB, so the supply binds. The design predicts 6.28 dB at 2.30 mA (docs/sizing.md). The noise figure itself comes with the cal bench of step 6. |
 | F2 | M4's gate on vdd unbalances the cell | Covered in the sizing. M4's gate takes the tank's DC level through 100 kohm and 2 pF in the model, and design.toml's [steering] gives the centre and G0 shifts between det_en high and low (-0.45 to -0.55%, under 7 uS). The schematic still ties M4's gate to vdd until step 5 (plan:netlists, plan:bench_gzero). |
 | F3 | The G0 formula reads high | Covered in the sizing. G0 comes from the cell's admittance with its capacitances and output conductances at the centre. tests/test_size.py::test_g0_by_hand holds it between 0.7 and 1.05 of gm3 gm4 / (gm3 + gm4). The check against the gzero bench at each corner comes with step 5. |
-| F4 | The AC centre sits above the oscillation frequency | Covered in the sizing. The count-to-code table carries the mean offset between the count and the calibrated peak (0.84%), and the pull's spread is allocated (docs/sizing.md). The cal bench that shows what is left comes with step 6 (plan:bench_cal). |
+| F4 | The AC centre sits above the oscillation frequency | Covered in the sizing. The network holds the cell's capacitance at each code, and the large-signal pull is a law from benches/review/large_signal_pull.sp, which put the oscillation 0.05 to 0.18% above the AC centre at 43 to 80 mV at tt. The count-to-code table carries the mean offset between the count and the calibrated peak (0.13%), and the pull's spread over the cases is allocated (docs/sizing.md). The cal bench that shows what is left comes with step 6 (plan:bench_cal). |
 | F5 | Short-L tail mirrors follow the corner | Covered in the sizing. The DAC's legs are 2 um long, chosen from the tables as the length that follows the reference most closely (1.3% over the corners), and the model takes their current at the drain voltage of `s`. The DAC's circuit comes with step 5 (plan:dac). |
 | F6 | The extracted netlist decides CI's time, and merging needs `mult` | Not yet. The project's reduced RC extraction, with merged fingers that carry both `m` and `mult`, comes with step 7 (plan:budget_cal_run). |
 | F7 | The layout cannot be regenerated and hides loss and noise | Covered in the sizing. design.toml gives the layout limits for the wiring and tap resistances, and the predictions count them at those limits, scaled for each corner's metal. `qtank layout`, which draws the core from design.toml, comes with step 5. |
@@ -56,3 +56,18 @@ A second reading of the plan raised four cases. We ran the shortest simulation t
 | 2. A tone at rfin during calibration | Not simulated, because the detector and controller do not exist. The algebra holds: -40 dBm from 50 ohm gives about 0.11 mA in the tank, which reaches a 100 mV trip with 1.1 mS of net loss left, and the counter counts the tone. | The signal path from rfin must be blocked while det_en is high, with M1 and M2 still biased, and the cal bench needs a case with an in-band tone. |
 | 3. The 25 ps step lowers the count | A tank kept oscillating by the core counted 1889.8 MHz at a 25 ps trapezoidal step and 1903.7 MHz at 1 ps, 0.73% low against the predicted (wh)^2/12 of 0.75% (integration_step.sp). Gear at 25 ps was 2.8% low. The large-signal pull was +3.3 MHz. | The count must come from a 5 ps step or a correction inside the bench, checked against a 5 ps run, and never from the controller's table. |
 | 4. det falls above the true edge | With an ideal tail stepped above the oscillation edge (detector_edge.sp), the amplitude grew as 29 mV times the square root of the excess in percent. A 100 mV trip needs 12% excess G0, about 3 codes of 0.11 mS, and a 50 mV trip under 1 code. | The detector's trip amplitude must be specified with its range over mismatch, k and the DAC base must include the resulting code shift, and cal must run at ss and ff with the threshold at both ends of that range. The sizing now takes the trip range as 40 to 80 mV and gives the shift at each corner (design.toml's [trip_shift_codes]). |
+
+## Findings from measuring the sizing
+
+A review of the sizing raised eight findings (S1 to S8).
+
+| ID | Finding | Covered by |
+|---|---|---|
+| S1 | The tank model misses capacitance and conductance that ngspice sees | Not yet. The generated netlist and its benches come with step 5, and the sizing is held against them at each corner with the comparison that follows. One part is seen already: the bench spiral model's inductance and Q at ss miss the tool's by 2.7% and 3.4%, a strict xfail in tests/test_spiral_bench.py. |
+| S2 | Most of the junction capacitance is missing before layout | Not yet. The tables' junction capacitance for a stated diffusion and the netlist's ad, as, pd and ps come with step 5. |
+| S3 | The spiral's crowding term overstates the loss, and narrows its corner spread | Not yet. The filament solution and the bracket of the loss come with the spiral's second method (steps 3 and 4). |
+| S4 | CI rewrites the generated files before the tests that compare them | Covered. `make test` no longer runs kit, spiral or size. tests/test_generated.py runs the command that each committed generated file records (the kit values, spiral.toml, the bench model and design.toml) in a scratch folder, from fresh kit values, and compares the results byte for byte. A planted change of the amplitude constant (tests/faults/design_constant.patch) moves design.toml there. .ci/run fails, naming the files, when `make test` leaves the tree changed. The tables' digest is compared with tables that `make test` builds from source into build/, which is not committed. |
+| S5 | The hand checks of the tank model reuse the model's own numbers | Covered. tests/test_size.py adds the tank's capacitance and conductance up from the parts at each corner (the MIM formula from the kit values, the bank's units and switches, the 80 fF and 50 fF, the spiral's own loss, inductance and oxide capacitance, the devices' table figures and the wiring) and holds the centre within 0.1%, the gain within 0.1 dB and Q within 5%. A planted double count of the layout and load capacitance (tests/faults/double_count.patch) fails the centre at all three corners. |
+| S6 | The spread over trip range and mismatch is never held against the limits | Covered. Every spread case is judged against every row, design.toml gives each case's figures, and a failed calibration or an oscillating tank is an unmet row with its case named. A planted copy with three times the G0 allowance in the spread cases (tests/faults/wide_allowance.patch) is refused, naming the bandwidth at ff (tests/test_size.py). |
+| S7 | The band is checked against the limits on one spelling of one path | Covered. `qtank size` holds every band file against the limits file it names before sizing. An edited window given by its absolute path and by a relative one is refused (tests/test_size.py::test_edited_band_given_by_any_path_is_refused). |
+| S8 | A second band overwrites the first band's files, and its inductance is chosen by hand | Covered for the outputs. Each band writes to design/NAME/ and benches/models/MODEL.spice, and a band of our own (tests/cases/bpa_1g8.toml) is sized in a scratch folder with bpa_1g9's files unchanged (tests/test_generated.py). A band that can't be met prints each unmet row's corner, figure and limit. The inductance chosen by the sizing comes with the spiral's second method. |

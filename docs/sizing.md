@@ -1,6 +1,6 @@
 # Sizing
 
-`qtank size bands/bpa_1g9.toml` (`make size`) sizes the whole stage from the band file, the gm/ID tables and the spiral model. It writes design/bpa_1g9/design.toml, which holds every device size, both code widths, the calibration's parameters and the figures it predicts at tt, ss and ff. The file is generated and committed, and a test fails if a fresh run differs from it. The run takes about 15 s. Every figure on this page comes from the run that wrote the committed design.toml.
+`qtank size bands/bpa_1g9.toml` (`make size`) sizes the whole stage from the band file, the gm/ID tables and the spiral model. It writes design/bpa_1g9/design.toml, which holds every device size, both code widths, the calibration's parameters and the figures it predicts at tt, ss and ff. The file is generated and committed. Its first line records the command that wrote it and its second the band file, and tests/test_generated.py runs that command again in a scratch folder, from fresh kit values, and fails if the result differs. The run takes about 15 s. Every figure on this page comes from the run that wrote the committed design.toml.
 
 The sized circuit is not drawn or signed off yet. The hand-drawn first core stays signed off until the generated netlist and layout of step 5 replace it.
 
@@ -21,7 +21,7 @@ The calibration is modelled as the controller will run it:
 
 1. gcode is raised until the tank's steady amplitude reaches the detector's trip.
 2. gcode is lowered to the code at which det falls, and backed off by k.
-3. The count is taken at the trip code, and ccode is stepped through the count-to-code table.
+3. The count is taken at the first code whose amplitude reaches the trip, and ccode is stepped through the count-to-code table. The counted frequency is the zero of the tank's susceptance at that code, pulled up by the large-signal pull (below).
 4. The second pass repeats this at the new ccode.
 5. det_en drops, and the figures are taken with M2 carrying M1's current.
 
@@ -30,10 +30,24 @@ The amplitude above the edge comes from the cell's third-order describing functi
 The sizing runs in this order:
 
 1. **The DAC's length.** It comes from the tables: the one of 0.5, 1 and 2 um whose legs stay closest to the reference over the corners. That is 2 um, which spreads 1.3%.
-2. **M1's fingers and current and the cell's fingers.** They are chosen at ss, where the noise figure binds, against the noise target and the supply target (below).
-3. **The bank and the fixed MIM.** The LSB is the largest unit step within 0.35% of the centre with the MIM's high corner. The range covers each corner's need, counting the MIM's own corners, with a fifth to spare.
-4. **The DAC's LSB, base and width, and the back-off k.** The full scale trips ss's highest loss, with the mismatch allowance, with 40% to spare. The base leaves the ff edge k + 2 codes above code 0 with the mismatch the other way. k is the back-off that puts the calibrated bandwidth nearest the middle of the window, in log terms, over every corner, both ends of the trip range and both signs of the mismatch allowance.
-5. **The count-to-code table.** It follows the 1/sqrt(C) law with the mean offset between the count and the final gain peak.
+2. **M1's fingers and current and the cell's fingers.** They are chosen at the corner with the highest noise figure at a starting shape, against the noise target and the supply target (below).
+3. **The bank and the fixed MIM.** The LSB is the largest unit step within 0.35% of the centre with the MIM's high corner and the least off-switch capacitance, which gives the largest step. The range covers each corner's need, counting the MIM's own corners, with a fifth to spare.
+4. **The DAC's LSB, base and width, and the back-off k.** The full scale trips the corner that needs the most tail, with the mismatch allowance, with 40% to spare. The base leaves the lowest edge k + 2 codes above code 0 with the mismatch the other way. k is the back-off that puts the calibrated bandwidth nearest the middle of the window, in log terms, over every corner, both ends of the trip range and both signs of the mismatch allowance.
+5. **The count-to-code table.** It follows the 1/sqrt(C) law with the mean offset between the count and the final gain peak, at the corner whose centre needs the middle of the bank.
+
+Each of these corners comes from the figures that the model gives at every corner, never from a corner's name, temperature or place in the band file. design.toml's [worst] table names them beside the worst corner of each predicted row, and records the figures they were picked from (the noise figures at the starting shape, the bank's needs and off capacitances, and the DAC's full scale and edge at each corner).
+
+| Quantity | Picked as | Corner |
+|---|---|---|
+| Noise point | highest noise figure at the starting shape (5.02, 6.63 and 3.29 dB) | ss |
+| Bank, low end | least MIM needed at the centre | ss |
+| Bank, high end | most MIM needed at the centre | ff |
+| Bank LSB | least off-switch capacitance (1.49 fF) | ff |
+| DAC full scale | most tail fingers needed (170) | ss |
+| DAC base | lowest edge in fingers (30.7) | ff |
+| Count-to-code table | need nearest the middle of the bank | tt |
+
+With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the bank's ends swap and the full scale moves to tt, and the sizing follows.
 
 ## Design
 
@@ -54,19 +68,28 @@ The calibration backs off k = 11 codes. It counts over 0.5 us and holds each cod
 
 | Corner | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Ring decay (dB) | Noise figure (dB) | Supply (mA) | G0 (mS) | Q | gcode | ccode |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27.4 | 1900.3 | 110.4 | 612 | 4.79 | 2.02 | 1.93 | 17.2 | 17 | 33 |
-| ss | 27.6 | 1900.6 | 99.7 | 561 | 6.28 | 2.30 | 2.71 | 19.1 | 31 | 16 |
-| ff | 26.4 | 1906.1 | 145.0 | 796 | 3.11 | 1.79 | 1.12 | 13.1 | 6 | 53 |
+| tt | 27.4 | 1900.0 | 110.4 | 612 | 4.79 | 2.02 | 1.93 | 17.2 | 17 | 33 |
+| ss | 27.6 | 1900.2 | 99.8 | 562 | 6.28 | 2.30 | 2.71 | 19.0 | 31 | 16 |
+| ff | 26.4 | 1900.8 | 145.1 | 797 | 3.11 | 1.79 | 1.12 | 13.1 | 6 | 54 |
 
-The table is at the middle of the trip range (57 mV) with no mismatch. Across both ends of the trip range and both signs of the G0 allowance, the results spread as follows:
+The table is at the middle of the trip range (57 mV) with no mismatch. Each corner is also sized at both ends of the trip range and both signs of the 5% G0 allowance, and each of these twelve cases is judged against every row, as the nominal case is. design.toml gives each case's figures under [spread.CORNER.CASE]. A case that fails its calibration or leaves the tank oscillating is an unmet row, and `qtank size` then refuses the band, naming the corner and the case.
 
-| Corner | Bandwidth (MHz) | f0 (MHz) | Lowest gain (dB) |
-|---|---|---|---|
-| tt | 84.3 to 121.1 | 1896.5 to 1902.1 | 26.6 |
-| ss | 78.6 to 111.6 | 1895.2 to 1899.7 | 26.6 |
-| ff | 106.4 to 170.1 | 1902.8 to 1906.4 | 25.0 |
+| Corner | Case | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Noise figure (dB) | Supply (mA) | gcode | ccode |
+|---|---|---|---|---|---|---|---|---|
+| tt | trip 40 mV, G0 -5% | 27.2 | 1899.5 | 112.3 | 4.81 | 2.04 | 18 | 33 |
+| tt | trip 40 mV, G0 +5% | 26.6 | 1901.8 | 121.1 | 4.76 | 1.98 | 15 | 33 |
+| tt | trip 80 mV, G0 -5% | 29.7 | 1896.1 | 84.4 | 4.85 | 2.10 | 21 | 33 |
+| tt | trip 80 mV, G0 +5% | 29.4 | 1897.9 | 87.2 | 4.81 | 2.04 | 18 | 33 |
+| ss | trip 40 mV, G0 -5% | 27.4 | 1899.3 | 101.5 | 6.31 | 2.34 | 33 | 16 |
+| ss | trip 40 mV, G0 +5% | 26.5 | 1894.8 | 111.7 | 6.23 | 2.23 | 28 | 17 |
+| ss | trip 80 mV, G0 -5% | 29.6 | 1895.7 | 78.7 | 6.35 | 2.40 | 36 | 16 |
+| ss | trip 80 mV, G0 +5% | 28.9 | 1890.8 | 85.5 | 6.28 | 2.30 | 31 | 17 |
+| ff | trip 40 mV, G0 -5% | 26.0 | 1906.1 | 151.9 | 3.11 | 1.79 | 6 | 53 |
+| ff | trip 40 mV, G0 +5% | 25.0 | 1903.1 | 170.1 | 3.08 | 1.75 | 4 | 54 |
+| ff | trip 80 mV, G0 -5% | 28.8 | 1902.5 | 110.4 | 3.16 | 1.86 | 9 | 53 |
+| ff | trip 80 mV, G0 +5% | 29.1 | 1897.9 | 106.7 | 3.14 | 1.84 | 8 | 54 |
 
-Every row holds at every corner, and the bandwidth, centre and gain hold across the spread. The worst corners are ff for gain and for the widest bandwidth, and ss for the narrowest bandwidth, the noise figure and the supply. The supply counts M1, the tail, four 10 uA bias branches and 60 uA for the detector, which step 6 must keep to.
+Every row holds at every corner and in every case. The worst corners are ff for gain and for the widest bandwidth, and ss for the narrowest bandwidth, the noise figure and the supply. The supply counts M1, the tail, four 10 uA bias branches and 60 uA for the detector, which step 6 must keep to.
 
 ### Noise figure and supply
 
@@ -88,7 +111,7 @@ M1's drain noise uses the tables' thermal part and the flicker part at 1.9 GHz. 
 | ss | 15 | 1 | 4 |
 | ff | 9 | 1 | 5 |
 
-The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allowance, and 7 bits give 258. The ff edge sits at 30.7 fingers with the allowance, 13.3 codes above the 4-finger base, against the k + 2 = 13 that the base must leave.
+The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allowance (tt needs 100 and ff 60), and 7 bits give 258. The lowest edge, ff's, sits at 30.7 fingers with the allowance, 13.3 codes above the 4-finger base, against the k + 2 = 13 that the base must leave.
 
 ### The centre's 1%
 
@@ -96,11 +119,29 @@ The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allo
 |---|---|
 | Bank rounding (half the largest LSB step at a calibrated code) | 0.21 |
 | Count resolution (one count in 950) | 0.11 |
-| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.09 |
-| Large-signal pull (half the first core's spread of 0.44 to 0.75%) | 0.16 |
-| Total | 0.57 |
+| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.06 |
+| Large-signal pull (the largest move of the pull at a spread case's last count from its corner's nominal) | 0.13 |
+| Total | 0.50 |
 
-The model's own worst centre error, over the corners, trip ends and allowances above, is 0.34%. The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.45 to 0.55% lower and G0 moves by under 7 uS. The table's offset of 0.84% carries this together with the back-off's capacitance and the pull's mean of 0.6%.
+The model's own worst centre error, over the corners, trip ends and allowances above, is 0.48% (ss, trip 80 mV, G0 +5%, one ccode above the nominal case). The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.45 to 0.55% lower and G0 moves by under 7 uS. The table's offset of 0.13% carries this together with the back-off's capacitance and the pull.
+
+### The large-signal pull
+
+The counter sees the tank while it oscillates, at the first code whose amplitude reaches the trip, and the model's own frequency at that code is the zero of the small-signal susceptance. The network already holds the cell's capacitance at each code, so the pull is only what the steady oscillation adds. benches/review/large_signal_pull.sp measures it on the sized cell (M3 and M4 of 40 fingers, M4's gate network, an ideal tail) with the generated spiral model and a 0.91 pF tank capacitor, at tt. For each excess of the tail over the edge it finds the AC zero of the susceptance on a 10 kHz grid and the transient's frequency over 200 cycles after the amplitude has settled, at a 1 ps step.
+
+| Excess G0 | Amplitude (mV) | AC centre (MHz) | Oscillation (MHz) | Oscillation above the AC centre |
+|---|---|---|---|---|
+| 1% | 25.0 | 1899.96 | 1900.30 | 0.018% |
+| 2% | 35.4 | 1899.90 | 1900.60 | 0.037% |
+| 3% | 43.4 | 1899.84 | 1900.90 | 0.056% |
+| 5% | 56.3 | 1899.72 | 1901.48 | 0.092% |
+| 10% | 80.3 | 1899.45 | 1902.88 | 0.181% |
+| 20% | 115.7 | 1898.93 | 1905.44 | 0.343% |
+| 30% | 144.4 | 1898.47 | 1907.72 | 0.487% |
+
+The 5% case at 2 ps gives 0.089%, as the trapezoidal law predicts, and the amplitude and frequency settle within 0.006 mV and 1 ppm over the measured window. The oscillation sits above the AC centre, and the pull grows as the square of the amplitude, 2.9e-7 per mV^2 from 25 to 80 mV. The sizing takes it as that law at the amplitude of the counted code. It was measured at tt alone, and the cal bench of step 6 shows it at ss and ff.
+
+Until this run, the sizing took the pull as 0.6% below the AC centre, from the first core's gain peak at one tail against its oscillation at another. That comparison mixed in the cell's capacitance at the two tails, which the network holds, and it had the wrong sign. With the measured law, the table's offset fell from 0.84% to 0.13% and ff's predicted centre from 1905.8 to 1900.8 MHz.
 
 ### Drift after calibration
 
@@ -108,11 +149,11 @@ This is the temperature change after calibration that keeps the running bandwidt
 
 | Corner | Fixed tail: cooler (K) | Fixed tail: warmer (K) | PTAT tail: cooler (K) | PTAT tail: warmer (K) |
 |---|---|---|---|---|
-| tt | 50.5 | 71.5 | 189.5 | 133.5 |
-| ss | 29 | 59.5 | 80.5 | 105 |
-| ff | 126 | 77 | 85 | 158.5 |
+| tt | 51 | 71.5 | 189.5 | 133.5 |
+| ss | 29 | 59.5 | 81 | 104.5 |
+| ff | 126.5 | 76.5 | 85.5 | 157.5 |
 
-The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature raises G0 by the slope of ln G0 against ln tail that the tables give at the calibrated code (0.85 at ss to 0.94 at ff). The PTAT tail widens the narrowest direction from 29 K to 80.5 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 80.5 K or warming by more than 105 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
+The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature raises G0 by the slope of ln G0 against ln tail that the tables give at the calibrated code (0.85 at ss to 0.94 at ff). The PTAT tail widens the narrowest direction from 29 K to 81 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 81 K or warming by more than 104.5 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
 
 ### Steering and settling
 
@@ -136,16 +177,29 @@ The first core's taps sat 22 to 27 ohm from the vss pin, so these limits ask for
 
 | Fault | tt | ss | ff |
 |---|---|---|---|
-| M3 at half width | passes (85.8 MHz) | passes (83.1 MHz) | passes (115.1 MHz) |
-| Bank MSB open | passes (1913.0 MHz, ccode 63) | bandwidth fails (53.6 MHz) | centre fails (2029.3 MHz) |
-| Back-off skipped | bandwidth and ringing fail (3.0 MHz) | bandwidth fails (11.6 MHz) | oscillates |
+| M3 at half width | passes (85.9 MHz) | passes (83.2 MHz) | passes (115.1 MHz) |
+| Bank MSB open | passes (1912.7 MHz, ccode 63) | bandwidth fails (53.7 MHz) | centre fails (2028.9 MHz) |
+| Back-off skipped | bandwidth and ringing fail (3.1 MHz) | bandwidth fails (11.7 MHz) | oscillates |
 
-The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, ff still oscillates once M2 turns on at the code at which det fell, tt lands at 3 MHz with its ring too slow, and ss at 11.6 MHz.
+The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, ff still oscillates once M2 turns on at the code at which det fell, tt lands at 3.1 MHz with its ring too slow, and ss at 11.7 MHz.
+
+## A new band
+
+A band file of its own names its limits file, its [spiral] model and its name. `qtank spiral --band FILE` and `qtank size FILE` then write to design/NAME/ and benches/models/MODEL.spice, so a second band never touches the first band's files. tests/cases/bpa_1g8.toml, a 1.8 GHz band of our own, is sized this way in a scratch folder by tests/test_generated.py, which also holds bpa_1g9's files unchanged. Each output records its band file in its second line, and a band file whose outputs would land on another band file's is refused. The inductance still comes from the band file, until the sizing chooses it itself.
+
+Every band file is held against the limits file it names, by whatever path it is given, before anything is sized. A band that can't be met ends with exit status 2 and one line for each unmet row, with the corner or the spread case, the figure reached and the limit:
+
+    qtank size: the band can't be met:
+      gain at tt: 27.38 dB, limit at least 60 dB
+      ...
+      bandwidth at ff (trip 40 mV, G0 +15%): 195.2 MHz, limit 60 to 190 MHz
+
+The first line is from a band of our own that asks for 60 dB, and the last from a planted copy of the sizing that takes three times the G0 allowance in its spread cases (tests/faults/wide_allowance.patch).
 
 ## Limits of the model
 
 - **Mismatch.** G0's spread over mismatch is an allowance of 5% until the 40-sample runs exist. The bank's MIM mismatch is left out, because at these sizes it is far below an LSB.
 - **Temperature.** The tables hold one temperature a corner, so G0's temperature coefficient is the plan's measured figure.
-- **Large-signal pull.** The pull and the amplitude law each rest on one run of the first cell.
+- **Large-signal pull.** The pull rests on one run of the sized cell at tt, and the amplitude law on one run of the first cell.
 - **Extraction.** Nothing here is extracted. The layout capacitance on `tank` is the first core's 80 fF, and the wiring is at its limits.
 - **Cross-check.** ngspice runs of the sized circuit against these predictions come with step 5.

@@ -5,12 +5,12 @@ The tank's inductor is a square met5 spiral with a met4 underpass, sized by `qta
 | Command | Reads | Writes |
 |---|---|---|
 | `qtank kit --kit sky130A` | the combined models and the Magic tech file under $PDK_ROOT/sky130A | design/kit/sky130A.toml, every value with its file and line |
-| `qtank spiral` | the band file, design/kit/sky130A.toml, the corners in signoff/bpa_1g9.limits.toml | design/bpa_1g9/spiral.toml (geometry and figures per corner), benches/models/spiral_1g9_model.spice (the bench model) |
+| `qtank spiral` | the band file, design/kit/sky130A.toml, the corners in the band's limits file | design/NAME/spiral.toml (geometry and figures per corner) and benches/models/MODEL.spice (the bench model), NAME and MODEL from the band file: design/bpa_1g9/spiral.toml and benches/models/spiral_1g9_model.spice for bpa_1g9 |
 | `qtank spiral --plots docs/spiral` | as above | the two plots on this page |
 | `qtank spiral --compare` | as above | prints the comparison table below |
-| `qtank spiral --ngspice` | as above, and the bench model | prints the bench model's figures from ngspice beside the tool's |
+| `qtank spiral --ngspice` | as above, and the bench model | prints the bench model's figures from ngspice beside the tool's, and exits 1 when one it holds misses its bound |
 
-Both generated files are committed, with the generating command in their first line, and tests fail if a fresh run differs from them.
+Both generated files are committed, with the generating command in their first line and the band file in their second. tests/test_generated.py runs those commands again in a scratch folder, from fresh kit values, and fails if a result differs.
 
 ## Kit values
 
@@ -112,7 +112,7 @@ The kit's resistors carry signoff's res corner and the temperature into the loss
 | ss | 5.771 / 5.930 | 4.352 / 4.209 | 3.168 / 3.177 |
 | ff | 5.770 / 5.700 | 6.624 / 6.743 | 2.143 / 2.133 |
 
-tests/test_spiral_bench.py holds the bench's effective inductance and Q at tt, and its loss at ss and ff, within 2% of the tool. A planted copy of the model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch) fails that bound at both corners, since the tool's ss and ff losses lie 25% and 16% from tt.
+tests/test_spiral_bench.py holds the bench's effective inductance and Q at tt, and its loss at ss and ff, within 2% of the tool, and `qtank spiral --ngspice` exits 1 when one of these misses. The inductance and Q at ss miss the same bound (2.7% and 3.4%) because the bench's inductance moves with the res corner. That is finding S1 of the review of the sizing, and it stands as a listed miss (a strict xfail in tests/test_spiral_bench.py) until the comparison of the sizing with ngspice repairs it. A planted copy of the model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch) fails that bound at both corners, since the tool's ss and ff losses lie 25% and 16% from tt.
 
 ## The paper's example on met5
 

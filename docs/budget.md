@@ -24,4 +24,8 @@ So the cal bench needs a netlist with merged fingers. signoff simulates its own 
 
 ## Whole signoff run
 
-A whole `signoff run signoff/bpa_1g9.toml` took 4.8 s of wall time on this machine, in a fresh clone after `bash .ci/run` had built the layout, and ended SIGNOFF OPEN. drc, lvs, pex and lock passed, with bpa_1g9_core.area_um2 = 2019.3, and every spec row failed for want of the cal bench and stands in signoff/pending. The whole of .ci/run, with a fresh Python environment, the tests, the layout and signoff, took 17.8 s. These runs simulate nothing yet, so they say little about the 60-minute limit, which the cal runs above will decide.
+A whole `signoff run signoff/bpa_1g9.toml` took 4.8 s of wall time on this machine, in a fresh clone after `bash .ci/run` had built the layout, and ended SIGNOFF OPEN. drc, lvs, pex and lock passed, with bpa_1g9_core.area_um2 = 2019.3, and every spec row failed for want of the cal bench and stands in signoff/pending. These runs simulate nothing yet, so they say little about the 60-minute limit, which the cal runs above will decide.
+
+## .ci/run
+
+The latest timed run of `bash .ci/run` was on a clean clone of commit 358e271 beside shared/, with an empty HOME, on this 8-core machine with one other .ci/run sharing it for its last minutes. It took 334 s and ended with exit status 0. The gm/ID tables took 36 s, pytest 269 s (247 passed, 5 listed misses), and signoff a few seconds, ending SIGNOFF OPEN. Of pytest's time, about 150 s goes to the runs of `qtank size` and `qtank spiral` in scratch folders that hold the generated files, the second band, the corner picks and the planted faults of the sizing. The first core's run took 17.8 s, before the tables, the sizing and their tests existed.

@@ -60,9 +60,9 @@ With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the ba
 | DAC base | 4 | 4 | 2 | 40 uA |
 | DAC bits | 7 | 4 | 2 | LSB of 2 fingers, 20 uA |
 | Bank | 6 bits | | | cap_mim_m3_1 units of 2.14 um (10.5 fF), one 4/0.15 um switch finger a unit, LSB 9.14 fF against a bound of 11.40 fF |
-| Fixed MIM | | | | 13.02 um square, 0.347 pF |
+| Fixed MIM | | | | 13.03 um square, 0.347 pF |
 
-The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 136 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
+The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 138 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
 
 ## Predicted figures
 

@@ -2,8 +2,8 @@
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 vdd vdd 0 1.8
-xm3 vdd tank s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20
-xm4 tank vdd s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20
+xm3 vdd tank s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 mult=20
+xm4 tank vdd s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 mult=20
 itail s 0 0.8m
 
 * tank with kick

@@ -3,8 +3,8 @@
 
 vdd vdd 0 1.8
 vt tank 0 dc 1.8 ac 1
-xm3 vdd tank s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20
-xm4 tank vdd s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20
+xm3 vdd tank s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 mult=20
+xm4 tank vdd s 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=20 mult=20
 itail s 0 1.14m
 
 .control

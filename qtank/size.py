@@ -22,7 +22,6 @@ KELVIN = 273.15
 FINGER = tables.WIDTHS[0]
 SHORT = 0.15
 DEFAULT_TABLES = Path("build/tables")
-DEFAULT_OUT = Path("design/bpa_1g9/design.toml")
 
 # M1's drain, held by the cascode's gate bias
 M1_VDS = 0.5

@@ -48,12 +48,11 @@ EDDY_RATIO = 20.0
 EDDY_SHARE = 0.8
 EDDY_WIDTH_SCALE = 100
 
-# the bench model in ngspice agrees with the tool's inductance, Q and loss within this at every corner
+# the bench model in ngspice agrees with the tool's loss within this at every corner, and its inductance and Q at typical R
 BENCH_AGREEMENT = 0.02
 
 DEFAULT_KIT = Path("design/kit/sky130A.toml")
 DEFAULT_BAND = Path("bands/bpa_1g9.toml")
-REPORT_PATH = Path("design/bpa_1g9/spiral.toml")
 MODEL_PATH = Path("benches/models/spiral_1g9_model.spice")
 
 

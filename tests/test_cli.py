@@ -12,3 +12,11 @@ def test_unbuilt_step_fails(step, capsys):
 def test_unknown_step_fails():
     with pytest.raises(SystemExit):
         cli.main(["nokit"])
+
+
+def test_every_option_has_a_help_line():
+    commands = next(action for action in cli.parser()._actions if action.dest == "command")
+    assert set(commands.choices) >= {"tables", "kit", "spiral", "size", "hand"}
+    for name, command in commands.choices.items():
+        for action in command._actions:
+            assert action.help, f"qtank {name} {'/'.join(action.option_strings) or action.dest} has no help line"

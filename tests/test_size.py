@@ -236,7 +236,7 @@ def test_planted_double_count_fails_the_hand_sums(tmp_path):
     package = scratch.patched_package(tmp_path, "double_count.patch")
     result = subprocess.run([sys.executable, "-P", "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_size.py",
                              "-k", "centre_by_hand or gain_and_q_by_hand"], cwd=scratch.ROOT, capture_output=True,
-                            text=True, timeout=900, env=dict(scratch.os.environ, PYTHONPATH=str(package)))
+                            text=True, timeout=900, env=dict(os.environ, PYTHONPATH=str(package)))
     assert result.returncode == 1, result.stdout + result.stderr
     for name in CORNER_NAMES:
         assert f"FAILED tests/test_size.py::test_centre_by_hand[{name}]" in result.stdout, result.stdout

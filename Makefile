@@ -1,13 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+# one thread a run, the filament solution's BLAS too
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
 PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup kit spiral spiral-plots spiral-check size tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup kit spiral spiral-plots spiral-convergence spiral-check size tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
-all: kit spiral tables size signoff
+all: kit tables size spiral signoff
 
 setup: $(VENV)/ready
 
@@ -20,19 +23,23 @@ $(VENV)/ready: pyproject.toml
 kit: setup
 	$(VENV)/bin/qtank kit --kit sky130A
 
-# the band's spiral and its bench model from the kit values; generated and committed
-spiral: kit
+# the chosen spiral's report and both bench models, from design.toml's inductance; generated and committed
+spiral: size
 	$(VENV)/bin/qtank spiral
 
 spiral-plots: kit
 	$(VENV)/bin/qtank spiral --plots docs/spiral
 
+# the filament solution's convergence run, printed for docs/spiral.md
+spiral-convergence: kit
+	$(VENV)/bin/python -m qtank.peec
+
 # the bench model in ngspice at each corner against the tool's figures
 spiral-check: spiral
 	$(VENV)/bin/qtank spiral --ngspice
 
-# every size, code width and predicted figure of the band; generated and committed
-size: kit spiral tables
+# the inductance search, and every size, code width and predicted figure of the band; generated and committed
+size: kit tables
 	$(VENV)/bin/qtank size bands/bpa_1g9.toml
 
 # gm/ID tables of both devices at the specification's corners, into build/tables

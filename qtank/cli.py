@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from qtank import corners, handcheck, kit, size, spiral, tables
+from qtank import corners, handcheck, kit, search, size, spiral, tables
 
 # steps of the sizing flow, in order; none is built yet
 STEPS = {
@@ -34,12 +34,15 @@ def parser():
     kit_values.add_argument("--kit", default="sky130A", help="kit under $PDK_ROOT (default: sky130A)")
     kit_values.add_argument("--out", type=Path, help="generated TOML file (default: design/kit/KIT.toml)")
 
-    coil = commands.add_parser("spiral", help="spiral geometry for the band, its Crols model and the bench model")
+    coil = commands.add_parser("spiral", help="the chosen spiral's geometry, its Crols model and filament solution, and both bench models")
     coil.add_argument("--band", type=Path, default=spiral.DEFAULT_BAND, help=f"band file (default: {spiral.DEFAULT_BAND})")
     coil.add_argument("--kit-values", type=Path, default=spiral.DEFAULT_KIT, help=f"kit values file (default: {spiral.DEFAULT_KIT})")
     coil.add_argument("--out", type=Path, help="spiral report (default: design/NAME/spiral.toml, NAME from the band file)")
+    coil.add_argument("--design", type=Path, help="design file whose chosen inductance is drawn (default: design/NAME/design.toml)")
     coil.add_argument("--model", type=Path,
-                      help="bench model (default: benches/models/MODEL.spice, MODEL the band file's [spiral] model)")
+                      help="bench model of Crols's figures (default: benches/models/MODEL.spice, MODEL the band file's [spiral] model)")
+    coil.add_argument("--filament-model", type=Path,
+                      help="bench model of the filament solution's figures (default: benches/models/MODEL_filament.spice)")
     coil.add_argument("--plots", type=Path, help="write only the plots of Q against frequency (the paper's example and the band's spiral) here")
     coil.add_argument("--compare", action="store_true", help="print the three inductances over a range of geometries, and write nothing")
     coil.add_argument("--ngspice", action="store_true",
@@ -59,7 +62,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
 
-    steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": size.main}
+    steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": search.main}
     if args.command in steps:
         # the generated files name the command that wrote them
         args.argv = list(argv if argv is not None else sys.argv[1:])

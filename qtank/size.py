@@ -4,12 +4,13 @@ import math
 import shlex
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
+from qtank import bracket
 from qtank import corners as corners_module
 from qtank import kit as kit_module
 from qtank import spiral as spiral_module
@@ -176,6 +177,20 @@ def nearest_middle(by_corner):
     return pick({name: -abs(value - middle) for name, value in by_corner.items()})
 
 
+def labelled(key):
+    """A (method, corner) key as design.toml names the pick: the corner, then the spiral's method."""
+    method, corner = key
+    return f"{corner} {method}"
+
+
+def by_method(flat, scale=1.0):
+    """{(method, corner): value} as {method: {corner: value}}."""
+    found = {}
+    for (method, corner), value in flat.items():
+        found.setdefault(method, {})[corner] = value * scale if isinstance(value, float) else value
+    return found
+
+
 # devices from the tables
 
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL")
@@ -329,10 +344,30 @@ class Context:
     stack: spiral_module.Stack
     coil: spiral_module.Spiral
     values: dict
+    ends: dict
+    method: str = "crols"
+    cache: dict = field(default_factory=dict, repr=False)
+    siblings: dict = field(default_factory=dict, repr=False)
+
+    @property
+    def end(self):
+        return self.ends[self.method]
+
+    def at(self, method):
+        """The same context with the spiral by another method; the tables, lookups and solutions are shared."""
+        if method == self.method:
+            return self
+        if method not in self.siblings:
+            self.siblings.setdefault(self.method, self)
+            self.siblings[method] = replace(self, method=method, cache={})
+        return self.siblings[method]
 
     def wiring(self, corner, name):
-        under = self.stack.under
-        return WIRING[name] * under.sheet(corner.res, corner.temp) / under.sheet("typ", spiral_module.SIMULATOR_TNOM)
+        key = ("wiring", name, corner.res, corner.temp)
+        if key not in self.cache:
+            under = self.stack.under
+            self.cache[key] = WIRING[name] * under.sheet(corner.res, corner.temp) / under.sheet("typ", spiral_module.SIMULATOR_TNOM)
+        return self.cache[key]
 
     @property
     def iref(self):
@@ -381,7 +416,7 @@ class Point:
 
 
 def tank_level(ctx, corner, sizes, running):
-    resistance = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, 0.0).total
+    resistance = ctx.end.series(corner, 0.0)[0]
     return corner.vdd - (sizes.m1_current if running else 0.0) * resistance
 
 
@@ -447,11 +482,9 @@ class Network:
 
 def spiral_admittance(ctx, corner, frequency):
     """The spiral from the tank with its other end on vdd, and the tank track and vdd return in series."""
-    loss = spiral_module.series_loss(ctx.coil, ctx.stack, corner.res, corner.temp, frequency).total
+    loss, inductance = ctx.end.series(corner, frequency)
     loss += ctx.wiring(corner, "tank_track") + ctx.wiring(corner, "vdd_return")
-    shunt = spiral_module.capacitances(ctx.coil, ctx.stack, corner.cap)
-    inductance = spiral_module.crols_inductance(ctx.coil)
-    return 1 / spiral_module.one_port(inductance, loss, shunt, frequency)
+    return 1 / spiral_module.one_port(inductance, loss, ctx.end.capacitance(corner.cap), frequency)
 
 
 def network(ctx, sizes, state, point, frequency):
@@ -623,6 +656,13 @@ class Edge:
 
 def sweep(ctx, corner, sizes, ccode, g0_scale=1.0, running=False):
     """Every gcode at one ccode: net conductance, amplitude and the frequency of zero susceptance."""
+    key = ("sweep", corner, sizes, ccode, g0_scale, running)
+    if key not in ctx.cache:
+        ctx.cache[key] = _sweep(ctx, corner, sizes, ccode, g0_scale, running)
+    return ctx.cache[key]
+
+
+def _sweep(ctx, corner, sizes, ccode, g0_scale, running):
     found = Edge([], [], [], [])
     for gcode in range(sizes.gcode_max + 1):
         state = State(gcode, ccode, running)
@@ -721,14 +761,17 @@ def table_step(table, count):
 
 # context
 
-def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFAULT_KIT):
+def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFAULT_KIT, inductance=None):
+    """The band, kit values and tables, with the spiral of an inductance in H; without one, the search sets it."""
     band = read_band(band_path)
     if band.kit != "sky130A":
         raise SizeError(f"kit {band.kit}: the tables and kit values are built for sky130A only")
     try:
         values = kit_module.load(kit_values)
         stack = spiral_module.Stack.from_kit(values)
-        coil = spiral_module.synthesise(band.spiral.target, stack).check(stack)
+        coil = None
+        if inductance is not None:
+            coil = spiral_module.synthesise(replace(band.spiral.target, inductance=inductance), stack).check(stack)
     except (kit_module.KitError, spiral_module.SpiralError) as error:
         raise SizeError(str(error)) from None
     curves = {}
@@ -742,7 +785,7 @@ def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFA
             raise SizeError(f"corner {corner.name} is {corner.process} at {corner.temp:g} C, but its table was built "
                             f"for {built[0]} at {built[1]:g} C")
         curves[corner.name] = Curves(table, corner)
-    return Context(band, curves, stack, coil, values)
+    return Context(band, curves, stack, coil, values, bracket.ends(coil, stack, band.centre) if coil else {})
 
 
 # sizing
@@ -789,7 +832,8 @@ def conductances(ctx, corner, sizes, ccode, fingers, running=False):
 
 
 def size_bank(ctx, sizes):
-    """Fixed MIM, bank unit and width: the centre at every corner inside the bank's range, the LSB within the band's bound.
+    """Fixed MIM, bank unit and width: the centre at every corner and with both methods' inductance inside the bank's
+    range, the LSB within the band's bound.
 
     Each corner's need is the MIM capacitance at the centre on top of the devices, the spiral and the load, in
     typical MIM terms, so that the MIM's own corner is counted.
@@ -797,13 +841,15 @@ def size_bank(ctx, sizes):
     values = ctx.values
     empty = replace(sizes, fixed_cap=0.0, bank_bits=0)
     needs, totals = {}, {}
-    for corner in ctx.band.corners:
-        state = State(0, 0, True)
-        point = operating_point(ctx, corner, empty, state)
-        susceptance = network(ctx, empty, state, point, ctx.band.centre).total.imag
-        extra = -susceptance / (2 * math.pi * ctx.band.centre)
-        needs[corner.name] = extra * values["mim_ca_typ"].value / values[f"mim_ca_{corner.cap}"].value
-        totals[corner.name] = tank_capacitance(ctx, empty, state, point, ctx.band.centre) + extra
+    for method in bracket.METHODS:
+        here = ctx.at(method)
+        for corner in ctx.band.corners:
+            state = State(0, 0, True)
+            point = operating_point(here, corner, empty, state)
+            susceptance = network(here, empty, state, point, ctx.band.centre).total.imag
+            extra = -susceptance / (2 * math.pi * ctx.band.centre)
+            needs[method, corner.name] = extra * values["mim_ca_typ"].value / values[f"mim_ca_{corner.cap}"].value
+            totals[method, corner.name] = tank_capacitance(here, empty, state, point, ctx.band.centre) + extra
     low, high = min(needs.values()), max(needs.values())
     lsb_bound = 2 * ctx.band.design["bank_lsb_max"] * min(totals.values())
 
@@ -832,22 +878,23 @@ def size_bank(ctx, sizes):
         raise SizeError("the devices and the spiral already hold more capacitance than the centre allows")
     fixed_side = round(math.sqrt(fixed / (values["mim_ca_typ"].value * 1e-15)) - values["mim_dw_typ"].value, 2)
     return replace(sizes, bank_unit=side, bank_bits=bits, fixed_cap=fixed_side), dict(
-        needs_ff={k: round(v * 1e15, 2) for k, v in needs.items()}, lsb_bound_ff=lsb_bound * 1e15, lsb_ff=lsb * 1e15,
-        switch_off_ff={k: v * 1e15 for k, v in offs_by_corner.items()}, tank_pf={k: v * 1e12 for k, v in totals.items()},
-        picks=dict(bank_low=pick(needs, highest=False), bank_high=pick(needs), bank_lsb=pick(offs_by_corner, highest=False)))
+        needs_ff=by_method({k: round(v * 1e15, 2) for k, v in needs.items()}), lsb_bound_ff=lsb_bound * 1e15, lsb_ff=lsb * 1e15,
+        switch_off_ff={k: v * 1e15 for k, v in offs_by_corner.items()}, tank_pf=by_method(totals, 1e12),
+        picks=dict(bank_low=labelled(pick(needs, highest=False)), bank_high=labelled(pick(needs)),
+                   bank_lsb=pick(offs_by_corner, highest=False)))
 
 
 def size_dac(ctx, sizes):
-    """LSB, base and width of the DAC, and the back-off, from sweeps of the tail at each corner."""
+    """LSB, base and width of the DAC, and the back-off, from sweeps of the tail at each corner with both methods' spiral."""
     design = ctx.band.design
     window = (ctx.band.spec["bw_mhz_min"] * 1e6, ctx.band.spec["bw_mhz_max"] * 1e6)
     ccode = (sizes.ccode_max + 1) // 2
     curves = {}
-    for corner in ctx.band.corners:
+    for method, corner in ((method, corner) for method in bracket.METHODS for corner in ctx.band.corners):
         rows = []
         for fingers in range(10, 800, 10):
             try:
-                net, g0, frequency, capacitance = conductances(ctx, corner, sizes, ccode, fingers)
+                net, g0, frequency, capacitance = conductances(ctx.at(method), corner, sizes, ccode, fingers)
             except SizeError:
                 # below, the cell's source rises off the tables; above, the DAC runs out of drain voltage
                 if rows:
@@ -856,7 +903,7 @@ def size_dac(ctx, sizes):
             rows.append((fingers, net, g0, capacitance))
             if net < -0.5 * (net + g0):
                 break
-        curves[corner.name] = rows
+        curves[method, corner.name] = rows
 
     # LSB: the bandwidth window spans enough codes at every corner, with the mismatch allowance
     slopes = []
@@ -880,27 +927,29 @@ def size_dac(ctx, sizes):
     return curves, lsb, needed
 
 
-def backoff_codes(ctx, sizes, trips):
-    """The back-off that puts the calibrated bandwidth nearest the middle of the window, in log terms, at every corner."""
+def backoff_codes(ctx, sizes, trips, largest):
+    """The back-off, up to the largest given, that puts the calibrated bandwidth nearest the middle of the window, in
+    log terms, at every corner with both methods' spiral."""
     window = (ctx.band.spec["bw_mhz_min"] * 1e6, ctx.band.spec["bw_mhz_max"] * 1e6)
     ccode = (sizes.ccode_max + 1) // 2
     sweeps = {}
-    for corner in ctx.band.corners:
-        for scale in (1 - G0_MISMATCH, 1 + G0_MISMATCH):
-            sweeps[corner.name, scale] = sweep(ctx, corner, sizes, ccode, scale)
+    for method in bracket.METHODS:
+        for corner in ctx.band.corners:
+            for scale in (1 - G0_MISMATCH, 1 + G0_MISMATCH):
+                sweeps[method, corner, scale] = sweep(ctx.at(method), corner, sizes, ccode, scale)
     best = None
-    for k in range(1, sizes.gcode_max // 2):
+    for k in range(1, min(sizes.gcode_max // 2, largest + 1)):
         margins = []
-        for (name, scale), edge in sweeps.items():
-            corner = next(c for c in ctx.band.corners if c.name == name)
+        for (method, corner, scale), edge in sweeps.items():
+            here = ctx.at(method)
             for trip in trips:
                 fall = falls_at(edge, trip)
                 if fall is None or fall - k < 0:
                     margins.append(-10.0)
                     continue
                 state = State(fall - k, ccode, True)
-                point = operating_point(ctx, corner, sizes, state, scale)
-                bandwidth, _ = bandwidth_estimate(ctx, sizes, state, point)
+                point = operating_point(here, corner, sizes, state, scale)
+                bandwidth, _ = bandwidth_estimate(here, sizes, state, point)
                 if bandwidth <= 0:
                     margins.append(-10.0)
                     continue
@@ -977,7 +1026,7 @@ def choose_front(ctx, sizes, corner):
         rows.append(dict(cell=cell, fingers=fingers, current=current, nf_db=nf, supply=supply))
         return nf, supply, trial
 
-    shapes = [(cell, fingers) for cell in (32, 40) for fingers in (60, 80, 100)]
+    shapes = [(cell, fingers) for cell in (32, 40, 48, 56) for fingers in (60, 80, 100)]
     at_noise, at_supply = [], []
     for cell, fingers in shapes:
         low, high = 0.8e-3, 3.0e-3
@@ -1017,32 +1066,50 @@ def edge_fingers(rows, scale):
 
 
 def size_tail(ctx, sizes, trips):
-    """The DAC's LSB, base and width and the back-off, repeated until the back-off settles.
+    """The DAC's LSB, base and width and the back-off.
 
-    The full scale comes from the corner that needs the most tail, and the base from the corner whose edge, with the
-    mismatch allowance raising G0, needs the least.
+    The full scale comes from the corner and method that need the most tail, and the base from the corner and
+    method whose edge, with the mismatch allowance raising G0, needs the least. Code 0 must sit the back-off and
+    two codes under that edge, which can leave too short a back-off for the corners of a flatter G0, so the LSB is
+    halved, a bit added, while the calibrated bandwidth misses the window.
     """
     curves, lsb, needed = size_dac(ctx, sizes)
     full_corner = pick(needed)
     full = needed[full_corner]
-    edges = {name: edge_fingers(rows, 1 + G0_MISMATCH) for name, rows in curves.items()}
+    edges = {key: edge_fingers(rows, 1 + G0_MISMATCH) for key, rows in curves.items()}
     base_corner = pick(edges, highest=False)
     edge = edges[base_corner]
-    backoff = 6
+    tried = {}
+    while True:
+        found = backoff_for(ctx, sizes, trips, lsb, full, edge, base_corner)
+        tried[lsb] = found
+        if found[1] >= 0 or lsb == 1:
+            break
+        lsb = max(1, lsb // 2)
+    lsb = max(tried, key=lambda value: (tried[value][1], value))
+    sizes, margin = tried[lsb]
+    return sizes, dict(lsb_fingers=lsb, full_scale_fingers=full, edge_fingers=edge, window_margin=margin,
+                       window_margin_by_lsb={str(k): v[1] for k, v in tried.items()},
+                       full_scale_by_corner=by_method(needed), edge_by_corner=by_method(edges),
+                       picks=dict(dac_full_scale=labelled(full_corner), dac_base=labelled(base_corner)))
+
+
+def backoff_for(ctx, sizes, trips, lsb, full, edge, base_corner):
+    """Base, bits and back-off at one LSB, repeated until the back-off settles, and the window's margin."""
+    # code 0 must sit the back-off and two codes under the lowest edge, with a base of one finger at least
+    largest = int((edge - 1) // lsb) - 2
+    if largest < 1:
+        raise SizeError(f"the DAC's base can't leave the {labelled(base_corner)} edge 3 codes above code 0")
+    backoff = min(6, largest)
     for _ in range(4):
         base = int(edge - (backoff + 2) * lsb)
-        if base < 1:
-            raise SizeError(f"the DAC's base can't leave the {base_corner} edge {backoff + 2} codes above code 0")
         bits = max(1, math.ceil(math.log2((full - base) / lsb + 1)))
         sizes = replace(sizes, dac_base_fingers=base, dac_lsb_fingers=lsb, dac_bits=bits, backoff=backoff)
-        found, margin = backoff_codes(ctx, sizes, trips)
+        found, margin = backoff_codes(ctx, sizes, trips, largest)
         if found == backoff:
             break
         backoff = found
-    sizes = replace(sizes, backoff=backoff)
-    return sizes, dict(lsb_fingers=lsb, full_scale_fingers=full, edge_fingers=edge, window_margin=margin,
-                       full_scale_by_corner=needed, edge_by_corner=edges,
-                       picks=dict(dac_full_scale=full_corner, dac_base=base_corner))
+    return replace(sizes, backoff=backoff), margin
 
 
 # predictions
@@ -1141,7 +1208,7 @@ def design(ctx):
     sizes, tail = size_tail(ctx, sizes, trips(ctx))
 
     # the count-to-code table is built at the corner whose centre needs the middle of the bank
-    table_corner = corner_named(ctx, nearest_middle(bank["needs_ff"]))
+    table_corner = corner_named(ctx, nearest_middle(bank["needs_ff"]["crols"]))
     picks = dict(noise_point=noisiest.name, **bank["picks"], **tail["picks"], count_table=table_corner.name)
 
     # the table's offset: the count sits off the calibrated gain peak by the back-off's capacitance, the steering and the pull
@@ -1399,13 +1466,20 @@ def _value(value):
     return str(value)
 
 
-def _tables(prefix, data, lines):
-    plain = {k: v for k, v in data.items() if not isinstance(v, dict)}
-    if plain:
-        lines += ["", f"[{prefix}]"] + [f"{k} = {_value(v)}" for k, v in plain.items()]
+def _listed_tables(value):
+    return isinstance(value, list) and value and all(isinstance(v, dict) for v in value)
+
+
+def _tables(prefix, data, lines, header="[{}]"):
+    plain = {k: v for k, v in data.items() if not isinstance(v, dict) and not _listed_tables(v)}
+    if plain or header != "[{}]":
+        lines += ["", header.format(prefix)] + [f"{k} = {_value(v)}" for k, v in plain.items()]
     for key, value in data.items():
         if isinstance(value, dict):
             _tables(f"{prefix}.{key}", value, lines)
+        elif _listed_tables(value):
+            for item in value:
+                _tables(f"{prefix}.{key}", item, lines, "[[{}]]")
 
 
 def render(command, band_file, sections):
@@ -1415,11 +1489,33 @@ def render(command, band_file, sections):
     return "\n".join(lines) + "\n"
 
 
-def results(ctx):
-    """Everything that design.toml holds, as nested dicts."""
+@dataclass
+class Sized:
+    """A design and its predictions at both ends of the bracket, with the rows that either end misses."""
+    sizes: Sizes
+    details: dict
+    found: dict
+    spread: dict
+    judged: dict
+    missed: list
+
+
+def sized(ctx):
     sizes, details = design(ctx)
+    found, spread = predictions(ctx, sizes, details["table"])
+    predicted, spread_rows = judged(ctx, found, spread)
+    # the same design and count table with the filament solution's spiral, the other end of the bracket
+    other = ctx.at("filament")
+    rows = dict(predicted=predicted, spread=spread_rows,
+                filament=dict(zip(("predicted", "spread"), judged(other, *predictions(other, sizes, details["table"])))))
+    return Sized(sizes, details, found, spread, rows, unmet(ctx, rows))
+
+
+def results(ctx, done=None):
+    """Everything that design.toml holds, as nested dicts, from a sized design or a new one."""
+    done = done or sized(ctx)
+    sizes, details, found, spread = done.sizes, done.details, done.found, done.spread
     table = details["table"]
-    found, spread = predictions(ctx, sizes, table)
     faults = fault_predictions(ctx, sizes, table)
     centre = allocation(ctx, sizes, found, spread, details)
     windows = drift(ctx, sizes, found)
@@ -1466,16 +1562,10 @@ def results(ctx):
         "window_codes": window_codes(ctx, sizes, ccodes),
         "trip_shift_codes": trip_shifts(ctx, sizes, ccodes),
         "settling": settle,
-        "predicted": {},
-        "spread": {},
         "faults": faults,
     }
-    for name, prediction in found.items():
-        figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
-        sections["predicted"][name] = dict(figures, failed=prediction.calibration.failed,
-                                           fails=failing_rows(ctx, prediction.figures))
-        sections["noise_shares"] = sections.get("noise_shares", {})
-        sections["noise_shares"][name] = prediction.figures.get("shares", {})
+    sections.update(done.judged)
+    sections["noise_shares"] = {name: prediction.figures.get("shares", {}) for name, prediction in found.items()}
     predicted = {name: p.figures for name, p in found.items()}
     # the corner that each quantity is sized at, and below them the worst corner of each predicted row
     sections["worst"] = dict(details["picks"])
@@ -1485,13 +1575,16 @@ def results(ctx):
             gain=worst(predicted, "gain_db", highest=False), bandwidth_low=worst(predicted, "bw_mhz", highest=False),
             bandwidth_high=worst(predicted, "bw_mhz"), noise_figure=worst(predicted, "nf_db"),
             supply_current=worst(predicted, "idd_ma"))
-    for name, cases in spread.items():
-        sections["spread"][name] = {}
-        for case, prediction in cases.items():
-            figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
-            sections["spread"][name][case] = dict(figures, failed=prediction.calibration.failed,
-                                                  fails=failing_rows(ctx, prediction.figures))
     return sizes, sections
+
+
+def judged(ctx, found, spread):
+    """Each prediction's figures with its failed rows, at each corner and in each spread case."""
+    def row(prediction):
+        figures = {k: v for k, v in prediction.figures.items() if k != "shares"}
+        return dict(figures, failed=prediction.calibration.failed, fails=failing_rows(ctx, prediction.figures))
+    return ({name: row(prediction) for name, prediction in found.items()},
+            {name: {case: row(prediction) for case, prediction in cases.items()} for name, cases in spread.items()})
 
 
 # each row's figure, its unit and the band's limits on it
@@ -1523,39 +1616,40 @@ def miss_text(ctx, row, where, figures, failed):
     return f"{row} at {where}: {figures[key]:.4g} {unit}, limit {limit_text(ctx, row)}"
 
 
-def unmet(ctx, sections):
-    """Every row that a prediction or a spread case misses, each with its corner or case, its figure and the limit."""
+def misses(ctx, sections):
+    """Every row that a prediction or a spread case misses at either end of the bracket, as (row, where, figures,
+    failed), where naming the corner, the end and the case."""
     found = []
-    for corner, figures in sections["predicted"].items():
-        for row in figures["fails"]:
-            found.append(miss_text(ctx, row, corner, figures, figures.get("failed", "")))
-    for corner, cases in sections["spread"].items():
-        for case, figures in cases.items():
-            for row in figures["fails"]:
-                found.append(miss_text(ctx, row, f"{corner} ({case_text(ctx, case)})", figures, figures["failed"]))
+    for method, judged_here in (("", sections), (" filament", sections["filament"])):
+        for corner, figures in judged_here["predicted"].items():
+            found += [(row, f"{corner}{method}", figures, figures.get("failed", "")) for row in figures["fails"]]
+        for corner, cases in judged_here["spread"].items():
+            for case, figures in cases.items():
+                found += [(row, f"{corner}{method} ({case_text(ctx, case)})", figures, figures["failed"])
+                          for row in figures["fails"]]
     return found
 
 
-def main(args):
-    try:
-        ctx = context(args.band, args.tables, args.kit_values)
-        problems = band_against_limits(ctx.band)
-        if problems:
-            raise SizeError(f"{args.band} disagrees with {ctx.band.limits}: " + "; ".join(problems))
-        out = args.out or Path("design") / ctx.band.name / "design.toml"
-        spiral_module.claim(out, args.band)
-        sizes, sections = results(ctx)
-        missed = unmet(ctx, sections)
-        if missed:
-            raise SizeError("the band can't be met:\n  " + "\n  ".join(missed))
-    except (SizeError, corners_module.CornerError, spiral_module.SpiralError) as error:
-        print(f"qtank size: {error}", file=sys.stderr)
-        return 2
-    command = shlex.join(["qtank", *args.argv])
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(render(command, spiral_module.band_record(args.band), sections))
-    print(f"qtank size: {out}")
-    for name, figures in sections["predicted"].items():
-        print(f"  {name}: gain {figures['gain_db']:.1f} dB, f0 {figures['f0_mhz']:.1f} MHz, bw {figures['bw_mhz']:.1f} MHz, "
-              f"nf {figures['nf_db']:.2f} dB, idd {figures['idd_ma']:.2f} mA, gcode {figures['gcode']}, ccode {figures['ccode']}")
-    return 0
+def unmet(ctx, sections):
+    """Each miss with its corner or case, its figure and the limit."""
+    return [miss_text(ctx, *miss) for miss in misses(ctx, sections)]
+
+
+def shortfall(ctx, row, figures):
+    """How far a figure lies past its limit, in the row's unit; infinite where there is no figure."""
+    if row == "calibration" or figures.get("oscillates"):
+        return math.inf
+    key, _, low, high = ROWS[row]
+    spec, value = ctx.band.spec, figures[key]
+    return max(spec[low] - value if low else -math.inf, value - spec[high] if high else -math.inf)
+
+
+def worst_misses(ctx, sections):
+    """Each missed row once, at the corner or case where it misses by the most: {row: (shortfall, text)}."""
+    found = {}
+    for miss in misses(ctx, sections):
+        row, _, figures, _ = miss
+        short = shortfall(ctx, row, figures)
+        if row not in found or short > found[row][0]:
+            found[row] = (short, miss_text(ctx, *miss))
+    return found

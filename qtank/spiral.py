@@ -8,7 +8,8 @@ import subprocess
 import sys
 import tempfile
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -161,8 +162,13 @@ class Spiral:
         return int(round(4 * self.turns))
 
     def segment_lengths(self):
+        return list(self._lengths)
+
+    # the sizing reads the length a few hundred thousand times a band
+    @cached_property
+    def _lengths(self):
         side = self.outer - self.width
-        return [side if k == 0 else side - ((k - 1) // 2) * self.pitch for k in range(self.segment_count)]
+        return tuple(side if k == 0 else side - ((k - 1) // 2) * self.pitch for k in range(self.segment_count))
 
     def segments(self):
         """Centre lines as (x0, y0, x1, y1) in um, clockwise from the outer top-left corner."""
@@ -175,9 +181,9 @@ class Spiral:
             x, y = x + dx * length, y + dy * length
         return found
 
-    @property
+    @cached_property
     def length(self):
-        return sum(self.segment_lengths())
+        return sum(self._lengths)
 
     @property
     def crossings(self):
@@ -426,6 +432,8 @@ def _snap(value, step):
 
 def synthesise(target, stack, widths=None, spacings=None, turns=None):
     """The geometry of the target inductance with the best Q at the centre at tt, on the grid and within met5's rules."""
+    if target.inductance is None or not target.inductance > 0:
+        raise SpiralError(f"no inductance to synthesise: {target.inductance!r}; the sizing chooses it")
     step = max(stack.grid * 2, 0.01)
     widths = widths if widths is not None else np.arange(max(2.0, stack.top.min_width), 30.01, 0.5)
     spacings = spacings if spacings is not None else np.arange(stack.top.min_spacing, 4.01, 0.4)
@@ -486,15 +494,16 @@ def read_band(path=DEFAULT_BAND):
         data = tomllib.loads(path.read_text())
         spiral = data["spiral"]
         centre = float(data["centre_mhz"]) * 1e6
-        target = Target(float(spiral["inductance_nh"]) * 1e-9, centre, float(spiral["outer_max_um"]),
-                        float(spiral["resonance_ratio"]))
+        if "inductance_nh" in spiral:
+            raise SpiralError(f"{path}: [spiral] gives inductance_nh, but the sizing chooses the inductance; remove it")
+        target = Target(None, centre, float(spiral["outer_max_um"]), float(spiral["resonance_ratio"]))
         band = Band(str(data["name"]), centre, target, Path(data["limits"]), str(data["kit"]), str(spiral["model"]))
     except tomllib.TOMLDecodeError as error:
         raise SpiralError(f"{path}: {error}") from None
     except (KeyError, TypeError, ValueError) as error:
         raise SpiralError(f"{path}: missing or garbled {error}") from None
-    if min(centre, target.inductance, target.outer_max, target.resonance_ratio) <= 0:
-        raise SpiralError(f"{path}: centre, inductance, outer size and resonance ratio must be positive")
+    if min(centre, target.outer_max, target.resonance_ratio) <= 0:
+        raise SpiralError(f"{path}: centre, outer size and resonance ratio must be positive")
     return band
 
 
@@ -504,8 +513,35 @@ def report_path(band):
     return Path("design") / band.name / "spiral.toml"
 
 
-def model_path(band):
-    return Path("benches/models") / f"{band.model}.spice"
+def model_path(band, method="crols"):
+    return Path("benches/models") / f"{model_name(band, method)}.spice"
+
+
+def model_name(band, method="crols"):
+    return band.model if method == "crols" else f"{band.model}_{method}"
+
+
+def design_path(band):
+    return Path("design") / band.name / "design.toml"
+
+
+def chosen(design_file, band_path):
+    """The inductance in H and the geometry that the sizing chose for the band, from its design.toml."""
+    design_file = Path(design_file)
+    if not design_file.is_file():
+        raise SpiralError(f"no {design_file}; `qtank size` chooses the inductance and writes it first")
+    claim(design_file, band_path)
+    try:
+        data = tomllib.loads(design_file.read_text())
+        geometry = data["spiral"]
+        shape = Spiral(float(geometry["turns"]), float(geometry["width_um"]), float(geometry["spacing_um"]),
+                       float(geometry["outer_um"]))
+        inductance = float(data["search"]["chosen_nh"]) * 1e-9
+    except tomllib.TOMLDecodeError as error:
+        raise SpiralError(f"{design_file}: {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpiralError(f"{design_file}: missing or garbled {error}") from None
+    return inductance, shape
 
 
 def band_record(band_path):
@@ -543,14 +579,24 @@ class BenchModel:
     via_resistance: float
     capacitance: Capacitance
     frequency: float
+    method: str = "crols"
 
 
-def bench_model(spiral, stack, frequency, name):
-    """Element values of the bench model, matched to the tool's figures at the centre at tt."""
-    loss = series_loss(spiral, stack, "typ", SIMULATOR_TNOM, frequency)
-    inductance = crols_inductance(spiral)
+def bench_model(spiral, stack, frequency, name, method="crols"):
+    """Element values of the bench model, matched at the centre at tt to Crols's model or to the filament solution.
+
+    The filament solution holds no skin effect through the thickness, so its turns' length is the drawn one, and
+    its whole rise over DC, the underpass's included, goes to the eddy branch.
+    """
+    if method == "crols":
+        loss = series_loss(spiral, stack, "typ", SIMULATOR_TNOM, frequency)
+        inductance, excess, skin, vias = crols_inductance(spiral), loss.crowding, loss.turns_skin, loss.vias
+    else:
+        from qtank import peec
+        solution = peec.solve(spiral, stack, "typ", SIMULATOR_TNOM, frequency)
+        inductance, excess, skin = solution.inductance, solution.resistance - solution.dc_resistance, 1.0
+        vias = peec.vias(spiral, stack, "typ")
     omega = 2 * math.pi * frequency
-    excess = loss.crowding
     ratio = min(EDDY_RATIO, EDDY_SHARE * omega * inductance / excess)
     reactance = excess * (ratio ** 2 + 1) / ratio
     eddy_resistance = ratio * reactance
@@ -559,11 +605,11 @@ def bench_model(spiral, stack, frequency, name):
     sheet = stack.top.sheet("typ", SIMULATOR_TNOM)
     # The turns' length carries the skin factor at the centre, and the kit's model scales it with corner and
     # temperature. The eddy resistor is drawn wide, so the kit's corner narrowing does not reach it.
-    turns_length = spiral.length * loss.turns_skin
+    turns_length = spiral.length * skin
     eddy_width = EDDY_WIDTH_SCALE * spiral.width
     eddy_length = eddy_resistance / sheet * stack.top.effective_width(eddy_width, "typ")
-    return BenchModel(name, spiral, inductance, main, eddy_inductance, ratio, turns_length, eddy_width, eddy_length, loss.vias,
-                      capacitances(spiral, stack, "typ"), frequency)
+    return BenchModel(name, spiral, inductance, main, eddy_inductance, ratio, turns_length, eddy_width, eddy_length, vias,
+                      capacitances(spiral, stack, "typ"), frequency, method)
 
 
 def model_text(model, command, band_file):
@@ -579,7 +625,7 @@ def model_text(model, command, band_file):
         f"rturns p1 n1 sky130_fd_pr__res_generic_m5 w={s.width:g} l={model.turns_length:.6g}",
         f"runder n1 n2 sky130_fd_pr__res_generic_m4 w={s.underpass_width:g} l={s.under_length:.6g}",
         f"rvias n2 n3 {model.via_resistance:.6g}",
-        "* Crols inductance, less what the eddy branch carries",
+        f"* {'Crols' if model.method == 'crols' else 'the filament solution'}'s inductance, less what the eddy branch carries",
         f"lmain n3 n4 {model.main_inductance:.6g}",
         "* eddy branch: loss rising as f^2 and falling with met5's sheet resistance",
         f"leddy n4 p2 {model.eddy_inductance:.6g}",
@@ -669,7 +715,7 @@ def corner_figures(spiral, stack, corner, frequency):
     }
 
 
-def report(band, spiral, stack, corner_list, model, command, band_file):
+def report(band, spiral, stack, corner_list, models, command, band_file):
     capacitance = capacitances(spiral, stack, "typ")
     top = {"band": band.name, "kit": band.kit, "centre_mhz": band.centre / 1e6}
     tables = {
@@ -681,11 +727,20 @@ def report(band, spiral, stack, corner_list, model, command, band_file):
                        "mohan_nh": mohan_inductance(spiral) * 1e9},
         "capacitance": {"substrate_ff": capacitance.substrate * 1e15, "underpass_ff": capacitance.under_substrate * 1e15,
                         "feedthrough_ff": capacitance.feedthrough * 1e15},
-        "model": {"name": model.name, "main_nh": model.main_inductance * 1e9, "eddy_nh": model.eddy_inductance * 1e9,
-                  "eddy_ratio": model.eddy_ratio},
     }
+    for model in models:
+        tables[f"model.{model.method}"] = {"name": model.name, "inductance_nh": model.inductance * 1e9,
+                                           "main_nh": model.main_inductance * 1e9,
+                                           "eddy_nh": model.eddy_inductance * 1e9, "eddy_ratio": model.eddy_ratio}
     for corner in corner_list:
         tables[f"corner.{corner.name}"] = corner_figures(spiral, stack, corner, band.centre)
+    from qtank import bracket, peec
+    for name, row in bracket.table(spiral, stack, corner_list, band.centre).items():
+        tables[f"bracket.{name}"] = row
+    solution = peec.solve(spiral, stack, "typ", SIMULATOR_TNOM, band.centre)
+    tables["filament"] = {"filaments": peec.FILAMENTS, "series_ohm": solution.resistance,
+                          "dc_ohm": solution.dc_resistance, "inductance_nh": solution.inductance * 1e9}
+    tables["filament.excess_share"] = {name.replace(" ", "_"): share for name, share in solution.shares}
     return _toml(command, band_file, top, tables)
 
 
@@ -709,53 +764,64 @@ def comparison_table(stack):
     return "\n".join(lines)
 
 
-def plot_curves(stack, spiral, folder):
+def plot_curves(stack, spiral, folder, name="bpa_1g9"):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    from qtank import peec
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, shape, title in (("example_q.png", EXAMPLE, "The paper's example on met5"), ("bpa_1g9_q.png", spiral, "bpa_1g9 spiral")):
+    for file_name, shape, title in (("example_q.png", EXAMPLE, "The paper's example on met5"), (f"{name}_q.png", spiral, f"{name} spiral")):
         top = min(20e9, 0.98 * self_resonance(shape, stack, inductance=greenhouse_inductance(shape, stack.top.thickness)),
                   0.98 * self_resonance(shape, stack))
-        frequencies = np.linspace(0.05e9, top, 300)
+        frequencies = np.linspace(0.05e9, top, 150)
         figure, axes = plt.subplots(figsize=(6, 4))
         axes.plot(frequencies / 1e9, q_curve(shape, stack, frequencies), label=f"Crols, {crols_inductance(shape) * 1e9:.2f} nH")
         green = greenhouse_inductance(shape, stack.top.thickness)
         axes.plot(frequencies / 1e9, q_curve(shape, stack, frequencies, inductance=green), "--",
-                  label=f"Greenhouse, {green * 1e9:.2f} nH")
+                  label=f"Crols's loss, Greenhouse's {green * 1e9:.2f} nH")
+        # the example's innermost side is shorter than its width, which the filament solution's mesh refuses
+        try:
+            filament = [peec.figures(shape, stack, "typ", "typ", SIMULATOR_TNOM, f) for f in frequencies]
+            axes.plot(frequencies / 1e9, [f.q for f in filament], ":",
+                      label=f"filament solution, {peec.solve(shape, stack).inductance * 1e9:.2f} nH at DC")
+        except peec.PeecError:
+            pass
         axes.set_xlabel("frequency (GHz)")
-        axes.set_ylabel("Q, one port grounded")
+        axes.set_ylabel("Q, one port grounded, no substrate loss")
         axes.set_title(f"{title}: {shape.turns:g} turns, {shape.width:g}/{shape.spacing:g} um, {shape.outer:g} um outer, tt 27 C")
         axes.title.set_fontsize(9)
         axes.grid(True, alpha=0.3)
         axes.legend()
         figure.tight_layout()
-        figure.savefig(folder / name, dpi=100)
+        figure.savefig(folder / file_name, dpi=100)
         plt.close(figure)
 
 
 # command
 
-def bench_misses(spiral, stack, band, corner_list, model):
-    """The bench model in ngspice against the tool at each corner: a printed line each, and the held figures past
-    their bound."""
+def bench_misses(spiral, stack, band, corner_list, model, method="crols"):
+    """A bench model in ngspice against its method's figures at each corner: a printed line each, and the held
+    figures past their bound."""
+    from qtank import bracket
     library = kit_module.library(band.kit)
+    end = bracket.ends(spiral, stack, band.centre)[method]
     lines, misses = [], []
     for corner in corner_list:
-        tool = figures(spiral, stack, corner.res, corner.cap, corner.temp, band.centre)
-        bench = ngspice_figures(model, band.model, corner, library, band.centre)
+        tool = bracket.one_port(end, corner, band.centre)
+        bench = ngspice_figures(model, model_name(band, method), corner, library, band.centre)
         pairs = {"L": (bench.effective_inductance * 1e9, tool.effective_inductance * 1e9, "nH"),
                  "Q": (bench.q, tool.q, ""), "loss": (bench.loss * 1e3, tool.loss * 1e3, "mS")}
-        lines.append(f"{corner.name}: " + ", ".join(f"{name} {value:.4f}{' ' + unit if unit else ''} (tool {expected:.4f})"
-                                                   for name, (value, expected, unit) in pairs.items()))
+        lines.append(f"{corner.name} {method}: " + ", ".join(f"{name} {value:.4f}{' ' + unit if unit else ''} (tool {expected:.4f})"
+                                                            for name, (value, expected, unit) in pairs.items()))
         # The model is matched at typical resistance, where L and Q are held too. Its inductance moves with the
         # res corner by up to 3%, which the tool holds fixed, so elsewhere the loss alone is held.
         held = pairs if corner.res == "typ" else {"loss": pairs["loss"]}
         for name, (value, expected, unit) in held.items():
             if not abs(value / expected - 1) <= BENCH_AGREEMENT:
-                misses.append(f"{name} at {corner.name}: bench {value:.4f}, tool {expected:.4f}, "
+                misses.append(f"{name} at {corner.name} ({method}): bench {value:.4f}, tool {expected:.4f}, "
                               f"{100 * (value / expected - 1):+.2f}% against {100 * BENCH_AGREEMENT:g}%")
     return lines, misses
 
@@ -768,33 +834,42 @@ def main(args):
         if args.compare:
             print(comparison_table(stack))
             return 0
-        spiral = synthesise(band.target, stack).check(stack)
+        inductance, recorded = chosen(args.design or design_path(band), args.band)
+        spiral = synthesise(replace(band.target, inductance=inductance), stack).check(stack)
+        if (spiral.turns, spiral.width, spiral.spacing, spiral.outer) != (recorded.turns, recorded.width, recorded.spacing, recorded.outer):
+            raise SpiralError(f"the spiral of {inductance * 1e9:g} nH is {spiral}, but the design records {recorded}; "
+                              "size the band again")
         if args.plots:
-            plot_curves(stack, spiral, args.plots)
+            plot_curves(stack, spiral, args.plots, band.name)
             print(f"qtank spiral: plots in {args.plots}")
             return 0
-        model_file = args.model or model_path(band)
+        model_files = {"crols": args.model or model_path(band), "filament": args.filament_model or model_path(band, "filament")}
         if args.ngspice:
-            lines, misses = bench_misses(spiral, stack, band, corner_list, model_file)
-            print("\n".join(lines))
-            for miss in misses:
+            found = []
+            for method, path in model_files.items():
+                lines, misses = bench_misses(spiral, stack, band, corner_list, path, method)
+                print("\n".join(lines))
+                found += misses
+            for miss in found:
                 print(f"qtank spiral: bench model misses {miss}", file=sys.stderr)
-            return 1 if misses else 0
+            return 1 if found else 0
         report_file = args.out or report_path(band)
-        for path in (report_file, model_file):
+        for path in (report_file, *model_files.values()):
             claim(path, args.band)
-        model = bench_model(spiral, stack, band.centre, band.model)
+        models = [bench_model(spiral, stack, band.centre, model_name(band, method), method) for method in model_files]
         command = shlex.join(["qtank", *args.argv])
         band_file = band_record(args.band)
         report_file.parent.mkdir(parents=True, exist_ok=True)
-        report_file.write_text(report(band, spiral, stack, corner_list, model, command, band_file))
-        model_file.parent.mkdir(parents=True, exist_ok=True)
-        model_file.write_text(model_text(model, command, band_file))
+        report_file.write_text(report(band, spiral, stack, corner_list, models, command, band_file))
+        for model, path in zip(models, model_files.values()):
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(model_text(model, command, band_file))
         print(f"qtank spiral: {spiral.turns:g} turns, {spiral.width:g}/{spiral.spacing:g} um, {spiral.outer:g} um outer, "
-              f"{crols_inductance(spiral) * 1e9:.3f} nH; {report_file}, {model_file}")
-        for corner in corner_list:
-            values = corner_figures(spiral, stack, corner, band.centre)
-            print(f"  {corner.name}: Q {values['q']:.2f}, loss {values['loss_ms']:.3f} mS, series {values['series_ohm']:.3f} ohm")
+              f"{crols_inductance(spiral) * 1e9:.3f} nH; {report_file}, " + ", ".join(str(p) for p in model_files.values()))
+        from qtank import bracket
+        for name, row in bracket.table(spiral, stack, corner_list, band.centre).items():
+            print(f"  {name}: Q {row['crols_q']:.2f} Crols, {row['filament_q']:.2f} filament; loss {row['crols_loss_ms']:.3f} "
+                  f"and {row['filament_loss_ms']:.3f} mS; R_ac/R_dc {row['filament_ac_over_dc']:.3f} filament")
     except (SpiralError, corners_module.CornerError, kit_module.KitError) as error:
         print(f"qtank spiral: {error}", file=sys.stderr)
         return 2

@@ -11,9 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
-# in the order their commands run: the spiral and the sizing read the kit values
-GENERATED = ("design/kit/sky130A.toml", "design/bpa_1g9/spiral.toml", "benches/models/spiral_1g9_model.spice",
-             "design/bpa_1g9/design.toml")
+# in the order their commands run: the sizing reads the kit values, and the spiral the sizing's choice
+GENERATED = ("design/kit/sky130A.toml", "design/bpa_1g9/design.toml", "design/bpa_1g9/spiral.toml",
+             "benches/models/spiral_1g9_model.spice", "benches/models/spiral_1g9_model_filament.spice")
 INPUTS = ("bands", "signoff/bpa_1g9.limits.toml", "tests/cases")
 
 

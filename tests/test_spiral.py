@@ -210,7 +210,7 @@ def test_band_file_errors(tmp_path):
         spiral.read_band(tmp_path / "missing.toml")
     text = spiral.DEFAULT_BAND.read_text()
     garbled = tmp_path / "garbled.toml"
-    garbled.write_text(text.replace("inductance_nh = 5.0", 'inductance_nh = "five"'))
+    garbled.write_text(text.replace("outer_max_um = 250", 'outer_max_um = "wide"'))
     with pytest.raises(SpiralError, match="garbled"):
         spiral.read_band(garbled)
     missing = tmp_path / "missing_key.toml"
@@ -218,9 +218,14 @@ def test_band_file_errors(tmp_path):
     with pytest.raises(SpiralError, match="outer_max_um"):
         spiral.read_band(missing)
     negative = tmp_path / "negative.toml"
-    negative.write_text(text.replace("inductance_nh = 5.0", "inductance_nh = -5.0"))
+    negative.write_text(text.replace("outer_max_um = 250", "outer_max_um = -250"))
     with pytest.raises(SpiralError, match="positive"):
         spiral.read_band(negative)
+    # the sizing chooses the inductance, so a band file that fixes one is refused
+    fixed = tmp_path / "fixed.toml"
+    fixed.write_text(text.replace("outer_max_um = 250", "inductance_nh = 5.0\nouter_max_um = 250"))
+    with pytest.raises(SpiralError, match="the sizing chooses the inductance"):
+        spiral.read_band(fixed)
 
 
 def test_stack_needs_every_value():

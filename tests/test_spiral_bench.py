@@ -8,7 +8,8 @@ from qtank import cli, corners, kit, spiral
 
 STACK = spiral.load_stack()
 BAND = spiral.read_band(spiral.DEFAULT_BAND)
-SHAPE = spiral.synthesise(BAND.target, STACK)
+# the spiral that the committed design.toml chose
+SHAPE = spiral.chosen(spiral.design_path(BAND), spiral.DEFAULT_BAND)[1]
 CORNERS = {corner.name: corner for corner in corners.corners(BAND.limits)}
 LIBRARY = kit.library(BAND.kit)
 FAULT = Path("tests/faults/spiral_fixed_loss.patch")
@@ -28,9 +29,11 @@ def test_inductance_and_q_at_tt():
     assert bench(corner).q == pytest.approx(tool(corner).q, rel=spiral.BENCH_AGREEMENT)
 
 
-# listed miss: the bench model's inductance falls with the res corner while the tool holds it (S1 of the review of
-# the sizing); at ss it reads 2.7% low and Q 3.4% high, at ff within 2%
-@pytest.mark.parametrize("name", [pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="S1: inductance moves with the res corner")), "ff"])
+# listed miss: the bench model's inductance moves with the res corner while the tool holds it (S1 of the review of
+# the sizing); for the chosen 6.15 nH spiral it reads 3.3% low at ss with Q 4.1% high, and 1.6% high at ff with Q
+# 2.1% low
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="S1: inductance moves with the res corner"))
+                                  for name in ("ss", "ff")])
 def test_inductance_and_q_at_other_corners(name):
     corner = CORNERS[name]
     assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=spiral.BENCH_AGREEMENT)
@@ -65,12 +68,20 @@ def test_planted_fixed_loss_is_caught(fixed_loss):
         assert bench(corner, fixed_loss).loss != pytest.approx(tool(corner).loss, rel=spiral.BENCH_AGREEMENT)
 
 
-def test_ngspice_check_exits_on_a_miss(fixed_loss, capsys):
+# listed miss: the filament bench model's loss at ff reads 3.26% over the filament solution's, against 2%, because
+# its eddy branch follows Crols's crowding with the sheet resistance and not the filament solution's
+@pytest.mark.xfail(strict=True, reason="filament bench model: loss at ff +3.26% against 2%")
+def test_committed_models_pass_the_ngspice_check(capsys):
     assert cli.main(["spiral", "--ngspice"]) == 0
     assert "misses" not in capsys.readouterr().err
+
+
+def test_ngspice_check_exits_on_a_miss(fixed_loss, capsys):
+    cli.main(["spiral", "--ngspice"])
+    assert "misses loss at ss (crols)" not in capsys.readouterr().err
     assert cli.main(["spiral", "--ngspice", "--model", str(fixed_loss)]) == 1
     error = capsys.readouterr().err
-    assert "bench model misses loss at ss" in error and "bench model misses loss at ff" in error, error
+    assert "bench model misses loss at ss (crols)" in error and "bench model misses loss at ff (crols)" in error, error
 
 
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])

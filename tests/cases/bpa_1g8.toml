@@ -44,7 +44,6 @@ cap = "low"
 
 [spiral]
 model = "spiral_1g8_model"
-inductance_nh = 5.0
 outer_max_um = 250
 # the self-resonance must sit at least this far above the centre
 resonance_ratio = 2.0

@@ -17,22 +17,22 @@ The spiral is not part of the core. It sits between `tank` and `vdd`, and benche
 
 ## Use
 
-    make         # reads the kit values, sizes the spiral, builds the gm/ID tables, sizes the stage, builds the layout and signs off bpa_1g9
+    make         # reads the kit values, builds the gm/ID tables, chooses the inductance and sizes the stage, draws the chosen spiral's files, builds the layout and signs off bpa_1g9
     make test    # sets up a Python environment, builds the tables and layout, runs the tests and the whole signoff run
 
 Both commands do their own set-up on a fresh machine. They need the sky130A kit under $PDK_ROOT (the Makefile and .ci/run give its default, and the package and every deck read it from there), ngspice 45, Magic, Netgen, KLayout, Python 3.11 and `signoff`, the sign-off command installed on the machine. The Python environment in .venv takes numpy, scipy and matplotlib, and pytest and pygmid for the tests, from PyPI. `signoff run signoff/bpa_1g9.toml` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends SIGNOFF OPEN at best.
 
-`make test` never rewrites the committed generated files (the kit values, the spiral's files and design.toml). The tests run the command that each records in its first line again in a scratch folder and fail if a result differs, and .ci/run fails if `make test` leaves any file changed. After a change to qtank, `make kit spiral size` rewrites them.
+`make test` never rewrites the committed generated files (the kit values, the spiral's files and design.toml). The tests run the command that each records in its first line again in a scratch folder and fail if a result differs, and .ci/run fails if `make test` leaves any file changed. After a change to qtank, `make kit size spiral` rewrites them.
 
-A new band is a band file of its own, with its own name, limits file and [spiral] model name. `qtank spiral --band FILE` and `qtank size FILE` write its files to design/NAME/ and benches/models/MODEL.spice (docs/sizing.md, "A new band").
+A new band is a band file of its own, with its own name, limits file and [spiral] model name. `qtank size FILE` and then `qtank spiral --band FILE` write its files to design/NAME/ and benches/models/MODEL.spice and MODEL_filament.spice (docs/sizing.md, "A new band").
 
-Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and the bench model), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-check` (the bench model in ngspice at each corner against the tool's figures), `make size` (design/bpa_1g9/design.toml), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
+Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and both bench models, from design.toml's inductance), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-convergence` (the filament solution's convergence run), `make spiral-check` (both bench models in ngspice at each corner against the tool's figures), `make size` (design/bpa_1g9/design.toml), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| qtank/ | the Python package; kit.py reads the kit values, tables.py builds and reads the gm/ID tables, spiral.py sizes and models the spiral, size.py sizes the stage |
+| qtank/ | the Python package; kit.py reads the kit values, tables.py builds and reads the gm/ID tables, spiral.py sizes and models the spiral, peec.py is its filament solution, bracket.py gives the sizing both methods' spiral, size.py sizes the stage and search.py chooses the inductance |
 | bands/ | band files; bpa_1g9.toml is the default |
 | design/ | the kit values (design/kit, generated), and for bpa_1g9 the first core's schematic, the spiral's geometry and figures (spiral.toml, generated) and the sizing with its predictions (design.toml, generated) |
 | layout/ | the Magic Tcl script that draws the core |

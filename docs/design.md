@@ -76,3 +76,8 @@ So at tt the tank loses 14% less than it did, the loss now spreads from 2.14 mS 
 ## Layout
 
 layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (`make layout`). Each device is a generated cell with its own guard ring. The finger arrays carry two metal2 buses each, the inner strips above and the outer strips below, and the gates, which the generator contacts alternately top and bottom at L = 0.15 um, are strapped on both rows. Nets between devices run as metal3 verticals and metal4 tracks. The vss rail is on metal3 under the rows, the vdd rail on metal3 above them, and the tank track on metal4 over the second row. The substrate taps join a metal1 spine on the left. The cell is 2019 um2 (bpa_1g9_core.area_um2 in the signoff run of docs/budget.md).
+
+## How the sized stage moved with the chosen inductance
+
+The sizing now chooses the spiral itself and holds the design at both ends of the spiral's bracket. Against the previous sizing (5 nH, 4 turns 12/2.8 um, Crols's model alone), the run of `make size` on 2026-12-24 chose 6.15 nH (4.5 turns, 10.5 um wide, 2.4 um apart, 240.27 um outer). The cell grew from 40 to 56 fingers for M3 and M4, now that the front's choice also tries 48 and 56. The DAC went to an LSB of one finger (10 uA), a base of one finger and 7 bits, with a back-off of 13 codes, because code 0 must stay the back-off and two codes under the lowest edge (16.1 fingers, ff at the filament end). The predicted gain rose from 26 to 27.6 dB to about 32 dB, and the noise figure at ss fell from 6.28 to 5.48 dB (5.52 dB at the filament end). The supply rose from 2.30 to 2.56 mA at ss (2.60 mA at the filament end), over the 2.4 mA target and under the 3 mA limit. design/bpa_1g9/design.toml holds every size and figure.
+

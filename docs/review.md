@@ -65,9 +65,9 @@ A review of the sizing raised eight findings (S1 to S8).
 |---|---|---|
 | S1 | The tank model misses capacitance and conductance that ngspice sees | Not yet. The generated netlist and its benches come with step 5, and the sizing is held against them at each corner with the comparison that follows. One part is seen already: the bench spiral model's inductance and Q at ss miss the tool's by 2.7% and 3.4%, a strict xfail in tests/test_spiral_bench.py. |
 | S2 | Most of the junction capacitance is missing before layout | Not yet. The tables' junction capacitance for a stated diffusion and the netlist's ad, as, pd and ps come with step 5. |
-| S3 | The spiral's crowding term overstates the loss, and narrows its corner spread | Not yet. The filament solution and the bracket of the loss come with the spiral's second method (steps 3 and 4). |
+| S3 | The spiral's crowding term overstates the loss, and narrows its corner spread | Covered. qtank/peec.py solves the drawn segments as filaments (tests/test_peec.py: DC inductance against Greenhouse's sum, DC resistance against the squares, bar mutuals against hand formulas, R_ac/R_dc rising, a planted reversed segment that the inductance check catches, and bad inputs). spiral.toml gives both methods' loss and inductance at each corner, a second bench model follows the filament solution, and the sizing holds the bank, the DAC's full scale, its base and the back-off at both ends (tests/test_size.py test_dac_meets_its_ends, tests/test_generated.py picks by method). The paper's example has no filament curve, because the mesh refuses its short innermost side. |
 | S4 | CI rewrites the generated files before the tests that compare them | Covered. `make test` no longer runs kit, spiral or size. tests/test_generated.py runs the command that each committed generated file records (the kit values, spiral.toml, the bench model and design.toml) in a scratch folder, from fresh kit values, and compares the results byte for byte. A planted change of the amplitude constant (tests/faults/design_constant.patch) moves design.toml there. .ci/run fails, naming the files, when `make test` leaves the tree changed. The tables' digest is compared with tables that `make test` builds from source into build/, which is not committed. |
 | S5 | The hand checks of the tank model reuse the model's own numbers | Covered. tests/test_size.py adds the tank's capacitance and conductance up from the parts at each corner (the MIM formula from the kit values, the bank's units and switches, the 80 fF and 50 fF, the spiral's own loss, inductance and oxide capacitance, the devices' table figures and the wiring) and holds the centre within 0.1%, the gain within 0.1 dB and Q within 5%. A planted double count of the layout and load capacitance (tests/faults/double_count.patch) fails the centre at all three corners. |
 | S6 | The spread over trip range and mismatch is never held against the limits | Covered. Every spread case is judged against every row, design.toml gives each case's figures, and a failed calibration or an oscillating tank is an unmet row with its case named. A planted copy with three times the G0 allowance in the spread cases (tests/faults/wide_allowance.patch) is refused, naming the bandwidth at ff (tests/test_size.py). |
 | S7 | The band is checked against the limits on one spelling of one path | Covered. `qtank size` holds every band file against the limits file it names before sizing. An edited window given by its absolute path and by a relative one is refused (tests/test_size.py::test_edited_band_given_by_any_path_is_refused). |
-| S8 | A second band overwrites the first band's files, and its inductance is chosen by hand | Covered for the outputs. Each band writes to design/NAME/ and benches/models/MODEL.spice, and a band of our own (tests/cases/bpa_1g8.toml) is sized in a scratch folder with bpa_1g9's files unchanged (tests/test_generated.py). A band that can't be met prints each unmet row's corner, figure and limit. The inductance chosen by the sizing comes with the spiral's second method. |
+| S8 | A second band overwrites the first band's files, and its inductance is chosen by hand | Covered. Each band writes to design/NAME/ and its own model names, and tests/test_generated.py sizes tests/cases/bpa_1g8.toml with bpa_1g9's files unchanged. The band file gives no inductance and is refused if it does (tests/test_spiral.py). `qtank size` searches the inductance and prints the candidates (tests/test_search.py for the choice in both orders, the range and the refinement), and a band that no candidate meets prints each candidate's misses and the best figure per row (tests/test_size.py). tests/cases/bpa_1g35.toml, at 1.35 GHz, is a listed miss: no candidate meets its bandwidth at the filament end (55.47 MHz best). |

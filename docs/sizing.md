@@ -1,6 +1,52 @@
 # Sizing
 
-`qtank size bands/bpa_1g9.toml` (`make size`) sizes the whole stage from the band file, the gm/ID tables and the spiral model. It writes design/bpa_1g9/design.toml, which holds every device size, both code widths, the calibration's parameters and the figures it predicts at tt, ss and ff. The file is generated and committed. Its first line records the command that wrote it and its second the band file, and tests/test_generated.py runs that command again in a scratch folder, from fresh kit values, and fails if the result differs. The run takes about 15 s. Every figure on this page comes from the run that wrote the committed design.toml.
+`qtank size bands/bpa_1g9.toml` (`make size`) chooses the spiral's inductance and sizes the whole stage from the band file, the gm/ID tables and the spiral model. It writes design/bpa_1g9/design.toml, which holds every device size, both code widths, the calibration's parameters, the candidate inductances and the figures it predicts at tt, ss and ff at both ends of the spiral's bracket. The file is generated and committed. Its first line records the command that wrote it and its second the band file, and tests/test_generated.py runs that command again in a scratch folder, from fresh kit values, and fails if the result differs.
+
+The figures of "The inductance search" below come from the run that wrote the committed design.toml (`make size`, 2026-12-24). The sections after it were written for the previous sizing, on a 5 nH spiral from the band file and with Crols's model alone, and their figures have not been brought up to the chosen spiral yet; design.toml holds the current ones.
+
+## The inductance search
+
+The band file gives no inductance. The sizing derives a range from the centre and the area cap: its top is the lower of 100 ohm of reactance at the centre (8.38 nH at 1.9 GHz) and the largest inductance whose spiral fits the area cap with its self-resonance at the band's ratio, and its bottom is a quarter of the top. It synthesises a spiral for each of six inductances spaced evenly in log terms, sizes the whole stage on each at both ends of the bracket, and judges every row at every corner and spread case. The spread cases' bandwidth moves by a few MHz from one inductance to the next, as the codes round, so when no candidate of the grid meets every row, eight more are tried about the one that comes closest, 0.1 nH apart. Of those that meet every row, the one of the lowest worst noise figure within the supply target (2.4 mA) is kept, or, if none is within it, the one of the lowest worst supply. The candidates are sized two at a time in forked processes that share the loaded tables.
+
+For bpa_1g9 `make size` printed this (worst figures over the corners and both ends, the spread cases counted in the misses):
+
+| L (nH) | Turns | W/S (um) | Outer (um) | Q tt/ss/ff, Crols | NF (dB) | Supply (mA) | Gain (dB) | Misses |
+|---|---|---|---|---|---|---|---|---|
+| 2.09 | 3.5 | 14.5/4 | 191.05 | 4.68/3.78/5.31 | - | - | - | no front end meets the noise target at ss |
+| 2.76 | 3.75 | 14.5/4 | 211.36 | 5.03/4.05/5.71 | 13.74 | 2.28 | 13.94 | 56 |
+| 3.65 | 4 | 13.5/4 | 228.49 | 5.32/4.17/6.31 | 8.25 | 2.27 | 22.76 | 18 |
+| 4.81 | 4 | 12/2.8 | 242.04 | 5.49/4.21/6.72 | 6.53 | 2.34 | 27.44 | 4 |
+| 6.35 | 4.5 | 10.5/2.4 | 244.51 | 5.53/4.09/7.20 | 5.53 | 2.55 | 31.83 | 2 |
+| 8.38 | 5.25 | 8.5/2.4 | 238.95 | 5.30/3.71/7.60 | - | - | - | the fixed capacitance exceeds the centre's |
+| 6.45 | 4.5 | 10.5/2.4 | 246.62 | 5.53/4.08/7.20 | 5.53 | 2.55 | 32.07 | 1 |
+| 6.25 | 4.5 | 10.5/2.4 | 242.40 | 5.54/4.10/7.20 | 5.54 | 2.59 | 32.28 | 4 |
+| 6.55 | 4.5 | 10.5/2.4 | 248.71 | 5.52/4.07/7.20 | 5.53 | 2.51 | 32.45 | 4 |
+| **6.15** | 4.5 | 10.5/2.4 | 240.27 | 5.54/4.10/7.20 | 5.52 | 2.60 | 31.31 | 0 |
+| 6.65 | 4.75 | 10.5/2.8 | 246.29 | 5.52/4.04/7.28 | 5.55 | 2.52 | 32.49 | 5 |
+| 6.05 | 4.5 | 10.5/2.4 | 238.14 | 5.54/4.11/7.19 | 5.53 | 2.66 | 31.61 | 1 |
+| 6.75 | 4.75 | 10.5/2.8 | 248.27 | 5.51/4.02/7.28 | 5.53 | 2.48 | 32.83 | 1 |
+| 5.95 | 4.5 | 11.5/2.8 | 247.89 | 5.55/4.16/6.99 | 5.52 | 2.59 | 31.91 | 1 |
+
+Every miss from 4.81 nH up is the low end of the bandwidth window in a spread case at trip 80 mV, mostly at the filament end. 6.15 nH is the only candidate that meets every row, so it is kept although its worst supply (2.60 mA) is over the 2.4 mA target. Its margin is thin: its neighbours 0.1 nH away miss by 1 to 6 MHz of bandwidth.
+
+Predicted figures of the chosen design at both ends of the bracket (`make size`):
+
+| Corner | Gain (dB) | Centre (MHz) | Bandwidth (MHz) | NF (dB) | Supply (mA) | gcode | ccode |
+|---|---|---|---|---|---|---|---|
+| tt, Crols | 32.8 | 1901.8 | 91.9 | 4.16 | 2.35 | 29 | 27 |
+| ss, Crols | 32.5 | 1895.7 | 87.1 | 5.48 | 2.56 | 50 | 12 |
+| ff, Crols | 32.6 | 1902.3 | 110.0 | 2.69 | 2.19 | 13 | 47 |
+| tt, filaments | 32.9 | 1902.1 | 85.9 | 4.16 | 2.35 | 29 | 37 |
+| ss, filaments | 32.7 | 1896.7 | 81.0 | 5.52 | 2.60 | 54 | 19 |
+| ff, filaments | 31.3 | 1908.9 | 121.2 | 2.64 | 2.13 | 7 | 61 |
+
+### How the bracket enters the sizing
+
+The bank's range is sized on the capacitance that the centre needs with both methods' inductance at every corner, so the bank covers both. The DAC's full scale is the most tail that any corner needs at either end, which is ss at both (120 fingers for the chosen spiral). Its base sits the back-off and two codes under the lowest edge at either end, which is ff by the filament solution's lower loss, so code 0 is stable there with the back-off's margin. The back-off is chosen on the calibrated bandwidth at both ends. That lowest edge limits the back-off, and ss's flatter G0 per code needs a longer one, so the DAC's LSB is halved, a bit added, while the window's margin stays negative. For the chosen spiral the LSB is one finger (10 uA), the base one finger, the DAC has 7 bits and the back-off is 13 codes. The count-to-code table is built with Crols's model, as the tool's model, and the filament end is calibrated with that same table. design.toml gives the filament end's predictions and spread cases under [filament].
+
+### Speed
+
+The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, took 76 s of wall time and 129 s of CPU on this machine (`time qtank size bands/bpa_1g9.toml --out /tmp/d.toml`, two candidates at a time). A farm-bench run on two cores has not been made, so the 90 s bound on two cores is not yet shown.
 
 The sized circuit is not drawn or signed off yet. The hand-drawn first core stays signed off until the generated netlist and layout of step 5 replace it.
 
@@ -185,16 +231,21 @@ The calibration makes up for M3 at half width with a larger tail at every corner
 
 ## A new band
 
-A band file of its own names its limits file, its [spiral] model and its name. `qtank spiral --band FILE` and `qtank size FILE` then write to design/NAME/ and benches/models/MODEL.spice, so a second band never touches the first band's files. tests/cases/bpa_1g8.toml, a 1.8 GHz band of our own, is sized this way in a scratch folder by tests/test_generated.py, which also holds bpa_1g9's files unchanged. Each output records its band file in its second line, and a band file whose outputs would land on another band file's is refused. The inductance still comes from the band file, until the sizing chooses it itself.
+A band file of its own names its limits file, its [spiral] model and its name, and no inductance. `qtank size FILE` and then `qtank spiral --band FILE` write to design/NAME/ and benches/models/MODEL.spice and MODEL_filament.spice, so a second band never touches the first band's files. tests/cases/bpa_1g8.toml, a 1.8 GHz band of our own, is sized this way in a scratch folder by tests/test_generated.py, which also holds bpa_1g9's files unchanged. Each output records its band file in its second line, and a band file whose outputs would land on another band file's is refused.
 
-Every band file is held against the limits file it names, by whatever path it is given, before anything is sized. A band that can't be met ends with exit status 2 and one line for each unmet row, with the corner or the spread case, the figure reached and the limit:
+tests/cases/bpa_1g35.toml, a 1.35 GHz band of our own with the same limits but its centre, is sized by tests/test_search.py in a scratch folder with no value given by hand. No candidate meets it. The best bandwidth at the filament end's spread cases is 55.47 MHz at ss (trip 80 mV, G0 +5%) with 8.73 nH, against 60 MHz, and the test is a listed miss.
 
-    qtank size: the band can't be met:
-      gain at tt: 27.38 dB, limit at least 60 dB
+Every band file is held against the limits file it names, by whatever path it is given, before anything is sized. A band that no candidate meets ends with exit status 2. For each candidate it prints each unmet row once, at the corner or spread case where it misses most, with the figure and the limit, or why the candidate can't be sized. It then prints the best figure that any candidate reached for each row, or the candidate that meets it:
+
+    qtank size: no inductance meets the band:
+      2.09 nH:
+          can't be sized: no front end meets the noise target at ss within 3 mA in M1
+      2.76 nH:
+          bandwidth at ss filament (trip 80 mV, G0 -5%): 50.78 MHz, limit 60 to 190 MHz
       ...
-      bandwidth at ff (trip 40 mV, G0 +15%): 195.2 MHz, limit 60 to 190 MHz
+      best for bandwidth: bandwidth at tt filament (trip 80 mV, G0 -5%): 58.88 MHz, limit 60 to 190 MHz, with 6.35 nH
 
-The first line is from a band of our own that asks for 60 dB, and the last from a planted copy of the sizing that takes three times the G0 allowance in its spread cases (tests/faults/wide_allowance.patch).
+This is from a run of the search before its refinement step. tests/test_size.py holds the same form for a band of our own that asks for 60 dB, and for a planted copy of the sizing that takes three times the G0 allowance in its spread cases (tests/faults/wide_allowance.patch).
 
 ## Limits of the model
 

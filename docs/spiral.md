@@ -1,16 +1,17 @@
 # Spiral
 
-The tank's inductor is a square met5 spiral with a met4 underpass, sized by `qtank spiral` from the band file (bands/bpa_1g9.toml) and the kit values that `qtank kit` reads. `make` runs both. The spiral sets the tank's loss at every corner, and with it the range of the current DAC, part of the noise figure and the centre, so its model follows the kit's res corner and temperature, and its inductance is held against two other methods.
+The tank's inductor is a square met5 spiral with a met4 underpass. The sizing (`qtank size`, see docs/sizing.md) chooses its inductance, and `qtank spiral` then draws the geometry of that inductance from the band file (bands/bpa_1g9.toml), the kit values that `qtank kit` reads and the chosen inductance in design.toml. `make` runs kit, size and spiral in that order. The spiral sets the tank's loss at every corner, and with it the range of the current DAC, part of the noise figure and the centre, so its model follows the kit's res corner and temperature, and its inductance is held against two other methods.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `qtank kit --kit sky130A` | the combined models and the Magic tech file under $PDK_ROOT/sky130A | design/kit/sky130A.toml, every value with its file and line |
-| `qtank spiral` | the band file, design/kit/sky130A.toml, the corners in the band's limits file | design/NAME/spiral.toml (geometry and figures per corner) and benches/models/MODEL.spice (the bench model), NAME and MODEL from the band file: design/bpa_1g9/spiral.toml and benches/models/spiral_1g9_model.spice for bpa_1g9 |
+| `qtank spiral` | the band file, design/NAME/design.toml's chosen inductance, design/kit/sky130A.toml, the corners in the band's limits file | design/NAME/spiral.toml (geometry, figures per corner by both methods) and two bench models, benches/models/MODEL.spice at Crols's figures and benches/models/MODEL_filament.spice at the filament solution's; NAME and MODEL from the band file |
+| `python -m qtank.peec` | design/NAME/design.toml's spiral, the kit values | prints the filament solution's convergence run, its figures against Crols's and the excess loss by turn |
 | `qtank spiral --plots docs/spiral` | as above | the two plots on this page |
 | `qtank spiral --compare` | as above | prints the comparison table below |
-| `qtank spiral --ngspice` | as above, and the bench model | prints the bench model's figures from ngspice beside the tool's, and exits 1 when one it holds misses its bound |
+| `qtank spiral --ngspice` | as above, and both bench models | prints each bench model's figures from ngspice beside its method's, and exits 1 when one it holds misses its bound |
 
-Both generated files are committed, with the generating command in their first line and the band file in their second. tests/test_generated.py runs those commands again in a scratch folder, from fresh kit values, and fails if a result differs.
+The generated files are committed, with the generating command in their first line and the band file in their second. tests/test_generated.py runs those commands again in a scratch folder, from fresh kit values, and fails if a result differs.
 
 ## Kit values
 
@@ -114,18 +115,92 @@ The kit's resistors carry signoff's res corner and the temperature into the loss
 
 tests/test_spiral_bench.py holds the bench's effective inductance and Q at tt, and its loss at ss and ff, within 2% of the tool, and `qtank spiral --ngspice` exits 1 when one of these misses. The inductance and Q at ss miss the same bound (2.7% and 3.4%) because the bench's inductance moves with the res corner. That is finding S1 of the review of the sizing, and it stands as a listed miss (a strict xfail in tests/test_spiral_bench.py) until the comparison of the sizing with ngspice repairs it. A planted copy of the model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch) fails that bound at both corners, since the tool's ss and ff losses lie 25% and 16% from tt.
 
+## The filament solution
+
+The figures of this section were run on the spiral of the last sizing (4 turns, 12 um wide, 2.8 um apart, 247.21 um outer, 5 nH by Crols's reading), before the sizing chose its own inductance. The bracket below gives the chosen spiral's figures.
+
+qtank/peec.py solves the spiral's conductors as a network of partial inductances (PEEC), as a check on Crols's loss and inductance that rests on the geometry and the kit's sheet resistance alone. Every straight segment of the drawn spiral is split across its width into n filaments. These are the 16 segments of the turns on met5 and the underpass on met4. A filament is a rectangular bar W/n wide and as thick as its layer, placed at the layer's height, and it carries a uniform current. The underpass leaves the inner end of the last segment at a right angle and runs away from the centre for the underpass length (59.2 um). For bpa_1g9 the last segment is the inner turn's left side going up, so the underpass runs in -x under the three left sides outside it and lands one pitch outside the outer turn.
+
+The partial self and mutual inductances of parallel bars come from equation (14) of Exact Inductance Equations for Rectangular Conductors With Applications to More Complicated Geometries (Hoer and Love, J. Res. NBS 69C, 1965), the 64-term sum of their f(x, y, z). Perpendicular bars have no mutual partial inductance. The terms of the sum grow as length^5, while the result goes as the length times the square of the cross-section, so the sum loses digits on thin bars far apart. In a run made for these notes, the sum in double precision held to 1e-6 against a 50-digit evaluation for pairs of this spiral's met5 filaments (12/n by 1.26 um, n up to 128) from one filament width to 235 um apart. Two 0.04 um square bars 235 um apart came out 29% off, though. Pairs whose centres lie four cross-section sides apart or more are therefore integrated over both cross-sections instead, three Gauss points a side, with the exact filament formula along their length. The two methods meet within 3e-7 at the switch, and tests/test_peec.py holds both that and the thin pair.
+
+A filament's resistance is the sheet resistance at the corner's res corner and temperature, times its length over a share W_eff/n of the kit's effective width. These are the values that Crols's model takes. The inductance takes the drawn width. The filaments of a segment are joined at its two ends, so they share one voltage drop, and the segments are in series. With Z = R + j omega M over the filaments and B the filament-to-segment incidence, a current of 1 A gives the segments' drops v = (B^T Z^-1 B)^-1 1, and the impedance is the sum of v. The vias are not in the network. `peec.figures` adds the two landings' via resistance and the capacitances of the model at the corner's cap, through the same one-port that Crols's figures use, so the two can be compared directly.
+
+The solution rests on these simplifications:
+
+- The width alone is split. Current crowding across the track is held, but the skin effect through the thickness is not. met5 is 1.26 um thick against a skin depth of 2.15 um at 1.9 GHz, and Crols's own skin factor is 1.0007 there, so little is lost at the centre.
+- Each filament carries a uniform current, and the ends of a segment are equipotential. Current moves between filaments only at the corners.
+- Each segment is a bar along its centre line, as in Greenhouse's sum, so at a corner one quarter of the square is counted twice and the opposite quarter not at all.
+- The substrate takes no loss, and the capacitance stays outside the network at the port, as in Crols's model.
+
+The geometry is the same at every corner, and so is the matrix of partial inductances. It is computed once for each spiral and filament count and then reused for every corner and frequency. The corner moves only the filaments' resistances. The solved inductance still moves a little with the corner (4.701 to 4.735 nH at 1.9 GHz), because the current's spread across the width follows the sheet resistance.
+
+### Checks
+
+At DC the current splits evenly across each segment. The turns alone then give 4.7866 nH, against 4.7868 nH from Greenhouse's sum of the turns, and the underpass brings the whole to 4.7506 nH. It lies 14.8 um below the inner turn's top side and carries its current the other way. tests/test_peec.py holds the DC inductance of the turns within 0.5% of Greenhouse's sum at three geometries. It also holds the DC resistance against the sheet resistance times the squares, written out from the geometry, at tt and ss. A bar's self inductance is held against Rosa's formula and two square bars against the filament formula. A planted copy that reverses the outer turn's bottom side (tests/faults/peec_reversed_segment.patch) falls to 0.878 of Greenhouse's sum, and the test requires it to miss.
+
+### Convergence
+
+`python -m qtank.peec` printed this for the design's spiral (4 turns, 12 um wide, 2.8 um apart, 247.21 um outer) at 1.9 GHz, res typ, 27 C:
+
+| n | R (ohm) | L (nH) | R / R(n/2) | L / L(n/2) |
+|---|---|---|---|---|
+| 1 | 7.2425 | 4.7506 |  |  |
+| 2 | 7.5999 | 4.7329 | 1.04936 | 0.99626 |
+| 4 | 7.7502 | 4.7261 | 1.01978 | 0.99858 |
+| 8 | 7.7963 | 4.7244 | 1.00595 | 0.99963 |
+| 16 | 7.8090 | 4.7240 | 1.00163 | 0.99991 |
+| 32 | 7.8123 | 4.7239 | 1.00042 | 0.99998 |
+| 64 | 7.8131 | 4.7239 | 1.00011 | 0.99999 |
+
+The resistance rises as the crowding is resolved, and from n = 8 on the gap to the next row shrinks by nearly four at each doubling. At the centre at tt, 8 filaments lie within 0.5% of 16. We take FILAMENTS = 16. The sizing also calls the solution at ss and ff and away from the centre, and in a run of `peec.convergence` made for these notes, 8 filaments missed 0.5% at 3 GHz at ff (0.72%) and at 5 GHz at tt (0.72%) and ff (1.6%). 16 filaments held within 0.5% of 32 at every corner at 0.5, 1.9, 3 and 5 GHz, with the worst case at ff at 5 GHz (0.44%). One solve at n = 16 takes about 57 ms when it builds the matrix and 7 ms from the cache, on one BLAS thread on this machine.
+
+### Against Crols's model
+
+`python -m qtank.peec` printed this at 1.9 GHz. L is the filament solution's series inductance. The series resistance includes the vias. Q and the effective inductance are those of the one-port with the capacitance at the corner's cap.
+
+| Corner | R_dc (ohm) | R_ac (ohm) | R_ac / R_dc | L (nH) | Series R with vias, filaments / Crols (ohm) | Q, filaments / Crols | Effective L, filaments / Crols (nH) |
+|---|---|---|---|---|---|---|---|
+| tt | 7.242 | 7.809 | 1.0782 | 4.724 | 7.825 / 9.305 | 6.242 / 5.501 | 5.421 / 5.781 |
+| ss | 10.256 | 10.714 | 1.0446 | 4.735 | 10.751 / 11.758 | 4.410 / 4.209 | 5.565 / 5.930 |
+| ff | 4.364 | 5.035 | 1.1538 | 4.701 | 5.036 / 7.726 | 9.822 / 6.743 | 5.321 / 5.700 |
+
+The two models agree on the DC loss and on the direction of the crowding, which grows as the sheet resistance falls. They differ on its size. The filament solution adds 0.57 ohm over DC at tt, where Crols's crowding term gives 2.04 ohm. At ss the figures are 0.46 and 1.46 ohm, and at ff 0.67 and 3.35 ohm. This bears out the doubt about Kuhn and Ibrahim's low-frequency form past omega_crit (see Synthesis above), most of all at ff. Q by the filament solution is 13% above Crols's at tt, 5% above at ss and 46% above at ff. Its effective inductance is about 6% under Crols's at every corner, because its series inductance at the centre is 5.5% under our reading of equation (2). R_ac/R_dc rises with frequency, from 1.007 at 0.5 GHz to 1.078 at 1.9 GHz and 1.245 at 5 GHz at tt (a run made for these notes). tests/test_peec.py holds that rise.
+
+The excess loss over DC at tt divides among the turns, numbered from the outside, and the underpass as follows (`python -m qtank.peec`):
+
+| Part | Excess loss at tt (ohm) | Share |
+|---|---|---|
+| turn 1 | 0.2097 | 37.0% |
+| turn 2 | 0.0235 | 4.2% |
+| turn 3 | 0.0686 | 12.1% |
+| turn 4 | 0.2573 | 45.4% |
+| underpass | 0.0075 | 1.3% |
+
+The inner and outer turns carry most of it, and the middle two take 16% between them. In a run made for these notes, the current crowded to the inner edge of the inner turn's last side and to the outer edge of the outer turn's first side.
+
+## The bracket
+
+`qtank spiral` gives in spiral.toml, at each corner, the loss and effective inductance at the centre by both methods and their ratio. For the chosen bpa_1g9 spiral (4.5 turns, 10.5 um wide, 2.4 um apart, 240.27 um outer, 6.15 nH by Crols's reading, 5.87 nH by Greenhouse's sum and 5.82 nH by the filament solution at the centre at tt), `make spiral` printed:
+
+| Corner | Loss, Crols (mS) | Loss, filaments (mS) | Ratio | Effective L, Crols (nH) | Effective L, filaments (nH) | Q, Crols | Q, filaments | R_ac/R_dc, filaments |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.999 | 1.962 | 0.982 | 7.329 | 6.868 | 5.54 | 6.05 | 1.066 |
+| ss | 2.551 | 2.656 | 1.041 | 7.555 | 7.079 | 4.10 | 4.22 | 1.037 |
+| ff | 1.585 | 1.281 | 0.809 | 7.206 | 6.730 | 7.20 | 9.61 | 1.138 |
+
+The parallel loss at ss reads higher by the filament solution, although its series resistance is lower, because its inductance is 6% lower and the loss goes as R/(omega L)^2. The excess loss at tt falls 37% on the outer turn, 29% on the fourth and 22% on the inner half turn. Crols's model stays the tool's model and that of benches/models/spiral_1g9_model.spice. benches/models/spiral_1g9_model_filament.spice has the same elements fitted to the filament solution at the centre at tt, with its whole rise over DC in the eddy branch, for the tail bench. The sizing holds the design at both ends of the bracket (docs/sizing.md).
+
 ## The paper's example on met5
 
-The paper's Figure 6 shows Q against frequency for 4 turns, 10 um wide, 2 um apart and 100 um outer. The figure did not survive in our copy, so we re-ran the geometry on met5 at tt. Crols's reading gives 0.89 nH and Greenhouse's sum 0.75 nH, and both curves below use the same loss and capacitance. Q peaks at about 4.5 near 4 GHz. This curve gates nothing.
+The paper's Figure 6 shows Q against frequency for 4 turns, 10 um wide, 2 um apart and 100 um outer. The figure did not survive in our copy, so we re-ran the geometry on met5 at tt. Crols's reading gives 0.89 nH and Greenhouse's sum 0.75 nH, and both curves below use the same loss and capacitance. Q peaks at about 4.5 near 4 GHz. This curve gates nothing. The filament solution has no curve for the example, because its innermost side (8 um) is shorter than its width and the mesh refuses it (spiral.check), so the second method's Q for the paper's example is still missing.
 
 ![Q of the paper's example on met5](spiral/example_q.png)
 
-The same plot for the bpa_1g9 spiral:
+The same plot for the bpa_1g9 spiral, with the filament solution's Q beside Crols's (`qtank spiral --plots docs/spiral`). Neither method holds the substrate's loss.
 
 ![Q of the bpa_1g9 spiral](spiral/bpa_1g9_q.png)
 
 ## Open points
 
 - The spiral cell itself, with its turns on rm5 and its underpass on rm4, and its read-back against design/bpa_1g9/spiral.toml, are not drawn yet (plan:spiral_cell, plan:spiral_readback).
-- Sizing must carry the spread of the three inductances (up to 4.4% at this geometry) in the centre's allocation, or choose one.
-- The crowding term is an estimate at ff, and the substrate loss is left out. No field solver is on this machine to check either.
+- The crowding term is an estimate at ff. The filament solution reads it 3 to 5 times smaller, and the sizing holds the design at both (see The bracket). The substrate loss is left out of both, and no field solver is on this machine to check it.

@@ -40,13 +40,26 @@ Predicted figures of the chosen design at both ends of the bracket (`make size`)
 | ss, filaments | 32.7 | 1896.7 | 81.0 | 5.52 | 2.60 | 54 | 19 |
 | ff, filaments | 31.3 | 1908.9 | 121.2 | 2.64 | 2.13 | 7 | 61 |
 
+### Listed misses
+
+These tests fail and are kept as listed misses (strict xfail) with their figures:
+
+| Test | Figure |
+|---|---|
+| tests/test_search.py, bpa_1g35 sized with no value given by hand | no candidate meets the band; best bandwidth 55.47 MHz at ss by the filament solution (trip 80 mV, G0 +5%) with 8.73 nH |
+| tests/test_generated.py, a second band keeps to its own files | bpa_1g8 is not met; best bandwidth 59.61 MHz at tt by the filament solution (trip 80 mV, G0 -5%) with 7.00 nH, so its outputs are not written |
+| tests/test_size.py, the modelled worst centre inside the allocation | 0.69% against the allocation's 0.48% |
+| tests/test_size.py, the supply within the target | 2.56 mA at ss against the 2.4 mA target (the limit is 3 mA) |
+| tests/test_spiral_bench.py, L and Q at ss and ff | the bench model's inductance moves with the res corner (S1): Q 4.1% high at ss, 2.1% low at ff |
+| tests/test_spiral_bench.py, the committed models pass the ngspice check | the filament bench model's loss at ff is 3.26% over the filament solution's, against 2% |
+
 ### How the bracket enters the sizing
 
 The bank's range is sized on the capacitance that the centre needs with both methods' inductance at every corner, so the bank covers both. The DAC's full scale is the most tail that any corner needs at either end, which is ss at both (120 fingers for the chosen spiral). Its base sits the back-off and two codes under the lowest edge at either end, which is ff by the filament solution's lower loss, so code 0 is stable there with the back-off's margin. The back-off is chosen on the calibrated bandwidth at both ends. That lowest edge limits the back-off, and ss's flatter G0 per code needs a longer one, so the DAC's LSB is halved, a bit added, while the window's margin stays negative. For the chosen spiral the LSB is one finger (10 uA), the base one finger, the DAC has 7 bits and the back-off is 13 codes. The count-to-code table is built with Crols's model, as the tool's model, and the filament end is calibrated with that same table. design.toml gives the filament end's predictions and spread cases under [filament].
 
 ### Speed
 
-The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, took 76 s of wall time and 129 s of CPU on this machine (`time qtank size bands/bpa_1g9.toml --out /tmp/d.toml`, two candidates at a time). A farm-bench run on two cores has not been made, so the 90 s bound on two cores is not yet shown.
+The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, OUT a scratch file, pinned to two cores (0 and 1) with two counted runs and no warm-up, on 2026-12-24 while a CI run used other cores: 78.6 s of wall time at the median (76.9 to 80.2 s) and 136 s of CPU, with a peak of 282 MiB. That is within the 90 s asked for on two cores, with little to spare.
 
 The sized circuit is not drawn or signed off yet. The hand-drawn first core stays signed off until the generated netlist and layout of step 5 replace it.
 

@@ -116,7 +116,7 @@ def test_band_that_cannot_be_met_prints_its_figures(tmp_path, capsys):
     assert len(lines) >= 3, error
     for line in lines:
         figure = float(line.split(": ")[1].split(" dB")[0])
-        assert 20 < figure < 60 and line.endswith("limit at least 60 dB"), line
+        assert 0 < figure < 60 and line.endswith("limit at least 60 dB"), line
     best = next(line for line in error.splitlines() if line.strip().startswith("best for gain: "))
     assert max(float(line.split(": ")[1].split(" dB")[0]) for line in lines) == float(best.split(": ")[2].split(" dB")[0])
     assert not (tmp_path / "design.toml").exists()

@@ -8,9 +8,9 @@ VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup kit spiral spiral-plots spiral-convergence spiral-check size tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup kit spiral spiral-plots spiral-convergence spiral-check size netlist benches tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
-all: kit tables size spiral signoff
+all: kit tables size spiral netlist signoff
 
 setup: $(VENV)/ready
 
@@ -42,6 +42,17 @@ spiral-check: spiral
 size: kit tables
 	$(VENV)/bin/qtank size bands/bpa_1g9.toml
 
+# the stage's schematic from design.toml, and the unequal-cell case's from its own; generated and committed
+netlist: size
+	$(VENV)/bin/qtank netlist
+	$(VENV)/bin/qtank netlist --design tests/cases/bpa_1g9_unequal.toml --out tests/cases/bpa_1g9_unequal.spice
+
+# every bench of the generated stage at each corner, on its schematic; see docs/benches.md
+BENCHES := ac noise kick tail gzero gzero_unequal
+benches:
+	for bench in $(BENCHES); do for corner in tt ss ff; do \
+		signoff sim $(CONFIG) $$bench --schematic --corner $$corner || exit 1; done; done
+
 # gm/ID tables of both devices at the specification's corners, into build/tables
 tables: build/tables/report.txt
 
@@ -69,6 +80,7 @@ signoff: layout
 # the committed generated files are held against fresh runs in scratch folders, never rewritten here
 test: setup layout tables
 	$(VENV)/bin/pytest -q
+	$(MAKE) benches
 	signoff run $(CONFIG)
 
 # 1 us transient of the extracted core, timed; see docs/budget.md

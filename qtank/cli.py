@@ -3,11 +3,10 @@ import os
 import sys
 from pathlib import Path
 
-from qtank import corners, handcheck, kit, search, size, spiral, tables
+from qtank import corners, handcheck, kit, netlist, search, size, spiral, tables
 
 # steps of the sizing flow, in order; none is built yet
 STEPS = {
-    "netlist": "the core's netlist, the spiral model and bench parameters",
     "layout": "Magic layout of the core and the spiral",
     "views": "xschem symbol, LEF and Verilog-A model",
 }
@@ -54,6 +53,10 @@ def parser():
     sizing.add_argument("--kit-values", type=Path, default=spiral.DEFAULT_KIT, help=f"kit values file (default: {spiral.DEFAULT_KIT})")
     sizing.add_argument("--out", type=Path, help="generated design file (default: design/NAME/design.toml, NAME from the band file)")
 
+    stage = commands.add_parser("netlist", help="the stage's SPICE netlist from design.toml alone")
+    stage.add_argument("--design", type=Path, default=netlist.DEFAULT_DESIGN, help=f"design file (default: {netlist.DEFAULT_DESIGN})")
+    stage.add_argument("--out", type=Path, help="generated netlist (default: NAME.spice beside the design file, NAME from its [band])")
+
     hand = commands.add_parser("hand", help="hold docs/design.md's hand table against an ngspice operating point")
     hand.add_argument("--root", type=Path, default=Path.cwd(), help="the project's folder (default: the current one)")
     return top
@@ -62,7 +65,7 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
 
-    steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": search.main}
+    steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": search.main, "netlist": netlist.main}
     if args.command in steps:
         # the generated files name the command that wrote them
         args.argv = list(argv if argv is not None else sys.argv[1:])

@@ -35,6 +35,7 @@ UNITS = {
     **{f"poly_rsh_magic_{corner}": "ohm/sq" for corner in CORNERS},
     **{f"poly_contact_r_{corner}": "ohm" for corner in CORNERS},
     **{f"via4_cut_r_models_{corner}": "ohm" for corner in CORNERS},
+    **{f"xhigh_rsh_{corner}": "ohm/sq" for corner in CORNERS},
     **{f"{metal}_area_cap{suffix}": "aF/um^2" for metal in METALS for suffix in ("", "_high", "_low")},
     **{f"{metal}_fringe_cap{suffix}": "aF/um" for metal in METALS for suffix in ("", "_high", "_low")},
     "met5_met4_overlap_cap": "aF/um^2",
@@ -169,6 +170,7 @@ def read_models(root, kit, values):
         ("mim_ca", "sw_cap_mim_ca", "cap", 15),
         ("mim_dw", "sw_cap_mim_dw", "cap", 6),
         ("via4_cut_r_models", "sw_rcvia4", "res", 0),
+        ("xhigh_rsh", "sw_sky130_fd_pr__res_xhigh_po_rs", "res", 0),
     ]
     # The process_mc_factor term some lines carry is zero outside Monte Carlo, so only the braces count.
     for name, parameter, kind, scale in corner_parameters:

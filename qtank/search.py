@@ -10,6 +10,7 @@ from pathlib import Path
 
 from qtank import bracket
 from qtank import corners as corners_module
+from qtank import periphery
 from qtank import size as size_module
 from qtank import spiral as spiral_module
 
@@ -261,7 +262,8 @@ def main(args):
         print(table_text(candidates, chosen))
         if chosen is None:
             raise size_module.SizeError("no inductance meets the band:\n  " + refusal(candidates))
-        _, sections = size_module.results(chosen.context, chosen.done)
+        sizes, sections = size_module.results(chosen.context, chosen.done)
+        sections.update(periphery.size(chosen.context, sizes, sections["predicted"]))
         sections["search"] = dict(chosen_nh=chosen.inductance * 1e9, candidates=rows(candidates, chosen))
     except (size_module.SizeError, corners_module.CornerError, spiral_module.SpiralError) as error:
         print(f"qtank size: {error}", file=sys.stderr)

@@ -346,6 +346,7 @@ class Context:
     values: dict
     ends: dict
     method: str = "crols"
+    tables_root: Path = DEFAULT_TABLES
     cache: dict = field(default_factory=dict, repr=False)
     siblings: dict = field(default_factory=dict, repr=False)
 
@@ -785,7 +786,8 @@ def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFA
             raise SizeError(f"corner {corner.name} is {corner.process} at {corner.temp:g} C, but its table was built "
                             f"for {built[0]} at {built[1]:g} C")
         curves[corner.name] = Curves(table, corner)
-    return Context(band, curves, stack, coil, values, bracket.ends(coil, stack, band.centre) if coil else {})
+    return Context(band, curves, stack, coil, values, bracket.ends(coil, stack, band.centre) if coil else {},
+                   tables_root=Path(tables_root))
 
 
 # sizing
@@ -963,11 +965,16 @@ def backoff_codes(ctx, sizes, trips, largest):
 # since extraction took about 1 dB of noise figure on the first core and little supply.
 SUPPLY_SHARE = 0.93
 
-OVERHEAD_BRANCHES = 4  # iref's own diode, the mirror leg, the pfet mirror and the cascode bias, each at iref
+OVERHEAD_BRANCHES = 3  # iref's own diode, the mirror leg and the cascode bias, each at iref
 
 
-def overhead(ctx):
-    return OVERHEAD_BRANCHES * ctx.iref + ctx.band.design["detector_ua"] * 1e-6
+def m1_bias_units(ctx, sizes):
+    """Multiples of iref that M1's bias diode takes, so that the diode is about one of M1's fingers wide."""
+    return max(1, round(sizes.m1_current / sizes.m1_fingers / ctx.iref))
+
+
+def overhead(ctx, sizes):
+    return (OVERHEAD_BRANCHES + m1_bias_units(ctx, sizes)) * ctx.iref + ctx.band.design["detector_ua"] * 1e-6
 
 
 def tail_for_bandwidth(ctx, corner, sizes, bandwidth, ccode=None):
@@ -995,7 +1002,7 @@ def noise_point(ctx, corner, sizes):
     fingers, point, state, trial = tail_for_bandwidth(ctx, corner, sizes, middle)
     frequency = resonance(ctx, trial, state, point)
     factor, shares = noise(ctx, trial, state, point, frequency)
-    supply = sizes.m1_current + point.tail + overhead(ctx)
+    supply = sizes.m1_current + point.tail + overhead(ctx, sizes)
     return 10 * math.log10(factor), supply, shares, point
 
 
@@ -1132,7 +1139,7 @@ def predict(ctx, sizes, corner, table, trip, g0_scale=1.0, backoff=None):
     g0 = -net.cell.real
     if net.total.real <= 0:
         figures = dict(oscillates=1, g0_ms=g0 * 1e3, gcode=calibration.gcode, ccode=calibration.ccode,
-                       f0_mhz=frequency / 1e6, idd_ma=(sizes.m1_current + point.tail + overhead(ctx)) * 1e3)
+                       f0_mhz=frequency / 1e6, idd_ma=(sizes.m1_current + point.tail + overhead(ctx, sizes)) * 1e3)
         return Prediction(corner.name, calibration, figures)
     result = response(ctx, sizes, state, point)
     factor, shares = noise(ctx, sizes, state, point, result.peak)
@@ -1140,7 +1147,7 @@ def predict(ctx, sizes, corner, table, trip, g0_scale=1.0, backoff=None):
     decay = 20 * math.log10(math.e) * 200e-9 * result.net / (2 * capacitance)
     figures = dict(
         gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6, ring_decay_db=decay,
-        nf_db=10 * math.log10(factor), idd_ma=(sizes.m1_current + point.tail + overhead(ctx)) * 1e3,
+        nf_db=10 * math.log10(factor), idd_ma=(sizes.m1_current + point.tail + overhead(ctx, sizes)) * 1e3,
         g0_ms=g0 * 1e3, q=result.q, gcode=calibration.gcode, ccode=calibration.ccode,
         net_ms=result.net * 1e3, tail_ma=point.tail * 1e3, vs_v=point.vs, tank_pf=capacitance * 1e12)
     return Prediction(corner.name, calibration, dict(figures, shares=shares))

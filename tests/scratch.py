@@ -13,7 +13,8 @@ FAULTS = ROOT / "tests" / "faults"
 
 # in the order their commands run: the sizing reads the kit values, and the spiral the sizing's choice
 GENERATED = ("design/kit/sky130A.toml", "design/bpa_1g9/design.toml", "design/bpa_1g9/spiral.toml",
-             "benches/models/spiral_1g9_model.spice", "benches/models/spiral_1g9_model_filament.spice")
+             "benches/models/spiral_1g9_model.spice", "benches/models/spiral_1g9_model_filament.spice",
+             "design/bpa_1g9/bpa_1g9.spice", "tests/cases/bpa_1g9_unequal.spice")
 INPUTS = ("bands", "signoff/bpa_1g9.limits.toml", "tests/cases")
 
 
@@ -36,6 +37,9 @@ def folder_with_inputs(folder):
             shutil.copytree(source, target)
         else:
             shutil.copy(source, target)
+    # a generated file among the inputs is taken out, so that only its fresh run can put it back
+    for name in GENERATED:
+        (folder / name).unlink(missing_ok=True)
     tables = ROOT / "build" / "tables"
     if not (tables / "report.txt").is_file():
         raise AssertionError(f"no built tables in {tables}; make tables builds them")

@@ -1,0 +1,8 @@
+# stand-in band for tests/test_benches.py, with the keys that benches/stage.py reads
+
+[spiral]
+model = "standin_spiral"
+
+[load]
+output_ff = 50
+iref_ua = 20

@@ -81,3 +81,46 @@ layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (
 
 The sizing now chooses the spiral itself and holds the design at both ends of the spiral's bracket. Against the previous sizing (5 nH, 4 turns 12/2.8 um, Crols's model alone), the run of `make size` on 2026-12-24 chose 6.15 nH (4.5 turns, 10.5 um wide, 2.4 um apart, 240.27 um outer). The cell grew from 40 to 56 fingers for M3 and M4, now that the front's choice also tries 48 and 56. The DAC went to an LSB of one finger (10 uA), a base of one finger and 7 bits, with a back-off of 13 codes, because code 0 must stay the back-off and two codes under the lowest edge (16.1 fingers, ff at the filament end). The predicted gain rose from 26 to 27.6 dB to about 32 dB, and the noise figure at ss fell from 6.28 to 5.48 dB (5.52 dB at the filament end). The supply rose from 2.30 to 2.56 mA at ss (2.60 mA at the filament end), over the 2.4 mA target and under the 3 mA limit. design/bpa_1g9/design.toml holds every size and figure.
 
+
+## The generated stage
+
+`qtank netlist` writes design/bpa_1g9/bpa_1g9.spice from design.toml alone (`make netlist`). It holds the subcircuit bpa_1g9, the whole stage without its detector, and inside it bpa_1g9_cell, the negative-conductance pair with M4's gate network and the current DAC, so that the gzero bench can run the cell alone. Every device is a kit device (nfet_01v8, pfet_01v8, cap_mim_m3_1, res_xhigh_po_0p35). Until the layout step, the generated stage is judged on its schematic and the hand-drawn bpa_1g9_core stays the signed-off cell.
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V and ground |
+| rfin | input | gate of M1, biased through the gate feed, driven through a DC block |
+| tank | inout | drains of M2 and M4, gate of M3, spiral port p1 |
+| iref | input | 10 uA reference current into the DAC's reference diode |
+| gcode0 to gcode6 | input | DAC code, one pin per design.toml dac.bits |
+| ccode0 to ccode5 | input | bank code, one pin per design.toml bank.bits |
+| det_en | input | high moves M1's current from the tank to vdd |
+
+### Operation
+
+The reference current flows into the DAC's reference diode (one finger of 4/2 um), whose gate line feeds every DAC leg and one more leg that hands iref to a pfet mirror (4/0.5 um fingers). The pfet mirror gives M1's bias two multiples of iref and the cascode's diode one. M1's bias is a replica of one finger of M1 (4.12/0.15 um) under a replica of M2 of the same size, with the replica's gate fed from the replica cascode's drain, so the replica's drain sits near M1's and the channel-length terms cancel. Two multiples keep the replica near one of M1's fingers, because the kit's narrow-width terms move a mirror's ratio by tens of percent at 2 um (a plain diode of 2.06 um gave M1 1.84 mA at tt against 1.94 mA, and one of 1.68 um gave 2.35 mA). M1's gate takes the replica's gate voltage through a 47 kohm feed, and a MIM on that node keeps the bias's own noise off the gate.
+
+M2's gate sits on a single diode, 0.54/3 um, whose VGS at iref is M2's VGS plus the 0.5 V that the model gives M1's drain. Its MIM (six 30 um squares, 10.9 pF) is also M2's AC ground, sized so that the gate follows the tank by under 1% through M2's Cgd and Cgs. While det_en is low, the steering cascode M2s has its gate at vss. While det_en is high, two inverters drive M2s's gate to vdd through a 3.5 kohm ramp resistor, so M1's current moves to vdd over a time constant of 1.35 to 1.79 ns (L4), and M2 turns off because its source rises above its fixed gate. M2's gate never switches, so no charge is taken from its bias when det_en falls.
+
+M4's gate takes the tank's DC level through 100 kohm (F2) and is held to vss by seven 30 um MIM squares (12.7 pF), sized so that the gate follows the tank by under 1% at the centre, against about 4% with the 2 pF of the first sizing (S1). The gate network settles in about 1.3 us (RC), which the calibration's step 6 must allow for after det_en moves the tank's DC level.
+
+Each DAC unit is a 4/2 um leg under a 0.42/0.15 um switch whose drain is the cell's source node. A switch with its gate at vdd runs as its unit's cascode. An off switch keeps its leg's capacitance off the source node, which a switch at the leg's source did not do (the cell's G0 read 21% under the model with all 127 legs on the node, 7.5% with the switches on top). The base unit's switch has its gate on vdd. The bank's units hang from the tank with an nfet switch to vss each, and a 1 Mohm resistor from each bit's switch drain to vdd gives an off switch's drain a defined level (S1). The fixed MIM goes from the tank to vss, and seven 30 um squares from vdd to vss decouple the supply beside the tank (F7).
+
+### Sizes
+
+Every size comes from design.toml. The sizes the sizing did not give before are chosen by qtank/periphery.py from the tables during `qtank size`:
+
+| Part | Rule | bpa_1g9 |
+|---|---|---|
+| M1's replica | one finger at M1's current density, at the multiple of iref nearest M1's finger current | 4.12/0.15 um at 20 uA |
+| cascode diode | the length whose VGS follows M2's VGS plus 0.5 V best over the corners, the width that meets it at tt | 0.54/3 um; M1's drain 0.50, 0.56 and 0.43 V predicted at tt, ss and ff |
+| gate capacitors of M2 and M4 | the gate follows the tank by at most 1% | 10.9 pF and 12.7 pF |
+| ramp resistor | 1 ns time constant with M2s's gate at the lowest res corner, at least the kit's 0.5 um | 3.475 kohm |
+| steering drivers | on-resistance a tenth of the ramp resistor | 2.56 and 10.11 um |
+| DAC switch | the narrowest that leaves each unit's drain 0.5 V | 0.42/0.15 um a unit |
+| bank bias resistors | together at most 1% of the least net conductance | 1 Mohm |
+| decoupling | ten times the tank's capacitance | 12.7 pF |
+
+Capacitors above one 30 um square, the kit generator's largest, are arrays of such squares. Poly resistor lengths follow the kit model's effective width and head resistance for res_xhigh_po_0p35, from its sheet resistance in the kit values.
+
+Every transistor instance carries m and mult (F6), and the ad, as, pd and ps of the row it will be drawn as. A row of n fingers has n + 1 diffusion strips, drain and source in turn, with the drains inside the row: with n even every drain strip is shared and the sources hold both ends, with n odd each side holds one end. An end strip is 0.29 um long (a 0.17 um contact 0.055 um from the gate with 0.06 um of diffusion past it) and a shared strip 0.28 um. Each strip counts its full perimeter, as the kit's symbols do, and the instance carries the mean over its fingers.

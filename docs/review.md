@@ -63,8 +63,8 @@ A review of the sizing raised eight findings (S1 to S8).
 
 | ID | Finding | Covered by |
 |---|---|---|
-| S1 | The tank model misses capacitance and conductance that ngspice sees | Not yet. The generated netlist and its benches come with step 5, and the sizing is held against them at each corner with the comparison that follows. One part is seen already: the bench spiral model's inductance and Q at ss miss the tool's by 2.7% and 3.4%, a strict xfail in tests/test_spiral_bench.py. |
-| S2 | Most of the junction capacitance is missing before layout | Not yet. The tables' junction capacitance for a stated diffusion and the netlist's ad, as, pd and ps come with step 5. |
+| S1 | The tank model misses capacitance and conductance that ngspice sees | In part. The generated netlist (docs/design.md, "The generated stage") gives M4's gate a capacitor sized for under 1% of following and the bank's off switches a defined DC level, and the benches ac, noise, kick, tail and gzero run it at each corner (docs/benches.md, with design.toml's predictions beside them). Holding the sizing to them is the comparison that follows, not built yet. One part is seen already: the bench spiral model's inductance and Q at ss miss the tool's by 2.7% and 3.4%, a strict xfail in tests/test_spiral_bench.py. |
+| S2 | Most of the junction capacitance is missing before layout | In part. Every generated transistor carries the ad, as, pd and ps of its drawn row by the rule in docs/design.md (tests/test_netlist.py holds the rule against strip counts by hand). The tables' junction capacitance for a stated diffusion, which the sizing would use, is not built yet. |
 | S3 | The spiral's crowding term overstates the loss, and narrows its corner spread | Covered. qtank/peec.py solves the drawn segments as filaments (tests/test_peec.py: DC inductance against Greenhouse's sum, DC resistance against the squares, bar mutuals against hand formulas, R_ac/R_dc rising, a planted reversed segment that the inductance check catches, and bad inputs). spiral.toml gives both methods' loss and inductance at each corner, a second bench model follows the filament solution, and the sizing holds the bank, the DAC's full scale, its base and the back-off at both ends (tests/test_size.py test_dac_meets_its_ends, tests/test_generated.py picks by method). The paper's example has no filament curve, because the mesh refuses its short innermost side. |
 | S4 | CI rewrites the generated files before the tests that compare them | Covered. `make test` no longer runs kit, spiral or size. tests/test_generated.py runs the command that each committed generated file records (the kit values, spiral.toml, the bench model and design.toml) in a scratch folder, from fresh kit values, and compares the results byte for byte. A planted change of the amplitude constant (tests/faults/design_constant.patch) moves design.toml there. .ci/run fails, naming the files, when `make test` leaves the tree changed. The tables' digest is compared with tables that `make test` builds from source into build/, which is not committed. |
 | S5 | The hand checks of the tank model reuse the model's own numbers | Covered. tests/test_size.py adds the tank's capacitance and conductance up from the parts at each corner (the MIM formula from the kit values, the bank's units and switches, the 80 fF and 50 fF, the spiral's own loss, inductance and oxide capacitance, the devices' table figures and the wiring) and holds the centre within 0.1%, the gain within 0.1 dB and Q within 5%. A planted double count of the layout and load capacitance (tests/faults/double_count.patch) fails the centre at all three corners. |

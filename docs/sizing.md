@@ -123,6 +123,10 @@ With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the ba
 
 The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 138 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
 
+## Parts around the sized devices
+
+After the search, `qtank size` sizes the bias, the gate networks of M2 and M4, the steering drivers, the DAC's and the bank's switches and biases and the decoupling from the same tables (qtank/periphery.py), and writes them to design.toml for `qtank netlist`. docs/design.md, "The generated stage", gives each rule. The predicted supply counts M1's bias at the multiple of iref that keeps its replica near one of M1's fingers (two, for 19.4 uA a finger), so the bias takes five branches of iref, 50 uA, where the first sizing counted four.
+
 ## Predicted figures
 
 | Corner | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Ring decay (dB) | Noise figure (dB) | Supply (mA) | G0 (mS) | Q | gcode | ccode |

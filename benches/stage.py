@@ -54,7 +54,7 @@ def band_file(design_path):
 
 
 def code_sources(prefix, node, bits):
-    """One DC source a bit, set from a code parameter, so that alterparam can step the code."""
+    """One DC source a bit, set from a code parameter; the tail bench alters each source's level instead."""
     return [f"v{node}{b} {node}{b} 0 {{vsupply * (floor({prefix} / {2 ** b}) - 2 * floor({prefix} / {2 ** (b + 1)}))}}"
             for b in range(bits)]
 
@@ -75,7 +75,7 @@ def stage_include(design_path, corner, vdd):
     cpins = " ".join(f"c{b}" for b in range(cbits))
     lines = [
         f"* {name} at corner {corner}: codes from {design_path}, load and iref from {band_path}",
-        f".param vsupply = {vdd} gcode = {gcode} ccode = {ccode} gmax = {2 ** gbits - 1} steer = 0",
+        f".param vsupply = {vdd} gcode = {gcode} ccode = {ccode} steer = 0",
         f".param iref_a = {iref}u",
         f".csparam centre_hz = {find(design, 'band.centre_mhz', design_path) * 1e6:.6g}",
         "vdd vdd 0 {vsupply}",
@@ -90,9 +90,9 @@ def stage_include(design_path, corner, vdd):
     # the cell alone, with a supply of its own, its tank pin held at a voltage with an AC drive
     alone = [
         f"* {name}_cell alone at corner {corner}",
-        f".param tank_dc = {vdd} tank_ac = 1",
+        f".param tank_dc = {vdd}",
         "vcell_vdd cell_vdd 0 {vsupply}",
-        "vcell_tank cell_tank 0 dc {tank_dc} ac {tank_ac}",
+        "vcell_tank cell_tank 0 dc {tank_dc} ac 1",
         "icell_ref cell_vdd cell_iref dc {iref_a}",
         f"xcell_alone cell_vdd 0 cell_tank cell_iref {gpins} {name}_cell",
     ]
@@ -103,7 +103,7 @@ def noisy_netlist(netlist, top, out):
     """The netlist with a current source across each poly resistor, at no AC magnitude until the deck alters it;
     returns each source's instance path, the resistor's name and its drawn length. top is the stage's subcircuit,
     instantiated as xdut."""
-    lines, found, owner, inside = [], [], {}, None
+    lines, found, inside = [], [], None
     text = Path(netlist).read_text().splitlines()
     names = {line.split()[1].lower() for line in text if line.lower().startswith(".subckt")}
     parents = {}

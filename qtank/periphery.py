@@ -35,7 +35,7 @@ GATE_FOLLOW = 0.01
 # M1's bias node: the capacitor's reactance at the centre is at most this share of the gate feed
 FEED_SHARE = 0.01
 
-# the steering cascode's gate ramps with at least this time constant at the fastest corner (L4)
+# M1's current moves from 10% to 90% of the way to the steering cascode in at least this, at the fastest corner (L4)
 RAMP = 1e-9
 # the driver's on-resistance is at most this share of the ramp resistor
 DRIVER_SHARE = 0.1
@@ -168,14 +168,51 @@ def pfet_mirror(ctx, bias_gate):
     return dict(finger_um=FINGER, length_um=PFET_LENGTH, headroom_v=headroom)
 
 
-def steering(ctx, sizes, points):
-    """The steering cascode's gate: a driver from det_en, then a ramp resistor into the gate's own capacitance."""
+def steered_share(table, width, total, cascode_gate, tank, vdd, gate):
+    """M2s's share of M1's current with its gate at a voltage: M2 and M2s share M1's drain as a differential pair."""
+    # the tables stop at 1.8 V, so a drain over that is read there, as the sizing reads the bank's switches
+    top = float(table.grid[2][-1])
+
+    def within(value):
+        return min(max(value, 0.0), top)
+
+    def excess(node):
+        m2 = float(table.lookup("ID", L=SHORT, VGS=within(cascode_gate - node), VDS=within(tank - node), VSB=node))
+        m2s = float(table.lookup("ID", L=SHORT, VGS=within(gate - node), VDS=within(vdd - node), VSB=node))
+        return (m2 + m2s) * width - total, m2s * width
+    node = brentq(lambda n: excess(n)[0], 0.0, min(max(cascode_gate, gate), 1.6), xtol=1e-5)
+    return excess(node)[1] / total
+
+
+def steering_window(ctx, sizes, corner, point, cascode_gate):
+    """The gate voltages of M2s at which it carries 10% and 90% of M1's current."""
+    table = ctx.curves[corner.name].table
+    width = sizes.m1_fingers * FINGER
+
+    def at(share):
+        return brentq(lambda v: steered_share(table, width, sizes.m1_current, cascode_gate, point.tank, corner.vdd, v)
+                      - share, 0.0, corner.vdd, xtol=1e-4)
+    return at(0.1), at(0.9)
+
+
+def steering(ctx, sizes, points, cascode_gate):
+    """The steering cascode's gate: a driver from det_en, then a ramp resistor into the gate's own capacitance. The
+    gate rises as 1 - exp(-t / RC) and moves the current between the two gate voltages of steering_window, so RC is
+    the one that puts RAMP between them at the corner where it is shortest."""
     gate = {name: p.m2.cgs + p.m2.cgd + p.m2.cgb for name, p in points.items()}
-    # the ramp resistor, at the res corner where it is lowest, times the gate's capacitance there
-    resistance = max(RAMP / (gate[c.name] * xhigh_resistance(ctx.values, 10.0, c.res) / xhigh_resistance(ctx.values, 10.0))
-                     for c in ctx.band.corners)
+    windows, resistance = {}, 0.0
+    for corner in ctx.band.corners:
+        low, high = steering_window(ctx, sizes, corner, points[corner.name], cascode_gate[corner.name])
+        windows[corner.name] = (low, high)
+        constant = RAMP / math.log((corner.vdd - low) / (corner.vdd - high))
+        scale = xhigh_resistance(ctx.values, 10.0, corner.res) / xhigh_resistance(ctx.values, 10.0)
+        resistance = max(resistance, constant / (gate[corner.name] * scale))
     length, resistance = xhigh(ctx.values, math.ceil(resistance / 100) * 100)
-    ramps = {c.name: round(xhigh_resistance(ctx.values, length, c.res) * gate[c.name] * 1e9, 3) for c in ctx.band.corners}
+    ramps = {}
+    for corner in ctx.band.corners:
+        constant = xhigh_resistance(ctx.values, length, corner.res) * gate[corner.name]
+        low, high = windows[corner.name]
+        ramps[corner.name] = round(constant * math.log((corner.vdd - low) / (corner.vdd - high)) * 1e9, 3)
 
     # the driver's nfet and pfet, from their on-conductance at full gate drive
     widths = {}
@@ -187,7 +224,8 @@ def steering(ctx, sizes, points):
             on = float(table.lookup("GDS", L=SHORT, VGS=drive, VDS=0.0, VSB=0.0))
             needed = max(needed, 1 / (on * DRIVER_SHARE * resistance))
         widths[device] = round(max(needed, 0.42), 2)
-    return dict(ramp_kohm=round(resistance / 1e3, 3), ramp_length_um=length, ramp_ns=ramps,
+    return dict(ramp_kohm=round(resistance / 1e3, 3), ramp_length_um=length, current_ramp_ns=ramps,
+                window_v={name: [round(v, 4) for v in pair] for name, pair in windows.items()},
                 driver_nfet_um=widths["nfet"], driver_pfet_um=widths["pfet"], driver_length_um=SHORT)
 
 
@@ -271,7 +309,7 @@ def size(ctx, sizes, found):
     return {
         "bias": dict(m1=m1_bias(ctx, sizes), cascode=dict(cascode, **cascode_gate(ctx, points)),
                      pfet=pfet_mirror(ctx, bias_gate)),
-        "steering_gate": steering(ctx, sizes, points),
+        "steering_gate": steering(ctx, sizes, points, bias_gate),
         "m4_gate": m4_gate(ctx, sizes, points),
         "dac_switch": dac_switch(ctx, sizes, points),
         "bank_bias": bank_bias(ctx, sizes, found),

@@ -2,7 +2,7 @@ import math
 import os
 import subprocess
 import tomllib
-from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -70,10 +70,7 @@ def test_poly_length_keeps_the_kits_shortest():
 
 @pytest.mark.parametrize("nets", [(0.5, 0.7), (0.7, 0.5)])
 def test_bank_bias_follows_the_least_net_conductance(nets, values):
-    class Context:
-        pass
-    ctx = Context()
-    ctx.values = values
+    ctx = SimpleNamespace(values=values)
     sizes = size.Sizes(m1_fingers=1, m1_current=1e-3, m3_fingers=1, m4_fingers=1, dac_length=2.0, dac_base_fingers=1,
                        dac_lsb_fingers=1, dac_bits=1, bank_unit=2.0, bank_bits=6, bank_switch_fingers=1, fixed_cap=10.0,
                        backoff=1)
@@ -85,10 +82,7 @@ def test_bank_bias_follows_the_least_net_conductance(nets, values):
 
 @pytest.mark.parametrize("tanks", [(1.0, 1.2), (1.2, 1.0)])
 def test_decoupling_follows_the_largest_tank(tanks, values):
-    class Context:
-        pass
-    ctx = Context()
-    ctx.values = values
+    ctx = SimpleNamespace(values=values)
     found = {"tt": {"tank_pf": tanks[0]}, "ff": {"tank_pf": tanks[1]}}
     assert periphery.decoupling(ctx, found)["cap_pf"] * 1e-12 >= 12e-12
 
@@ -169,3 +163,43 @@ def test_gate_follow_against_ngspice(stage, design, name, key):
         predicted = predicted[part]
     # within a third, which a factor of 2 or Cgs counted at the drain's swing would pass
     assert stage[name] == pytest.approx(predicted, rel=0.33)
+
+
+@pytest.fixture(scope="module")
+def steering_run(tmp_path_factory, design):
+    """The stage at tt with det_en rising in 0.1 ns (L4): M2's current leaving the tank, over 30 ns."""
+    gbits, cbits = design["dac"]["bits"], design["bank"]["bits"]
+    gcode, ccode = design["predicted"]["tt"]["gcode"], design["predicted"]["tt"]["ccode"]
+    levels = [(f"g{b}", gcode >> b & 1) for b in range(gbits)] + [(f"c{b}", ccode >> b & 1) for b in range(cbits)]
+    m2 = "@m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]"
+    text = "\n".join([
+        "* the stage at tt, det_en rising in 0.1 ns",
+        f".lib {LIBRARY} tt",
+        f".include {NETLIST}",
+        f".include {SPIRAL}",
+        "vdd vdd 0 1.8",
+        "iref vdd iref 10u",
+        "xspiral tank vdd 0 spiral_1g9_model",
+        f"xdut vdd 0 rfin tank iref {' '.join(name for name, _ in levels)} det_en {design['band']['name']}",
+        *(f"v{name} {name} 0 {1.8 * level}" for name, level in levels),
+        "vdet det_en 0 pwl(0 0 2n 0 2.1n 1.8)",
+        "rsrc src 0 50",
+        "cblock src rfin 10p",
+        ".control", "set num_threads=1", f"save all {m2}", "tran 5p 30n",
+        f"meas tran start find {m2} at=1.9n",
+        "let high = 0.9 * start", "let low = 0.1 * start",
+        f"meas tran t_high when {m2}=$&high fall=1",
+        f"meas tran t_low when {m2}=$&low fall=1",
+        "let fall_ns = 1e9 * (t_low - t_high)",
+        "print fall_ns",
+        ".endc", ".end"]) + "\n"
+    return run(tmp_path_factory.mktemp("steering"), text)
+
+
+def test_steering_moves_m1s_current_no_faster_than_the_ramp(steering_run):
+    assert steering_run["fall_ns"] >= periphery.RAMP * 1e9
+
+
+def test_steering_ramp_against_ngspice(steering_run, design):
+    # within a third, which a factor of 2 in the ramp resistor or the gate's capacitance would pass
+    assert steering_run["fall_ns"] == pytest.approx(design["steering_gate"]["current_ramp_ns"]["tt"], rel=0.33)

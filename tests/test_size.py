@@ -344,9 +344,9 @@ def test_predictions_meet_the_band(sized):
         assert figures["fails"] == [], corner
 
 
-# listed miss: the only candidate that meets every row draws 2.56 mA at ss, over the band's 2.4 mA target (and
+# listed miss: the only candidate that meets every row draws 2.57 mA at ss, over the band's 2.4 mA target (and
 # under the 3 mA limit)
-@pytest.mark.xfail(strict=True, reason="supply 2.56 mA at ss against the 2.4 mA target")
+@pytest.mark.xfail(strict=True, reason="supply 2.57 mA at ss against the 2.4 mA target")
 def test_supply_within_the_target(sized):
     _, sections = sized
     for corner, figures in sections["predicted"].items():
@@ -433,7 +433,10 @@ def test_noise_shares_by_hand(ctx, point):
 def test_supply_by_hand(ctx, sized):
     sizes, sections = sized
     for corner, figures in sections["predicted"].items():
-        hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 4 * 0.010 + 0.060
+        # iref's diode, the mirror leg and the cascode's diode take 10 uA each, and M1's replica two of them, because
+        # M1's 19.4 uA a finger is nearest 20 uA; the detector 60 uA
+        assert 19e-6 < sizes.m1_current / sizes.m1_fingers < 20e-6
+        hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 3 * 0.010 + 2 * 0.010 + 0.060
         assert figures["idd_ma"] == pytest.approx(hand, rel=1e-6), corner
 
 

@@ -100,16 +100,11 @@ ss = 0.1866
 ff = 0.5747
 
 [steering_gate]
-ramp_kohm = 3.475
-ramp_length_um = 0.5
-driver_nfet_um = 2.56
-driver_pfet_um = 10.11
+ramp_kohm = 11.22
+ramp_length_um = 1.55
+driver_nfet_um = 0.79
+driver_pfet_um = 3.13
 driver_length_um = 0.15
-
-[steering_gate.ramp_ns]
-tt = 1.576
-ss = 1.787
-ff = 1.354
 
 [m4_gate]
 gate_r_kohm = 100.026

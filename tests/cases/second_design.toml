@@ -64,9 +64,10 @@ finger_um = 4
 length_um = 0.5
 
 [steering_gate]
-ramp_length_um = 0.5
-driver_nfet_um = 2.56
-driver_pfet_um = 10.11
+ramp_kohm = 11.22
+ramp_length_um = 1.55
+driver_nfet_um = 0.79
+driver_pfet_um = 3.13
 driver_length_um = 0.15
 
 [m4_gate]

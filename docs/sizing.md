@@ -8,37 +8,37 @@ The figures of "The inductance search" below come from the run that wrote the co
 
 The band file gives no inductance. The sizing derives a range from the centre and the area cap: its top is the lower of 100 ohm of reactance at the centre (8.38 nH at 1.9 GHz) and the largest inductance whose spiral fits the area cap with its self-resonance at the band's ratio, and its bottom is a quarter of the top. It synthesises a spiral for each of six inductances spaced evenly in log terms, sizes the whole stage on each at both ends of the bracket, and judges every row at every corner and spread case. The spread cases' bandwidth moves by a few MHz from one inductance to the next, as the codes round, so when no candidate of the grid meets every row, eight more are tried about the one that comes closest, 0.1 nH apart. Of those that meet every row, the one of the lowest worst noise figure within the supply target (2.4 mA) is kept, or, if none is within it, the one of the lowest worst supply. The candidates are sized two at a time in forked processes that share the loaded tables.
 
-For bpa_1g9 `make size` printed this (worst figures over the corners and both ends, the spread cases counted in the misses):
+For bpa_1g9 `make size` printed this on 2026-12-24, with the bias counted at five branches of iref (worst figures over the corners and both ends, the spread cases counted in the misses):
 
 | L (nH) | Turns | W/S (um) | Outer (um) | Q tt/ss/ff, Crols | NF (dB) | Supply (mA) | Gain (dB) | Misses |
 |---|---|---|---|---|---|---|---|---|
 | 2.09 | 3.5 | 14.5/4 | 191.05 | 4.68/3.78/5.31 | - | - | - | no front end meets the noise target at ss |
 | 2.76 | 3.75 | 14.5/4 | 211.36 | 5.03/4.05/5.71 | 13.74 | 2.28 | 13.94 | 56 |
-| 3.65 | 4 | 13.5/4 | 228.49 | 5.32/4.17/6.31 | 8.25 | 2.27 | 22.76 | 18 |
-| 4.81 | 4 | 12/2.8 | 242.04 | 5.49/4.21/6.72 | 6.53 | 2.34 | 27.44 | 4 |
-| 6.35 | 4.5 | 10.5/2.4 | 244.51 | 5.53/4.09/7.20 | 5.53 | 2.55 | 31.83 | 2 |
+| 3.65 | 4 | 13.5/4 | 228.49 | 5.32/4.17/6.31 | 8.29 | 2.28 | 22.70 | 18 |
+| 4.81 | 4 | 12/2.8 | 242.04 | 5.49/4.21/6.72 | 6.55 | 2.34 | 27.39 | 4 |
+| 6.35 | 4.5 | 10.5/2.4 | 244.51 | 5.53/4.09/7.20 | 5.53 | 2.56 | 31.83 | 2 |
 | 8.38 | 5.25 | 8.5/2.4 | 238.95 | 5.30/3.71/7.60 | - | - | - | the fixed capacitance exceeds the centre's |
-| 6.45 | 4.5 | 10.5/2.4 | 246.62 | 5.53/4.08/7.20 | 5.53 | 2.55 | 32.07 | 1 |
-| 6.25 | 4.5 | 10.5/2.4 | 242.40 | 5.54/4.10/7.20 | 5.54 | 2.59 | 32.28 | 4 |
-| 6.55 | 4.5 | 10.5/2.4 | 248.71 | 5.52/4.07/7.20 | 5.53 | 2.51 | 32.45 | 4 |
-| **6.15** | 4.5 | 10.5/2.4 | 240.27 | 5.54/4.10/7.20 | 5.52 | 2.60 | 31.31 | 0 |
-| 6.65 | 4.75 | 10.5/2.8 | 246.29 | 5.52/4.04/7.28 | 5.55 | 2.52 | 32.49 | 5 |
-| 6.05 | 4.5 | 10.5/2.4 | 238.14 | 5.54/4.11/7.19 | 5.53 | 2.66 | 31.61 | 1 |
-| 6.75 | 4.75 | 10.5/2.8 | 248.27 | 5.51/4.02/7.28 | 5.53 | 2.48 | 32.83 | 1 |
-| 5.95 | 4.5 | 11.5/2.8 | 247.89 | 5.55/4.16/6.99 | 5.52 | 2.59 | 31.91 | 1 |
+| 6.45 | 4.5 | 10.5/2.4 | 246.62 | 5.53/4.08/7.20 | 5.53 | 2.56 | 32.07 | 1 |
+| 6.25 | 4.5 | 10.5/2.4 | 242.40 | 5.54/4.10/7.20 | 5.54 | 2.60 | 32.28 | 4 |
+| 6.55 | 4.5 | 10.5/2.4 | 248.71 | 5.52/4.07/7.20 | 5.53 | 2.52 | 32.45 | 4 |
+| **6.15** | 4.5 | 10.5/2.4 | 240.27 | 5.54/4.10/7.20 | 5.52 | 2.61 | 31.31 | 0 |
+| 6.65 | 4.75 | 10.5/2.8 | 246.29 | 5.52/4.04/7.28 | 5.55 | 2.53 | 32.49 | 5 |
+| 6.05 | 4.5 | 10.5/2.4 | 238.14 | 5.54/4.11/7.19 | 5.53 | 2.67 | 31.61 | 1 |
+| 6.75 | 4.75 | 10.5/2.8 | 248.27 | 5.51/4.02/7.28 | 5.53 | 2.49 | 32.83 | 1 |
+| 5.95 | 4.5 | 11.5/2.8 | 247.89 | 5.55/4.16/6.99 | 5.52 | 2.60 | 31.91 | 1 |
 
-Every miss from 4.81 nH up is the low end of the bandwidth window in a spread case at trip 80 mV, mostly at the filament end. 6.15 nH is the only candidate that meets every row, so it is kept although its worst supply (2.60 mA) is over the 2.4 mA target. Its margin is thin: its neighbours 0.1 nH away miss by 1 to 6 MHz of bandwidth.
+Every miss from 4.81 nH up is the low end of the bandwidth window in a spread case at trip 80 mV, mostly at the filament end. 6.15 nH is the only candidate that meets every row, so it is kept although its worst supply (2.61 mA) is over the 2.4 mA target. Its margin is thin: its neighbours 0.1 nH away miss by 1 to 6 MHz of bandwidth.
 
 Predicted figures of the chosen design at both ends of the bracket (`make size`):
 
 | Corner | Gain (dB) | Centre (MHz) | Bandwidth (MHz) | NF (dB) | Supply (mA) | gcode | ccode |
 |---|---|---|---|---|---|---|---|
-| tt, Crols | 32.8 | 1901.8 | 91.9 | 4.16 | 2.35 | 29 | 27 |
-| ss, Crols | 32.5 | 1895.7 | 87.1 | 5.48 | 2.56 | 50 | 12 |
-| ff, Crols | 32.6 | 1902.3 | 110.0 | 2.69 | 2.19 | 13 | 47 |
-| tt, filaments | 32.9 | 1902.1 | 85.9 | 4.16 | 2.35 | 29 | 37 |
-| ss, filaments | 32.7 | 1896.7 | 81.0 | 5.52 | 2.60 | 54 | 19 |
-| ff, filaments | 31.3 | 1908.9 | 121.2 | 2.64 | 2.13 | 7 | 61 |
+| tt, Crols | 32.8 | 1901.8 | 91.9 | 4.16 | 2.36 | 29 | 27 |
+| ss, Crols | 32.5 | 1895.7 | 87.1 | 5.48 | 2.57 | 50 | 12 |
+| ff, Crols | 32.6 | 1902.3 | 110.0 | 2.69 | 2.20 | 13 | 47 |
+| tt, filaments | 32.9 | 1902.1 | 85.9 | 4.16 | 2.36 | 29 | 37 |
+| ss, filaments | 32.7 | 1896.7 | 81.0 | 5.52 | 2.61 | 54 | 19 |
+| ff, filaments | 31.3 | 1908.9 | 121.2 | 2.64 | 2.14 | 7 | 61 |
 
 ### Listed misses
 
@@ -49,7 +49,7 @@ These tests fail and are kept as listed misses (strict xfail) with their figures
 | tests/test_search.py, bpa_1g35 sized with no value given by hand | no candidate meets the band; best bandwidth 55.47 MHz at ss by the filament solution (trip 80 mV, G0 +5%) with 8.73 nH |
 | tests/test_generated.py, a second band keeps to its own files | bpa_1g8 is not met; best bandwidth 59.61 MHz at tt by the filament solution (trip 80 mV, G0 -5%) with 7.00 nH, so its outputs are not written |
 | tests/test_size.py, the modelled worst centre inside the allocation | 0.69% against the allocation's 0.48% |
-| tests/test_size.py, the supply within the target | 2.56 mA at ss against the 2.4 mA target (the limit is 3 mA) |
+| tests/test_size.py, the supply within the target | 2.57 mA at ss against the 2.4 mA target (the limit is 3 mA) |
 | tests/test_spiral_bench.py, L and Q at ss and ff | the bench model's inductance moves with the res corner (S1): Q 4.1% high at ss, 2.1% low at ff |
 | tests/test_spiral_bench.py, the committed models pass the ngspice check | the filament bench model's loss at ff is 3.26% over the filament solution's, against 2% |
 

@@ -61,7 +61,7 @@ The bank's range is sized on the capacitance that the centre needs with both met
 
 The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, OUT a scratch file, pinned to two cores (0 and 1) with two counted runs and no warm-up, on 2026-12-24 while a CI run used other cores: 78.6 s of wall time at the median (76.9 to 80.2 s) and 136 s of CPU, with a peak of 282 MiB. That is within the 90 s asked for on two cores, with little to spare.
 
-The sized circuit is not drawn or signed off yet. The hand-drawn first core stays signed off until the generated netlist and layout of step 5 replace it.
+The sized circuit is drawn as a schematic (`qtank netlist`, docs/design.md) and run in the benches of docs/benches.md, but not laid out or signed off yet. The hand-drawn first core stays signed off until the generated layout of step 7 replaces it.
 
 ## How the sizing works
 
@@ -270,4 +270,4 @@ This is from a run of the search before its refinement step. tests/test_size.py 
 - **Temperature.** The tables hold one temperature a corner, so G0's temperature coefficient is the plan's measured figure.
 - **Large-signal pull.** The pull rests on one run of the sized cell at tt, and the amplitude law on one run of the first cell.
 - **Extraction.** Nothing here is extracted. The layout capacitance on `tank` is the first core's 80 fF, and the wiring is at its limits.
-- **Cross-check.** ngspice runs of the sized circuit against these predictions come with step 5.
+- **Cross-check.** docs/benches.md gives the generated schematic's ngspice figures beside these predictions. Holding the tool to them, with a prediction set for the schematic alone, is not built yet (plan:check).

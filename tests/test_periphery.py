@@ -106,37 +106,42 @@ def test_poly_resistor_against_ngspice(tmp_path, values):
     assert found["ohm"] == pytest.approx(resistance, rel=0.01)
 
 
-@pytest.fixture(scope="module")
-def stage(tmp_path_factory, design):
-    """The stage at tt and its predicted codes: the operating point, and an AC drive into the tank at the centre."""
+def stage_deck(design, title, det_en, extra, control):
+    """A deck of the stage at tt and its predicted codes, with det_en's source, more elements and a control script."""
     gbits, cbits = design["dac"]["bits"], design["bank"]["bits"]
     gcode, ccode = design["predicted"]["tt"]["gcode"], design["predicted"]["tt"]["ccode"]
     levels = [(f"g{b}", gcode >> b & 1) for b in range(gbits)] + [(f"c{b}", ccode >> b & 1) for b in range(cbits)]
-    pins = " ".join(name for name, _ in levels)
-    text = "\n".join([
-        "* the stage at tt, an AC current into the tank",
+    return "\n".join([
+        f"* {title}",
         f".lib {LIBRARY} tt",
         f".include {NETLIST}",
         f".include {SPIRAL}",
         "vdd vdd 0 1.8",
         "iref vdd iref 10u",
         "xspiral tank vdd 0 spiral_1g9_model",
-        f"xdut vdd 0 rfin tank iref {pins} det_en {design['band']['name']}",
+        f"xdut vdd 0 rfin tank iref {' '.join(name for name, _ in levels)} det_en {design['band']['name']}",
         *(f"v{name} {name} 0 {1.8 * level}" for name, level in levels),
-        "vdet det_en 0 0",
+        f"vdet det_en 0 {det_en}",
         "rsrc src 0 50",
         "cblock src rfin 10p",
-        "itest 0 tank dc 0 ac 1",
-        ".control", "set num_threads=1", "op",
+        *extra,
+        ".control", "set num_threads=1", *control, ".endc", ".end"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory, design):
+    """The stage at tt and its predicted codes: the operating point, and an AC drive into the tank at the centre."""
+    assert design["predicted"]["tt"]["gcode"] & 1, "the unit drain is read on bit 0, which must be on at the tt codes"
+    centre = design["band"]["centre_mhz"] * 1e6
+    text = stage_deck(design, "the stage at tt, an AC current into the tank", "0", ["itest 0 tank dc 0 ac 1"], [
+        "op",
         "let m1_drain = v(xdut.n1)",
         "let unit_drain = v(xdut.xcell.dn0)",
         "print m1_drain unit_drain",
-        f"ac lin 1 {design['band']['centre_mhz'] * 1e6} {design['band']['centre_mhz'] * 1e6}",
+        f"ac lin 1 {centre} {centre}",
         "let m4_follow = mag(v(xdut.xcell.g4) / v(tank))",
         "let cascode_follow = mag(v(xdut.vb2) / v(tank))",
-        "print m4_follow cascode_follow",
-        ".endc", ".end"]) + "\n"
-    assert gcode & 1, "the unit drain is read on bit 0, which must be on at the tt codes"
+        "print m4_follow cascode_follow"])
     return run(tmp_path_factory.mktemp("stage"), text)
 
 
@@ -168,31 +173,15 @@ def test_gate_follow_against_ngspice(stage, design, name, key):
 @pytest.fixture(scope="module")
 def steering_run(tmp_path_factory, design):
     """The stage at tt with det_en rising in 0.1 ns (L4): M2's current leaving the tank, over 30 ns."""
-    gbits, cbits = design["dac"]["bits"], design["bank"]["bits"]
-    gcode, ccode = design["predicted"]["tt"]["gcode"], design["predicted"]["tt"]["ccode"]
-    levels = [(f"g{b}", gcode >> b & 1) for b in range(gbits)] + [(f"c{b}", ccode >> b & 1) for b in range(cbits)]
     m2 = "@m.xdut.xm2.msky130_fd_pr__nfet_01v8[id]"
-    text = "\n".join([
-        "* the stage at tt, det_en rising in 0.1 ns",
-        f".lib {LIBRARY} tt",
-        f".include {NETLIST}",
-        f".include {SPIRAL}",
-        "vdd vdd 0 1.8",
-        "iref vdd iref 10u",
-        "xspiral tank vdd 0 spiral_1g9_model",
-        f"xdut vdd 0 rfin tank iref {' '.join(name for name, _ in levels)} det_en {design['band']['name']}",
-        *(f"v{name} {name} 0 {1.8 * level}" for name, level in levels),
-        "vdet det_en 0 pwl(0 0 2n 0 2.1n 1.8)",
-        "rsrc src 0 50",
-        "cblock src rfin 10p",
-        ".control", "set num_threads=1", f"save all {m2}", "tran 5p 30n",
+    text = stage_deck(design, "the stage at tt, det_en rising in 0.1 ns", "pwl(0 0 2n 0 2.1n 1.8)", [], [
+        f"save all {m2}", "tran 5p 30n",
         f"meas tran start find {m2} at=1.9n",
         "let high = 0.9 * start", "let low = 0.1 * start",
         f"meas tran t_high when {m2}=$&high fall=1",
         f"meas tran t_low when {m2}=$&low fall=1",
         "let fall_ns = 1e9 * (t_low - t_high)",
-        "print fall_ns",
-        ".endc", ".end"]) + "\n"
+        "print fall_ns"])
     return run(tmp_path_factory.mktemp("steering"), text)
 
 

@@ -56,7 +56,7 @@ benches:
 # gm/ID tables of both devices at the specification's corners, into build/tables
 tables: build/tables/report.txt
 
-build/tables/report.txt: $(VENV)/ready qtank/tables.py qtank/rawfile.py qtank/corners.py signoff/bpa_1g9.limits.toml
+build/tables/report.txt: $(VENV)/ready qtank/tables.py qtank/junction.py qtank/rawfile.py qtank/corners.py signoff/bpa_1g9.limits.toml
 	$(VENV)/bin/qtank tables
 
 # the build on two cores, beside one corner's grid one operating point at a time; see docs/tables.md

@@ -17,6 +17,9 @@ BEGIN = "* each code begins"
 END = "* each code ends"
 PREFIX = "*> "
 
+# the spiral bench model's capacitance follows the corner's cap through its cap_side parameter
+CAP_SIDES = ("low", "typ", "high")
+
 
 class BenchError(Exception):
     pass
@@ -69,6 +72,12 @@ def stage_include(design_path, corner, vdd):
     gcode = find(design, f"predicted.{corner}.gcode", design_path)
     ccode = find(design, f"predicted.{corner}.ccode", design_path)
     model = find(band, "spiral.model", band_path)
+    named = [entry for entry in band.get("corner", []) if isinstance(entry, dict) and entry.get("name") == corner]
+    if len(named) != 1:
+        raise BenchError(f"{band_path}: {len(named)} corners named {corner}, not one")
+    cap = named[0].get("cap", "typ")
+    if cap not in CAP_SIDES:
+        raise BenchError(f"{band_path}: corner {corner} has cap {cap!r}, not one of {', '.join(CAP_SIDES)}")
     iref = find(band, "load.iref_ua", band_path)
     load = find(band, "load.output_ff", band_path)
     gpins = " ".join(f"g{b}" for b in range(gbits))
@@ -80,7 +89,7 @@ def stage_include(design_path, corner, vdd):
         f".csparam centre_hz = {find(design, 'band.centre_mhz', design_path) * 1e6:.6g}",
         "vdd vdd 0 {vsupply}",
         "iref vdd iref dc {iref_a}",
-        f"xspiral tank vdd 0 {model}",
+        f"xspiral tank vdd 0 {model} cap_side={CAP_SIDES.index(cap) - 1}",
         f"xdut vdd 0 rfin tank iref {gpins} {cpins} det_en {name}",
         *code_sources("gcode", "g", gbits),
         *code_sources("ccode", "c", cbits),

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from qtank import corners, handcheck, kit, netlist, search, size, spiral, tables
+from qtank import check, corners, handcheck, kit, netlist, search, size, spiral, tables
 
 # steps of the sizing flow, in order; none is built yet
 STEPS = {
@@ -57,18 +57,24 @@ def parser():
     stage.add_argument("--design", type=Path, default=netlist.DEFAULT_DESIGN, help=f"design file (default: {netlist.DEFAULT_DESIGN})")
     stage.add_argument("--out", type=Path, help="generated netlist (default: NAME.spice beside the design file, NAME from its [band])")
 
+    commands.add_parser("check", add_help=False,
+                        help="the tool's figures for the generated schematic held against its benches at each corner")
+
     hand = commands.add_parser("hand", help="hold docs/design.md's hand table against an ngspice operating point")
     hand.add_argument("--root", type=Path, default=Path.cwd(), help="the project's folder (default: the current one)")
     return top
 
 
 def main(argv=None):
+    argv = list(argv if argv is not None else sys.argv[1:])
+    if argv[:1] == ["check"]:
+        return check.main(argv[1:])
     args = parser().parse_args(argv)
 
     steps = {"tables": tables.main, "kit": kit.main, "spiral": spiral.main, "size": search.main, "netlist": netlist.main}
     if args.command in steps:
         # the generated files name the command that wrote them
-        args.argv = list(argv if argv is not None else sys.argv[1:])
+        args.argv = argv
         return steps[args.command](args)
     if args.command in STEPS:
         print(f"qtank {args.command}: not built yet ({STEPS[args.command]}); see signoff/pending", file=sys.stderr)

@@ -177,7 +177,8 @@ def stage(design, name, writer):
     writer.comment("M1's bias: a replica of M1 under a replica of M2, and the gate feed")
     replica, replica_length = design.number("bias.m1.replica_um"), design.number("bias.m1.replica_length_um")
     writer.fet("m1r", NFET, "m1r_drain", "m1bias", "vss", "vss", replica, replica_length, 1)
-    writer.fet("m2r", NFET, "m1bias", "vb2", "m1r_drain", "vss", replica, replica_length, 1)
+    writer.fet("m2r", NFET, "m1bias", "vb2", "m1r_drain", "vss", design.number("bias.m1.replica_cascode_um"),
+               replica_length, 1)
     writer.mim("cm1", "m1bias", "vss", design.number("bias.m1.cap_um"), design.count("bias.m1.cap_count"))
     writer.poly("rfeed", "m1bias", "rfin", design.number("bias.m1.feed_length_um"))
 

@@ -10,11 +10,6 @@ from qtank import tables
 FINGER = size_module.FINGER
 SHORT = size_module.SHORT
 
-# diffusion that the layout draws beside a gate: an end strip holds a 0.17 um contact 0.055 um from the poly with
-# 0.06 um of diffusion past it, a strip shared by two gates a contact with 0.055 um on each side
-DIFFUSION_END = 0.29
-DIFFUSION_SHARED = 0.28
-
 # the kit's generator draws cap_mim_m3_1 up to this side; a larger capacitor is an array of such squares
 MIM_MAX = 30.0
 
@@ -98,19 +93,25 @@ def gate_capacitor(cgd, cgs, cgb, source_ratio):
     return (cgd + source_ratio * cgs) / GATE_FOLLOW - (cgd + cgs + cgb)
 
 
-def m1_bias(ctx, sizes):
+def m1_bias(ctx, sizes, points, m1_drain):
     """M1's replica: a finger at M1's current density under a replica of M2, with the gate fed from above the replica
-    cascode, so that its drain sits where M1's does. Its multiple of iref keeps it near one of M1's fingers, so that
-    the kit's narrow-width terms stay out of the ratio."""
+    cascode. Its multiple of iref keeps it near one of M1's fingers, so that the kit's narrow-width terms stay out of
+    the ratio. The replica cascode's drain is the replica's gate, well under the tank, so it is drawn wider than M2
+    by as much as puts its source, the replica's drain, where M1's drain sits at the first corner."""
     units = size_module.m1_bias_units(ctx, sizes)
     density = sizes.m1_current / (sizes.m1_fingers * FINGER)
     width = round(units * ctx.iref / density, 2)
+    first = ctx.band.corners[0].name
+    point, drain = points[first], m1_drain[first]
+    table = ctx.curves[first].table
+    per_um = float(table.lookup("ID", L=SHORT, VGS=point.m2.vgs, VDS=point.m1.vgs - drain, VSB=drain))
+    cascode = round(units * ctx.iref / per_um, 2)
     feed = size_module.GATE_FEED
     capacitance = 1 / (2 * math.pi * ctx.band.centre * FEED_SHARE * feed)
     side, count = mim_array(ctx.values, capacitance)
     length, drawn = xhigh(ctx.values, feed)
-    return dict(mirror_fingers=units, replica_um=width, replica_length_um=SHORT, feed_kohm=round(drawn / 1e3, 3),
-                feed_length_um=length, cap_um=side, cap_count=count)
+    return dict(mirror_fingers=units, replica_um=width, replica_length_um=SHORT, replica_cascode_um=cascode,
+                feed_kohm=round(drawn / 1e3, 3), feed_length_um=length, cap_um=side, cap_count=count)
 
 
 def cascode_bias(ctx, sizes, points):
@@ -233,7 +234,7 @@ def dac_switch(ctx, sizes, points):
     capacitance stays off that node. With its gate at vdd it runs as the unit's cascode; its width a unit is the
     least that leaves the unit SWITCH_HEADROOM of drain voltage at every corner."""
     unit = ctx.iref * sizes.dac_lsb_fingers / sizes.dac_reference_fingers
-    width = 0.42
+    width = size_module.DAC_SWITCH_UNIT
     while True:
         lowest = {}
         for corner in ctx.band.corners:
@@ -306,12 +307,13 @@ def size(ctx, sizes, found):
     cascode = cascode_bias(ctx, sizes, points)
     bias_gate = {name: points[name].m2.vgs + v for name, v in cascode["m1_drain_v"].items()}
     return {
-        "bias": dict(m1=m1_bias(ctx, sizes), cascode=dict(cascode, **cascode_gate(ctx, points)),
+        "bias": dict(m1=m1_bias(ctx, sizes, points, cascode["m1_drain_v"]),
+                     cascode=dict(cascode, **cascode_gate(ctx, points)),
                      pfet=pfet_mirror(ctx, bias_gate)),
         "steering_gate": steering(ctx, sizes, points, bias_gate),
         "m4_gate": m4_gate(ctx, sizes, points),
         "dac_switch": dac_switch(ctx, sizes, points),
         "bank_bias": bank_bias(ctx, sizes, found),
         "decoupling": decoupling(ctx, found),
-        "diffusion": dict(end_um=DIFFUSION_END, shared_um=DIFFUSION_SHARED),
+        "diffusion": dict(end_um=size_module.DIFFUSION.end, shared_um=size_module.DIFFUSION.shared),
     }

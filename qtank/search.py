@@ -264,6 +264,8 @@ def main(args):
             raise size_module.SizeError("no inductance meets the band:\n  " + refusal(candidates))
         sizes, sections = size_module.results(chosen.context, chosen.done)
         sections.update(periphery.size(chosen.context, sizes, sections["predicted"]))
+        codes = {name: (p["gcode"], p["ccode"]) for name, p in sections["predicted"].items()}
+        sections["schematic"] = size_module.schematic(chosen.context, size_module.drawn_sizes(sizes, sections), codes)
         sections["search"] = dict(chosen_nh=chosen.inductance * 1e9, candidates=rows(candidates, chosen))
     except (size_module.SizeError, corners_module.CornerError, spiral_module.SpiralError) as error:
         print(f"qtank size: {error}", file=sys.stderr)

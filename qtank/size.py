@@ -15,27 +15,13 @@ from qtank import corners as corners_module
 from qtank import kit as kit_module
 from qtank import spiral as spiral_module
 from qtank import tables
+from qtank.tank import (AMPLITUDE_SHAPE, BANK_BIAS_R, DAC_SWITCH_UNIT, DIFFUSION, BOLTZMANN, FINGER, GATE_FEED, KELVIN, M1_VDS, M4_GATE_R,
+                        QUANTITIES, SHORT, SOURCE_BLOCK, T0, Device, Network, Point, Response, SizeError, State,
+                        _device, amplitude, effective_gm, gain, gate_resistance, input_transfer, mim, network,
+                        noise, operating_point, resonance, at_codes, response, spiral_admittance, tank_capacitance,
+                        tank_level)
 
-BOLTZMANN = 1.380649e-23
-T0 = 290.0
-KELVIN = 273.15
-
-FINGER = tables.WIDTHS[0]
-SHORT = 0.15
 DEFAULT_TABLES = Path("build/tables")
-
-# M1's drain, held by the cascode's gate bias
-M1_VDS = 0.5
-
-# blocking capacitor of the benches' 50 ohm source
-SOURCE_BLOCK = 10e-12
-
-# M1's gate feed from its bias, a res_xhigh_po
-GATE_FEED = 47e3
-
-# M4's gate RC from the tank's DC level
-M4_GATE_R = 100e3
-M4_GATE_C = 2e-12
 
 # The cell's G0 per code and corner is held within this of its mean over the 40 mismatch samples. This is an
 # allowance until those samples run (plan:samples40), not a measured spread.
@@ -45,11 +31,6 @@ G0_MISMATCH = 0.05
 # amplitude: benches/review/large_signal_pull.sp, the sized cell at tt with an ideal tail, read 2.9e-7 at 25 to 80 mV
 # (0.05% at 43 mV, 0.18% at 80 mV). The network holds the rest, the cell's capacitance at each code.
 PULL_PER_MV2 = 2.9e-7
-
-# The amplitude above the edge goes as AMPLITUDE_SHAPE Vov sqrt(excess). A square-law pair gives sqrt(32/3) = 3.27
-# and an exponential one 2.0. 2.52 is what the second review's run of the first cell read (29 mV times the root of
-# the excess in percent, benches/review/detector_edge.sp) with Vov from the tt table at that cell's bias.
-AMPLITUDE_SHAPE = 2.52
 
 # G0 of the cell at a fixed tail falls with temperature by this of itself a kelvin, from the second review's case 1
 # (3.82 mS at 85 C, 4.87 mS at -40 C, against their mean); the tables hold one temperature a corner
@@ -68,9 +49,6 @@ WIRING = {
 STEER_KICK = 0.055
 SETTLED = 0.002
 
-
-class SizeError(ValueError):
-    pass
 
 
 # band file
@@ -193,43 +171,6 @@ def by_method(flat, scale=1.0):
 
 # devices from the tables
 
-QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL")
-
-
-@dataclass(frozen=True)
-class Device:
-    """Small-signal figures of a device of a total width (um), in A, S, F and A^2/Hz."""
-    width: float
-    length: float
-    vgs: float
-    vds: float
-    vsb: float
-    id: float
-    gm: float
-    gds: float
-    gmb: float
-    cgs: float
-    cgd: float
-    cgb: float
-    cdd: float
-    css: float
-    sth: float
-    sfl: float
-    ef: float
-
-    @property
-    def gm_id(self):
-        return self.gm / self.id
-
-    def noise(self, frequency):
-        return self.sth + self.sfl / frequency ** self.ef
-
-
-def _device(per_um, width, length, vgs, vds, vsb, ef):
-    scaled = {q.lower(): per_um[q] * width for q in QUANTITIES}
-    return Device(width, length, vgs, vds, vsb, **scaled, ef=ef)
-
-
 class Curves:
     """One corner's nfet table, read along the few curves that sizing needs and kept for reuse."""
 
@@ -325,6 +266,11 @@ class Sizes:
     # the DAC's reference diode: one finger of its length carries iref
     dac_reference_fingers: int = 1
 
+    # M4's and M2's gate capacitors, None for a gate held at ground, and each DAC unit's switch width in um
+    m4_gate_c: float | None = None
+    cascode_gate_c: float | None = None
+    dac_switch_um: float = DAC_SWITCH_UNIT
+
     def tail_fingers(self, gcode):
         return self.dac_base_fingers + gcode * self.dac_lsb_fingers
 
@@ -347,6 +293,9 @@ class Context:
     ends: dict
     method: str = "crols"
     tables_root: Path = DEFAULT_TABLES
+    # the stage as its generated schematic draws it: no layout capacitance on the tank, no wiring, no gate
+    # resistance (the kit's models carry none) and no detector
+    schematic: bool = False
     cache: dict = field(default_factory=dict, repr=False)
     siblings: dict = field(default_factory=dict, repr=False)
 
@@ -363,7 +312,21 @@ class Context:
             self.siblings[method] = replace(self, method=method, cache={})
         return self.siblings[method]
 
+    def as_drawn(self):
+        """The same context for the stage as its generated schematic draws it; the tables and lookups are shared."""
+        key = ("as_drawn", self.method)
+        if key not in self.siblings:
+            self.siblings[key] = replace(self, schematic=True, cache={}, siblings={})
+        return self.siblings[key]
+
+    @property
+    def layout_tank(self):
+        """The layout's capacitance on the tank, in F."""
+        return 0.0 if self.schematic else self.band.design["layout_tank_ff"] * 1e-15
+
     def wiring(self, corner, name):
+        if self.schematic:
+            return 0.0
         key = ("wiring", name, corner.res, corner.temp)
         if key not in self.cache:
             under = self.stack.under
@@ -373,278 +336,6 @@ class Context:
     @property
     def iref(self):
         return self.band.load["iref_ua"] * 1e-6
-
-
-def mim(values, side, cap="typ"):
-    """cap_mim_m3_1 of a square side in um, as the kit's model computes it, in F."""
-    effective = side + values[f"mim_dw_{cap}"].value
-    return values[f"mim_ca_{cap}"].value * 1e-15 * effective ** 2
-
-
-def gate_resistance(ctx, corner, sizes):
-    """M1's gate: poly contacted at both finger ends by our own straps, one contact an end, plus the feed."""
-    poly = ctx.values[f"poly_rsh_magic_{corner.res}"].value
-    contact = ctx.values[f"poly_contact_r_{corner.res}"].value
-    finger = poly * FINGER / (12 * SHORT) + contact / 2
-    return finger / sizes.m1_fingers + ctx.wiring(corner, "m1_gate")
-
-
-# operating point of one state
-
-@dataclass(frozen=True)
-class State:
-    """A code pair; running is det_en low, with M2 carrying M1's current into the tank."""
-    gcode: int
-    ccode: int
-    running: bool
-
-
-@dataclass
-class Point:
-    corner: corners_module.Corner
-    tank: float
-    m1: Device
-    m2: Device
-    m2_off: Device
-    m3: Device
-    m4: Device
-    dac: Device
-    vs: float
-    tail: float
-    switch_on: Device
-    switch_off: Device
-    gate: float
-
-
-def tank_level(ctx, corner, sizes, running):
-    resistance = ctx.end.series(corner, 0.0)[0]
-    return corner.vdd - (sizes.m1_current if running else 0.0) * resistance
-
-
-def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
-    curves = ctx.curves[corner.name]
-    # on a 10 mV grid, so that the cell's and M2's curves are read a few times a corner
-    tank = round(round(tank_level(ctx, corner, sizes, state.running) / 0.01) * 0.01, 3)
-    width1 = sizes.m1_fingers * FINGER
-    m1 = curves.at_density(SHORT, width1, sizes.m1_current, M1_VDS, 0.0)
-    m2 = curves.at_density(SHORT, width1, sizes.m1_current, tank - M1_VDS, M1_VDS)
-    m2_off = curves.point(SHORT, width1, 0.0, tank - M1_VDS, M1_VDS)
-
-    # tail from the DAC: the legs follow the reference's VGS, and their current depends on s
-    reference = curves.reference_vgs(sizes.dac_length, sizes.dac_reference_fingers * FINGER, ctx.iref)
-    dac_nodes, dac = curves.dac(sizes.dac_length, reference)
-    leg_width = sizes.tail_fingers(state.gcode) * FINGER
-    dense, cell = curves.cell(tank, corner.vdd)
-    width3, width4 = sizes.m3_fingers * FINGER, sizes.m4_fingers * FINGER
-    carried = width3 * cell["m3"]["ID"] + width4 * cell["m4"]["ID"]
-    supplied = leg_width * np.interp(dense, dac_nodes, dac["ID"])
-    balance = carried - supplied
-    if not balance[0] > 0 > balance[-1]:
-        raise SizeError(f"{corner.name}: the cell and the DAC at code {state.gcode} find no common source voltage")
-    vs = float(np.interp(0.0, balance[::-1], dense[::-1]))
-    tail = float(np.interp(vs, dense, supplied))
-
-    def at(name, width, vgs, vds):
-        per_um = {q: float(np.interp(vs, dense, cell[name][q])) for q in QUANTITIES}
-        return _device(per_um, width, SHORT, vgs, vds, vs, curves.flicker_slope(SHORT))
-
-    m3 = at("m3", width3, tank - vs, corner.vdd - vs)
-    m4 = at("m4", width4, tank - vs, tank - vs)
-    if g0_scale != 1.0:
-        m3 = replace(m3, gm=m3.gm * g0_scale)
-        m4 = replace(m4, gm=m4.gm * g0_scale)
-    dac_device = _device({q: float(np.interp(vs, dac_nodes, dac[q])) for q in QUANTITIES}, leg_width,
-                         sizes.dac_length, reference, vs, 0.0, curves.flicker_slope(sizes.dac_length))
-    switch_width = sizes.bank_switch_fingers * FINGER
-    # the tables stop at 1.8 V, so the switch's gate at ff's 1.89 V is read at 1.8 V, slightly pessimistic
-    switch_on = curves.point(SHORT, switch_width, min(corner.vdd, float(curves.table.grid[1][-1])), 0.0, 0.0)
-    switch_off = curves.point(SHORT, switch_width, 0.0, 0.9, 0.0)
-    return Point(corner, tank, m1, m2, m2_off, m3, m4, dac_device, vs, tail, switch_on, switch_off,
-                 gate_resistance(ctx, corner, sizes))
-
-
-# the tank node
-
-@dataclass
-class Network:
-    total: complex
-    spiral: complex
-    cell: complex
-    cascode: complex
-    caps: complex
-    bank: complex
-    y_ss: complex
-    ratio: complex
-    cell_tank: complex
-    transfer: complex
-    m2_noise: complex
-    node: complex
-
-
-def spiral_admittance(ctx, corner, frequency):
-    """The spiral from the tank with its other end on vdd, and the tank track and vdd return in series."""
-    loss, inductance = ctx.end.series(corner, frequency)
-    loss += ctx.wiring(corner, "tank_track") + ctx.wiring(corner, "vdd_return")
-    return 1 / spiral_module.one_port(inductance, loss, ctx.end.capacitance(corner.cap), frequency)
-
-
-def network(ctx, sizes, state, point, frequency):
-    """Every admittance on the tank node at one frequency, with the cell's source node solved out."""
-    corner = point.corner
-    omega = 2 * math.pi * frequency
-
-    y_spiral = spiral_admittance(ctx, corner, frequency)
-
-    # css holds M3's gate-source capacitance, which returns to the tank
-    m3, m4, dac = point.m3, point.m4, point.dac
-    g_source = 1 / (1 / dac.gds + ctx.wiring(corner, "cell_source"))
-    y_ss = (m3.gm + m3.gmb + m3.gds + m4.gm + m4.gmb + m4.gds + g_source
-            + 1j * omega * (m3.css + m4.css + dac.cdd))
-    ratio = (m3.gm + m4.gds + 1j * omega * m3.cgs) / y_ss
-    cell_tank = m4.gm + m4.gmb + m4.gds + 1j * omega * m3.cgs
-    y_cell = (-(m4.gm + m4.gmb) * ratio + m4.gds * (1 - ratio) + 1j * omega * m3.cgs * (1 - ratio)
-              + 1j * omega * (m3.cgd + m3.cgb + m4.cdd))
-
-    # M1's drain node carries M1, M2 and the off steering cascode
-    node = point.m1.gds + 1j * omega * (point.m1.cdd + point.m2.css + point.m2_off.css)
-    if state.running:
-        m2 = point.m2
-        through = m2.gm + m2.gmb + m2.gds + node
-        y_cascode = m2.gds * node / through + 1j * omega * m2.cdd
-        transfer = (m2.gm + m2.gmb) / through
-        m2_noise = node / through
-    else:
-        y_cascode = 1j * omega * point.m2_off.cdd
-        transfer = m2_noise = 0j
-
-    unit = mim(ctx.values, sizes.bank_unit, corner.cap)
-    y_bank = 0j
-    for bit in range(sizes.bank_bits):
-        count = 2 ** bit
-        y_unit = 1j * omega * unit * count
-        if state.ccode >> bit & 1 and bit not in sizes.open_bits:
-            y_bank += 1 / (1 / y_unit + 1 / (point.switch_on.gds * count))
-        else:
-            y_bank += 1 / (1 / y_unit + 1 / (1j * omega * point.switch_off.cdd * count))
-    fixed = mim(ctx.values, sizes.fixed_cap, corner.cap)
-    others = (ctx.band.design["layout_tank_ff"] + ctx.band.load["output_ff"]) * 1e-15
-    y_caps = 1j * omega * (fixed + others) + y_bank
-    total = y_spiral + y_cell + y_cascode + y_caps
-    return Network(total, y_spiral, y_cell, y_cascode, y_caps, y_bank, y_ss, ratio, cell_tank, transfer, m2_noise, node)
-
-
-def resonance(ctx, sizes, state, point, low=None, high=None):
-    """The frequency at which the tank's susceptance crosses zero."""
-    centre = ctx.band.centre
-    low, high = low or 0.7 * centre, high or 1.4 * centre
-
-    def susceptance(frequency):
-        return network(ctx, sizes, state, point, frequency).total.imag
-    if susceptance(low) * susceptance(high) > 0:
-        raise SizeError(f"{point.corner.name}: the tank does not resonate between {low / 1e9:.3g} and {high / 1e9:.3g} GHz")
-    return brentq(susceptance, low, high, xtol=1e3)
-
-
-# gain, bandwidth and noise
-
-def input_transfer(ctx, point, frequency):
-    """Gate voltage over the source's EMF and over the pin's voltage, with M1's input capacitance."""
-    omega = 2 * math.pi * frequency
-    m1 = point.m1
-    # the cascode holds M1's drain, so Cgd sees about twice the gate swing
-    z_gate = 1 / (1j * omega * (m1.cgs + m1.cgb + 2 * m1.cgd))
-    source = ctx.band.load["source_ohm"] + 1 / (1j * omega * SOURCE_BLOCK)
-    series = point.gate + ctx.wiring(point.corner, "m1_source")
-    from_pin = z_gate / (series + z_gate)
-    from_source = z_gate / (source + series + z_gate)
-    return from_source, from_pin, source, series, z_gate
-
-
-def effective_gm(ctx, point):
-    degeneration = ctx.wiring(point.corner, "m1_source")
-    return point.m1.gm / (1 + (point.m1.gm + point.m1.gmb) * degeneration)
-
-
-def gain(ctx, sizes, state, point, frequency):
-    net = network(ctx, sizes, state, point, frequency)
-    _, from_pin, *_ = input_transfer(ctx, point, frequency)
-    return abs(effective_gm(ctx, point) * net.transfer * from_pin / net.total)
-
-
-@dataclass
-class Response:
-    peak: float
-    gain_db: float
-    bandwidth: float
-    net: float
-    q: float
-
-
-def response(ctx, sizes, state, point):
-    """Gain peak, its frequency and the -3 dB bandwidth, for a stable tank."""
-    centre = resonance(ctx, sizes, state, point)
-    net = network(ctx, sizes, state, point, centre).total.real
-    if net <= 0:
-        raise SizeError(f"{point.corner.name}: the tank oscillates at gcode {state.gcode}")
-    offsets = np.linspace(-0.01, 0.01, 81)
-    values = [gain(ctx, sizes, state, point, centre * (1 + x)) for x in offsets]
-    best = int(np.argmax(values))
-    lo, hi = centre * (1 + offsets[max(best - 1, 0)]), centre * (1 + offsets[min(best + 1, len(offsets) - 1)])
-    grid = np.linspace(lo, hi, 41)
-    values = [gain(ctx, sizes, state, point, f) for f in grid]
-    peak = float(grid[int(np.argmax(values))])
-    top = max(values)
-
-    def below(frequency):
-        return gain(ctx, sizes, state, point, frequency) - top / math.sqrt(2)
-    span = 0.5 * ctx.band.centre
-    lower = brentq(below, peak - span, peak, xtol=1e3)
-    upper = brentq(below, peak, peak + span, xtol=1e3)
-    bandwidth = upper - lower
-    return Response(peak, 20 * math.log10(top), bandwidth, net, peak / bandwidth)
-
-
-def noise(ctx, sizes, state, point, frequency):
-    """Noise factor from a 50 ohm source at 290 K, and each source's share of the added noise."""
-    corner = point.corner
-    hot = corner.temp + KELVIN
-    net = network(ctx, sizes, state, point, frequency)
-    from_source, _, source, series, z_gate = input_transfer(ctx, point, frequency)
-    gm = effective_gm(ctx, point) * net.transfer
-    reference = abs(gm * from_source) ** 2 * 4 * BOLTZMANN * T0 * ctx.band.load["source_ohm"]
-
-    around = source + series + z_gate
-    pin_node = z_gate / (series + z_gate) * (source * (series + z_gate) / around)
-    shares = {
-        "m1": point.m1.noise(frequency) * abs(net.transfer) ** 2,
-        "gate_and_source_wiring": 4 * BOLTZMANN * hot * series * abs(gm * z_gate / around) ** 2,
-        "m1_gate_feed": 4 * BOLTZMANN * hot / GATE_FEED * abs(gm * pin_node) ** 2,
-        "m2": point.m2.noise(frequency) * abs(net.m2_noise) ** 2,
-        "m3": point.m3.noise(frequency) * abs(net.cell_tank / net.y_ss) ** 2,
-        "m4": point.m4.noise(frequency) * abs(1 - net.cell_tank / net.y_ss) ** 2,
-        "dac": point.dac.noise(frequency) * abs(net.cell_tank / net.y_ss) ** 2,
-        "spiral": 4 * BOLTZMANN * hot * net.spiral.real,
-        "bank": 4 * BOLTZMANN * hot * net.bank.real,
-    }
-    factor = 1 + sum(shares.values()) / reference
-    return factor, {name: value / reference for name, value in shares.items()}
-
-
-# large signal and the calibration
-
-def amplitude(point, net):
-    """Steady oscillation amplitude at the tank (V peak), 0 if the tank is stable.
-
-    The cell acts as a source-coupled pair driven by the tank, so its negative conductance falls with the
-    amplitude A as G0 (1 - (A / (AMPLITUDE_SHAPE Vov))^2), with Vov = 2 / (gm/ID) of M3 and M4, and the
-    oscillation settles where it meets the rest of the loss.
-    """
-    g0 = -net.cell.real
-    rest = net.total.real + g0
-    if net.total.real >= 0 or g0 <= 0:
-        return 0.0
-    overdrive = 2 / (0.5 * (point.m3.gm_id + point.m4.gm_id))
-    return AMPLITUDE_SHAPE * overdrive * math.sqrt(1 - rest / g0)
 
 
 @dataclass
@@ -791,13 +482,6 @@ def context(band_path, tables_root=DEFAULT_TABLES, kit_values=spiral_module.DEFA
 
 
 # sizing
-
-def tank_capacitance(ctx, sizes, state, point, frequency):
-    """Half the slope of the susceptance, the capacitance that sets the bandwidth."""
-    step = frequency * 1e-4
-    upper = network(ctx, sizes, state, point, frequency + step).total.imag
-    lower = network(ctx, sizes, state, point, frequency - step).total.imag
-    return (upper - lower) / (2 * 2 * math.pi * step) / 2
 
 
 def bandwidth_estimate(ctx, sizes, state, point):
@@ -974,7 +658,8 @@ def m1_bias_units(ctx, sizes):
 
 
 def overhead(ctx, sizes):
-    return (OVERHEAD_BRANCHES + m1_bias_units(ctx, sizes)) * ctx.iref + ctx.band.design["detector_ua"] * 1e-6
+    detector = 0.0 if ctx.schematic else ctx.band.design["detector_ua"] * 1e-6
+    return (OVERHEAD_BRANCHES + m1_bias_units(ctx, sizes)) * ctx.iref + detector
 
 
 def tail_for_bandwidth(ctx, corner, sizes, bandwidth, ccode=None):
@@ -1541,8 +1226,7 @@ def results(ctx, done=None):
         "m2": dict(fingers=sizes.m1_fingers, finger_um=FINGER, length_um=SHORT, role="cascode"),
         "m2s": dict(fingers=sizes.m1_fingers, finger_um=FINGER, length_um=SHORT, role="steering cascode, on while det_en is high"),
         "m3": dict(fingers=sizes.m3_fingers, finger_um=FINGER, length_um=SHORT),
-        "m4": dict(fingers=sizes.m4_fingers, finger_um=FINGER, length_um=SHORT, gate_r_kohm=M4_GATE_R / 1e3,
-                   gate_c_pf=M4_GATE_C * 1e12),
+        "m4": dict(fingers=sizes.m4_fingers, finger_um=FINGER, length_um=SHORT),
         "dac": dict(length_um=sizes.dac_length, finger_um=FINGER, reference_fingers=sizes.dac_reference_fingers,
                     base_fingers=sizes.dac_base_fingers, lsb_fingers=sizes.dac_lsb_fingers, bits=sizes.dac_bits,
                     base_ua=iref * sizes.dac_base_fingers / sizes.dac_reference_fingers * 1e6,
@@ -1583,6 +1267,28 @@ def results(ctx, done=None):
             bandwidth_high=worst(predicted, "bw_mhz"), noise_figure=worst(predicted, "nf_db"),
             supply_current=worst(predicted, "idd_ma"))
     return sizes, sections
+
+
+def drawn_sizes(sizes, periphery):
+    """The sizes with the parts that the periphery draws around them: M4's and M2's gate capacitors and the DAC's
+    switches, from design.toml's sections."""
+    return replace(sizes, m4_gate_c=periphery["m4_gate"]["gate_c_pf"] * 1e-12,
+                   cascode_gate_c=periphery["bias"]["cascode"]["cap_pf"] * 1e-12,
+                   dac_switch_um=periphery["dac_switch"]["switch_um"])
+
+
+def schematic(ctx, sizes, codes):
+    """The figures of the stage as its generated schematic draws it, at each corner's (gcode, ccode): no layout
+    capacitance, wiring or detector; the sizes are the drawn ones."""
+    drawn = ctx.as_drawn()
+    found = {}
+    for corner in drawn.band.corners:
+        gcode, ccode = codes[corner.name]
+        if gcode > sizes.gcode_max or ccode > sizes.ccode_max:
+            raise SizeError(f"codes {gcode}, {ccode} at {corner.name} are past full scale")
+        figures = at_codes(drawn, sizes, corner, gcode, ccode, overhead(drawn, sizes))
+        found[corner.name] = dict(gcode=gcode, ccode=ccode, **figures)
+    return found
 
 
 def judged(ctx, found, spread):

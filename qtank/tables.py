@@ -14,6 +14,7 @@ import scipy.io
 from scipy.interpolate import PchipInterpolator, RegularGridInterpolator
 
 from qtank import corners as corners_module
+from qtank import junction
 from qtank import kit as kit_module
 from qtank.rawfile import RawError, read_plots
 
@@ -38,8 +39,9 @@ NOISE_VGS = np.round(np.arange(0, 1.8 + 1e-9, 0.05), 4)
 NOISE_VDS = np.array([0.0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8])
 NOISE_VSB = np.array([0.0, 0.3, 0.6, 0.9, 1.2, 1.6])
 
-QUANTITIES = ("ID", "GM", "GDS", "GMB", "VT", "CGG", "CGS", "CGD", "CGB", "CDD", "CSS", "STH", "SFL", "EF")
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgb", "cdd", "css",
+QUANTITIES = ("ID", "GM", "GDS", "GMB", "VT", "CGG", "CGS", "CGD", "CGB", "CDD", "CSS", "CDG", "CDS", "CSG", "CSD",
+              "STH", "SFL", "EF")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cgb", "cdd", "css", "cdg", "cds", "csg", "csd",
          "cgso", "cgdo", "cgbo", "capbd", "capbs")
 FLICKER = "1overf"
 
@@ -322,6 +324,12 @@ def assemble(folder, corner, info):
             "CGB": -a["cgb"] + a["cgbo"],
             "CDD": a["cdd"] + a["cgdo"] + a["capbd"],
             "CSS": a["css"] + a["cgso"] + a["capbs"],
+            # ngspice gives dQx/dVy; a transcapacitance here is its negative, so the drain's current is
+            # jw (CDD vd - CDG vg - CDS vs) with the body at ground
+            "CDG": -a["cdg"] + a["cgdo"],
+            "CDS": -a["cds"],
+            "CSG": -a["csg"] + a["cgso"],
+            "CSD": -a["csd"],
         }
         # thermal noise against 4kT(gm + gds), flicker against ID squared
         full["STH"] = _fill_noise(noise[device]["STH"], kT4 * (full["GM"] + full["GDS"]))
@@ -372,6 +380,7 @@ def build(root, corner_list, library, jobs, command):
             path = table_path(root, corner.name, device, width)
             path.parent.mkdir(parents=True, exist_ok=True)
             scipy.io.savemat(path, {DEVICES[device]: table}, do_compression=True)
+        junction.build(root, corner, library)
         for raw in (root / "run" / corner.name).glob("*.raw"):
             raw.unlink()
         return seconds

@@ -7,6 +7,9 @@ name = "bpa_1g9_unequal"
 centre_mhz = 1900
 kit = "sky130A"
 
+[spiral]
+inductance_nh = 6.14994
+
 [m1]
 fingers = 100
 finger_um = 4
@@ -36,8 +39,6 @@ length_um = 0.15
 fingers = 72
 finger_um = 4
 length_um = 0.15
-gate_r_kohm = 100
-gate_c_pf = 2
 
 [dac]
 length_um = 2

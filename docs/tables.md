@@ -67,6 +67,29 @@ tests/test_tables.py holds the tables against second simulations of a lone 4 um 
 
 A digest of fixed grid points of every table (tests/cases/tables_digest.toml, written by `qtank tables --no-build --digest tests/cases/tables_digest.toml`) lets a test show when a rebuild moves. The bad-input tests cover a missing kit file, the kit name nokit, garbled tables and raw files, a corner that the tables lack, and a point just past and just inside each edge of the grid.
 
+## Junction capacitance
+
+The devices of the tables are drawn with no ad, as, pd or ps, so their capbd and capbs hold the gate-edge sidewall alone. The sizing adds the junction capacitance of the diffusion that the netlist draws from a second, small run at each corner. `qtank tables` runs it after each corner's sweep, in build/tables/run/CORNER/junction, and writes build/tables/CORNER/junction_nfet_01v8.json. Only nfet_01v8 is covered, because the devices on the tank are nfets.
+
+The deck (qtank/junction.py) holds three sky130_fd_pr__nfet_01v8 fingers of w 4 um, l 0.15 um and nf 1, with gate, source and body at ground. One DC source sweeps their common drain from 0 to 2 V in 50 mV steps, in one ngspice thread, and we save capbd of each. Each finger's source diffusion is the same as its drain.
+
+| Instance | ad and as (um^2) | pd and ps (um) |
+|---|---|---|
+| xj1 | 1 | 8 |
+| xj2 | 2 | 8 |
+| xj3 | 1 | 10 |
+
+The kit's models set permod = 1, so pd includes the gate edge and the sidewall is pd less the width W. The first reading is then C1 = cj + (8 - W) cjsw + W cjswg. The second gives cj = C2 - C1 and the third cjsw = (C3 - C1) / 2, after which cjswg follows from C1 with W = 4 um. The file holds cj in F/um^2 and cjsw and cjswg in F/um at each reverse voltage, with the corner's name, process and temperature.
+
+`qtank.junction.load(root, corner)` reads a file, and its `capacitance(area_um2, perimeter_um, width_um, reverse_v)` gives the junction capacitance in F of one drain or source of one finger. That is area cj + (perimeter - width) cjsw + width cjswg, interpolated linearly in voltage. A reverse voltage outside 0 to 2 V, a missing, garbled or incomplete file, or a file of another corner is refused with an error that names the file. A bare finger as the tables draw it has area 0 and perimeter W, and its capbd in ngspice at tt and 1 V equals 4 cjswg to four digits (0.5374 fF).
+
+| Corner, reverse voltage | cj (fF/um^2) | cjsw (fF/um) | cjswg (fF/um) |
+|---|---|---|---|
+| tt, 0 V | 1.347 | 0.0367 | 0.2382 |
+| tt, 1.8 V | 0.780 | 0.0367 | 0.1021 |
+
+These figures come from `PDK_ROOT=/opt/pdk .venv/bin/qtank tables`, run at 22:16 UTC on 2026-12-24. tests/test_junction.py holds one shared drain strip's share of a finger (0.56 um^2, 4.28 um, W 4 um) at 1 V to a hand calculation from the tt model card, sky130_fd_pr__nfet_01v8__tt.pm3.spice, within 3%. It read +0.32% in `pytest -rP tests/test_junction.py` on the same day. The combined library sets cjs to 0.00135 F/m^2 at tt, 0.8% above the card's 0.0013397, and the run is at 27 C while the card's tnom is 30 C.
+
 ## Plots
 
 The plots are made from the grid points at VDS 0.9 V and VSB 0 by `make table-plots` (`python -m qtank.tableplots`), for L of 0.15, 0.5 and 2 um, with tt solid, ss dashed and ff dotted.

@@ -185,17 +185,17 @@ def junction_extra(ctx, corner, width, fingers, voltage, side):
     return fingers * (drawn - bare)
 
 
-def unit_switches(ctx, corner, sizes, state, vs, tail, reference, drive):
+def unit_switches(ctx, corner, sizes, gcode, vs, tail, reference, drive):
     """The on switches' common drain node, below vs by the drop that carries the tail, and the devices at it."""
     curves = ctx.curves[corner.name]
-    on, off = switch_widths(sizes, state.gcode)
+    on, off = switch_widths(sizes, gcode)
     table = curves.table
 
     def excess(node):
         return float(table.lookup("ID", L=SHORT, VGS=drive - node, VDS=vs - node, VSB=node)) * on - tail
     top = vs - 1e-4
     node = brentq(excess, 0.0, top, xtol=1e-5) if excess(0.0) > 0 > excess(top) else 0.0
-    legs = curves.point(sizes.dac_length, sizes.tail_fingers(state.gcode) * FINGER, reference, max(node, 0.0), 0.0)
+    legs = curves.point(sizes.dac_length, sizes.tail_fingers(gcode) * FINGER, reference, max(node, 0.0), 0.0)
     return Switches(curves.point(SHORT, on, drive - node, vs - node, node),
                     curves.point(SHORT, off, 0.0, vs, 0.0), legs, node)
 
@@ -210,12 +210,44 @@ def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
     m2_off = curves.point(SHORT, width1, 0.0, tank - M1_VDS, M1_VDS)
     # the tables stop at 1.8 V, so a gate at ff's 1.89 V is read at 1.8 V, slightly pessimistic
     drive = min(corner.vdd, float(curves.table.grid[1][-1]))
+    m3, m4, dac_device, vs, tail, switches, below = cell_point(ctx, corner, sizes, state.gcode, tank, drive)
+    if g0_scale != 1.0:
+        m3 = replace(m3, gm=m3.gm * g0_scale)
+        m4 = replace(m4, gm=m4.gm * g0_scale)
+    switch_width = sizes.bank_switch_fingers * FINGER
+    switch_on = curves.point(SHORT, switch_width, drive, 0.0, 0.0)
+    # an off bit's switch drain is held at vdd through its bias resistor
+    switch_off = curves.point(SHORT, switch_width, 0.0, drive, 0.0)
 
+    def extra(fingers, voltage, side):
+        return junction_extra(ctx, corner, FINGER, fingers, voltage, side)
+    junctions = dict(below)
+    junctions.update({
+        "tank": extra(sizes.m4_fingers, tank, "drain"),
+        "tank_m2": extra(sizes.m1_fingers, tank, "drain"),
+        "m1_drain": extra(sizes.m1_fingers, M1_VDS, "drain") + 2 * extra(sizes.m1_fingers, M1_VDS, "source"),
+        "bank_on": [extra(sizes.bank_switch_fingers * 2 ** bit, 0.0, "drain") for bit in range(sizes.bank_bits)],
+        "bank_off": [extra(sizes.bank_switch_fingers * 2 ** bit, drive, "drain") for bit in range(sizes.bank_bits)],
+    })
+    return Point(corner, tank, m1, m2, m2_off, m3, m4, dac_device, vs, tail, switch_on, switch_off,
+                 gate_resistance(ctx, corner, sizes), switches, junctions)
+
+
+def cell_point(ctx, corner, sizes, gcode, tank, drive):
+    """The cell and the DAC under it at a code and a tank level: M3, M4, the legs, the cell's source and the tail,
+    the unit switches, and the junctions at s and under the switches. The sizing's searches come back to the same
+    cell and code at many currents in M1, so each is solved once a context."""
+    key = ("cell_point", corner.name, tank, drive, sizes.m3_fingers, sizes.m4_fingers, sizes.dac_length,
+           sizes.dac_reference_fingers, sizes.dac_base_fingers, sizes.dac_lsb_fingers, sizes.dac_bits,
+           sizes.dac_switch_um, gcode)
+    if key in ctx.cache:
+        return ctx.cache[key]
+    curves = ctx.curves[corner.name]
     # tail from the DAC: the legs follow the reference's VGS, and their current depends on their drains, which
     # sit under s by the on switches' drop
     reference = curves.reference_vgs(sizes.dac_length, sizes.dac_reference_fingers * FINGER, ctx.iref)
     dac_nodes, dac = curves.dac(sizes.dac_length, reference)
-    leg_width = sizes.tail_fingers(state.gcode) * FINGER
+    leg_width = sizes.tail_fingers(gcode) * FINGER
     dense, cell = curves.cell(tank, corner.vdd)
     width3, width4 = sizes.m3_fingers * FINGER, sizes.m4_fingers * FINGER
     carried = width3 * cell["m3"]["ID"] + width4 * cell["m4"]["ID"]
@@ -224,10 +256,10 @@ def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
         supplied = leg_width * np.interp(dense - drop, dac_nodes, dac["ID"])
         balance = carried - supplied
         if not balance[0] > 0 > balance[-1]:
-            raise SizeError(f"{corner.name}: the cell and the DAC at code {state.gcode} find no common source voltage")
+            raise SizeError(f"{corner.name}: the cell and the DAC at code {gcode} find no common source voltage")
         vs = float(np.interp(0.0, balance[::-1], dense[::-1]))
         tail = float(np.interp(vs, dense, supplied))
-        switches = unit_switches(ctx, corner, sizes, state, vs, tail, reference, drive)
+        switches = unit_switches(ctx, corner, sizes, gcode, vs, tail, reference, drive)
         drop = vs - switches.node
 
     def at(name, width, vgs, vds):
@@ -236,15 +268,8 @@ def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
 
     m3 = at("m3", width3, tank - vs, corner.vdd - vs)
     m4 = at("m4", width4, tank - vs, tank - vs)
-    if g0_scale != 1.0:
-        m3 = replace(m3, gm=m3.gm * g0_scale)
-        m4 = replace(m4, gm=m4.gm * g0_scale)
     dac_device = _device({q: float(np.interp(switches.node, dac_nodes, dac[q])) for q in QUANTITIES}, leg_width,
                          sizes.dac_length, reference, switches.node, 0.0, curves.flicker_slope(sizes.dac_length))
-    switch_width = sizes.bank_switch_fingers * FINGER
-    switch_on = curves.point(SHORT, switch_width, drive, 0.0, 0.0)
-    # an off bit's switch drain is held at vdd through its bias resistor
-    switch_off = curves.point(SHORT, switch_width, 0.0, drive, 0.0)
 
     def extra(width, fingers, voltage, side):
         return junction_extra(ctx, corner, width, fingers, voltage, side)
@@ -254,23 +279,13 @@ def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
         if units == 0:
             continue
         width, count = netlist.fingers_of(sizes.dac_switch_um * units, FINGER)
-        if bit < 0 or state.gcode >> bit & 1:
-            dac_s += extra(width, count, vs, "drain")
+        dac_s += extra(width, count, vs, "drain")
+        if bit < 0 or gcode >> bit & 1:
             dac_node += extra(width, count, switches.node, "source") + extra(FINGER, units, switches.node, "drain")
-        else:
-            dac_s += extra(width, count, vs, "drain")
-    junctions = {
-        "tank": extra(FINGER, sizes.m4_fingers, tank, "drain"),
-        "tank_m2": extra(FINGER, sizes.m1_fingers, tank, "drain"),
-        "s": extra(FINGER, sizes.m3_fingers, vs, "source") + extra(FINGER, sizes.m4_fingers, vs, "source"),
-        "m1_drain": (extra(FINGER, sizes.m1_fingers, M1_VDS, "drain") + 2 * extra(FINGER, sizes.m1_fingers, M1_VDS, "source")),
-        "dac_s": dac_s,
-        "dac_node": dac_node,
-        "bank_on": [extra(FINGER, sizes.bank_switch_fingers * 2 ** bit, 0.0, "drain") for bit in range(sizes.bank_bits)],
-        "bank_off": [extra(FINGER, sizes.bank_switch_fingers * 2 ** bit, drive, "drain") for bit in range(sizes.bank_bits)],
-    }
-    return Point(corner, tank, m1, m2, m2_off, m3, m4, dac_device, vs, tail, switch_on, switch_off,
-                 gate_resistance(ctx, corner, sizes), switches, junctions)
+    below = {"s": extra(FINGER, sizes.m3_fingers, vs, "source") + extra(FINGER, sizes.m4_fingers, vs, "source"),
+             "dac_s": dac_s, "dac_node": dac_node}
+    ctx.cache[key] = (m3, m4, dac_device, vs, tail, switches, below)
+    return ctx.cache[key]
 
 
 # the tank node

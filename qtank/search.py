@@ -27,7 +27,7 @@ REFINE = 8
 REFINE_STEP = 0.1e-9
 
 # candidates sized side by side, each in a process of its own
-JOBS = 2
+JOBS = 3
 
 # the largest inductance that fits is found to this fraction
 FIT_RESOLUTION = 0.02

@@ -204,12 +204,14 @@ class Curves:
             grid = np.round(np.arange(0.3, 1.5001, 0.01), 4)
             values = self._lookup(length, grid, key[2], key[3])
             self.cache[key] = (grid, {q: np.asarray(v) for q, v in values.items()})
-        grid, values = self.cache[key]
         density = current / width
-        if not values["ID"][0] < density < values["ID"][-1]:
-            raise SizeError(f"{self.corner.name}: {density * 1e6:.3g} uA/um is off the table at L {length}")
-        vgs = float(np.interp(density, values["ID"], grid))
-        per_um = {q: float(np.interp(vgs, grid, v)) for q, v in values.items()}
+        if key + (density,) not in self.cache:
+            grid, values = self.cache[key]
+            if not values["ID"][0] < density < values["ID"][-1]:
+                raise SizeError(f"{self.corner.name}: {density * 1e6:.3g} uA/um is off the table at L {length}")
+            vgs = float(np.interp(density, values["ID"], grid))
+            self.cache[key + (density,)] = vgs, {q: float(np.interp(vgs, grid, v)) for q, v in values.items()}
+        vgs, per_um = self.cache[key + (density,)]
         return _device(per_um, width, length, vgs, vds, vsb, self.flicker_slope(length))
 
     def cell(self, tank, vdd):

@@ -392,6 +392,40 @@ def build(root, corner_list, library, jobs, command):
 
 # reading back
 
+def _pchip_slope(x, y, k):
+    """The slope at node k of a monotone cubic along the first axis of y, by the same formulas as scipy's
+    PchipInterpolator: a weighted harmonic mean inside, a one-sided three-point estimate at either end."""
+    n = len(x)
+    if n == 2:
+        return (y[1] - y[0]) / (x[1] - x[0])
+    if k == 0 or k == n - 1:
+        inner = 1 if k == 0 else n - 2
+        outer = 2 if k == 0 else n - 3
+        h0, h1 = abs(x[inner] - x[k]), abs(x[outer] - x[inner])
+        m0 = (y[inner] - y[k]) / (x[inner] - x[k])
+        m1 = (y[outer] - y[inner]) / (x[outer] - x[inner])
+        slope = ((2 * h0 + h1) * m0 - h0 * m1) / (h0 + h1)
+        slope = np.where(np.sign(slope) != np.sign(m0), 0.0, slope)
+        return np.where((np.sign(m0) != np.sign(m1)) & (np.abs(slope) > 3 * np.abs(m0)), 3 * m0, slope)
+    h0, h1 = x[k] - x[k - 1], x[k + 1] - x[k]
+    m0, m1 = (y[k] - y[k - 1]) / h0, (y[k + 1] - y[k]) / h1
+    w1, w2 = 2 * h1 + h0, h1 + 2 * h0
+    flat = (np.sign(m0) != np.sign(m1)) | (m0 == 0) | (m1 == 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(flat, 0.0, (w1 + w2) / (w1 / m0 + w2 / m1))
+
+
+def _pchip_at(x, y, point):
+    """The monotone cubic along the first axis of y at one point, as scipy's PchipInterpolator gives it."""
+    k = min(max(int(np.searchsorted(x, point, side="right")) - 1, 0), len(x) - 2)
+    dx = x[k + 1] - x[k]
+    left, right = _pchip_slope(x, y, k), _pchip_slope(x, y, k + 1)
+    slope = (y[k + 1] - y[k]) / dx
+    t = (left + right - 2 * slope) / dx
+    s = point - x[k]
+    return ((t / dx * s + (slope - left) / dx - t) * s + left) * s + y[k]
+
+
 class Table:
     """One device, corner and finger width; values per um of width."""
 
@@ -436,6 +470,12 @@ class Table:
             stacked.append(np.full(tuple(len(g[w]) for g, w in zip(self.grid, window)), float(values))
                            if values.ndim == 0 else values[tuple(window)])
         grid = tuple(g[w] for g, w in zip(self.grid, window))
+        if all(axis.size == 1 for axis in axes):
+            # one point: the same sequence of 1-d interpolations as scipy's, last axis first, without its set-up
+            values = np.stack(stacked, axis=-1)
+            for index in range(len(grid) - 1, -1, -1):
+                values = _pchip_at(grid[index], np.moveaxis(values, index, 0), float(axes[index].flat[0]))
+            return values.reshape(axes[0].shape + (len(quantities),))
         interpolate = RegularGridInterpolator(grid, np.stack(stacked, axis=-1), method="pchip")
         points = np.stack([a.ravel() for a in axes], axis=-1)
         return interpolate(points).reshape(axes[0].shape + (len(quantities),))

@@ -185,22 +185,49 @@ def junction_extra(ctx, corner, width, fingers, voltage, side):
     return fingers * (drawn - bare)
 
 
-def unit_switches(ctx, corner, sizes, gcode, vs, tail, reference, drive):
-    """The on switches' common drain node, below vs by the drop that carries the tail, and the devices at it."""
-    curves = ctx.curves[corner.name]
-    on, off = switch_widths(sizes, gcode)
-    table = curves.table
+# the unit switches' drain node is solved to this, in V, in at most this many Newton steps
+SWITCH_TOLERANCE = 1e-5
+SWITCH_STEPS = 30
+
+
+def switch_node(ctx, corner, sizes, gcode, vs, tail, drive, start=None):
+    """The on switches' common drain node, below vs by the drop that carries the tail, in V."""
+    table = ctx.curves[corner.name].table
+    on, _ = switch_widths(sizes, gcode)
 
     def excess(node):
-        return float(table.lookup("ID", L=SHORT, VGS=drive - node, VDS=vs - node, VSB=node)) * on - tail
+        """The on switches' current past the tail at a drain node, and its slope with the node."""
+        try:
+            q = table.lookup_many(("ID", "GM", "GDS", "GMB"), L=SHORT, VGS=drive - node, VDS=vs - node, VSB=node)
+        except tables.TableError as error:
+            raise SizeError(f"{corner.name}: {error}") from None
+        return q["ID"] * on - tail, -(q["GM"] + q["GDS"] + q["GMB"]) * on
+
+    # Newton, from the last solution or else from just under s, where the switches are deep in triode; the
+    # current falls steadily and ever more steeply as the node rises, so from above the root the steps close on it
+    # without passing it, and from below the first step lands above it
     top = vs - 1e-4
-    node = brentq(excess, 0.0, top, xtol=1e-5) if excess(0.0) > 0 > excess(top) else 0.0
-    legs = curves.point(sizes.dac_length, sizes.tail_fingers(gcode) * FINGER, reference, max(node, 0.0), 0.0)
-    return Switches(curves.point(SHORT, on, drive - node, vs - node, node),
-                    curves.point(SHORT, off, 0.0, vs, 0.0), legs, node)
+    node = top if start is None else min(max(start, 0.0), top)
+    for _ in range(SWITCH_STEPS):
+        value, slope = excess(node)
+        step = -value / slope
+        node = min(max(node + step, 0.0), top)
+        if abs(step) < SWITCH_TOLERANCE or node == 0.0:
+            return node
+    raise SizeError(f"{corner.name}: the DAC's switches find no drain voltage for {tail * 1e3:.3g} mA "
+                    f"in {SWITCH_STEPS} steps")
 
 
 def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
+    """The stage's devices and nodes at a code, running or not; the bank's code moves none of them, so the sweeps
+    of every ccode share one point a gcode."""
+    key = ("operating_point", corner.name, sizes, state.gcode, state.running, g0_scale)
+    if key not in ctx.cache:
+        ctx.cache[key] = _operating_point(ctx, corner, sizes, state, g0_scale)
+    return ctx.cache[key]
+
+
+def _operating_point(ctx, corner, sizes, state, g0_scale):
     curves = ctx.curves[corner.name]
     # on a 10 mV grid, so that the cell's and M2's curves are read a few times a corner
     tank = round(round(tank_level(ctx, corner, sizes, state.running) / 0.01) * 0.01, 3)
@@ -251,7 +278,7 @@ def cell_point(ctx, corner, sizes, gcode, tank, drive):
     dense, cell = curves.cell(tank, corner.vdd)
     width3, width4 = sizes.m3_fingers * FINGER, sizes.m4_fingers * FINGER
     carried = width3 * cell["m3"]["ID"] + width4 * cell["m4"]["ID"]
-    drop = 0.0
+    drop, node = 0.0, None
     for _ in range(3):
         supplied = leg_width * np.interp(dense - drop, dac_nodes, dac["ID"])
         balance = carried - supplied
@@ -259,8 +286,8 @@ def cell_point(ctx, corner, sizes, gcode, tank, drive):
             raise SizeError(f"{corner.name}: the cell and the DAC at code {gcode} find no common source voltage")
         vs = float(np.interp(0.0, balance[::-1], dense[::-1]))
         tail = float(np.interp(vs, dense, supplied))
-        switches = unit_switches(ctx, corner, sizes, gcode, vs, tail, reference, drive)
-        drop = vs - switches.node
+        node = switch_node(ctx, corner, sizes, gcode, vs, tail, drive, node)
+        drop = vs - node
 
     def at(name, width, vgs, vds):
         per_um = {q: float(np.interp(vs, dense, cell[name][q])) for q in QUANTITIES}
@@ -268,8 +295,11 @@ def cell_point(ctx, corner, sizes, gcode, tank, drive):
 
     m3 = at("m3", width3, tank - vs, corner.vdd - vs)
     m4 = at("m4", width4, tank - vs, tank - vs)
-    dac_device = _device({q: float(np.interp(switches.node, dac_nodes, dac[q])) for q in QUANTITIES}, leg_width,
-                         sizes.dac_length, reference, switches.node, 0.0, curves.flicker_slope(sizes.dac_length))
+    dac_device = _device({q: float(np.interp(node, dac_nodes, dac[q])) for q in QUANTITIES}, leg_width,
+                         sizes.dac_length, reference, node, 0.0, curves.flicker_slope(sizes.dac_length))
+    on, off = switch_widths(sizes, gcode)
+    switches = Switches(curves.point(SHORT, on, drive - node, vs - node, node), curves.point(SHORT, off, 0.0, vs, 0.0),
+                        dac_device, node)
 
     def extra(width, fingers, voltage, side):
         return junction_extra(ctx, corner, width, fingers, voltage, side)
@@ -281,7 +311,7 @@ def cell_point(ctx, corner, sizes, gcode, tank, drive):
         width, count = netlist.fingers_of(sizes.dac_switch_um * units, FINGER)
         dac_s += extra(width, count, vs, "drain")
         if bit < 0 or gcode >> bit & 1:
-            dac_node += extra(width, count, switches.node, "source") + extra(FINGER, units, switches.node, "drain")
+            dac_node += extra(width, count, node, "source") + extra(FINGER, units, node, "drain")
     below = {"s": extra(FINGER, sizes.m3_fingers, vs, "source") + extra(FINGER, sizes.m4_fingers, vs, "source"),
              "dac_s": dac_s, "dac_node": dac_node}
     ctx.cache[key] = (m3, m4, dac_device, vs, tail, switches, below)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 import scipy.io
+from scipy.interpolate import RegularGridInterpolator
 
 from qtank import cli, corners, lone, rawfile, tables
 
@@ -374,3 +375,52 @@ def test_lookup_many_refuses_a_ratio_or_an_off_grid_point(nfet):
         nfet.lookup_many(("GM_ID",), L=0.15, VGS=0.8, VDS=0.5, VSB=0.0)
     with pytest.raises(tables.OffGridError):
         nfet.lookup_many(("ID",), L=0.15, VGS=0.8, VDS=0.5, VSB=float(tables.VSB[-1]) + 0.01)
+
+
+# one-point lookups
+
+def _uneven_table():
+    """A table of unequal steps whose values rise, fall, turn and stay flat along each axis."""
+    grid = {"L": np.array([0.15, 0.18, 0.5, 1.0, 2.0, 3.0]), "VGS": np.array([0.0, 0.1, 0.3, 0.35, 0.8, 1.8]),
+            "VDS": np.array([0.0, 0.05, 0.4, 1.0, 1.8]), "VSB": np.array([0.0, 0.2, 0.3, 1.2])}
+    axes = np.meshgrid(*grid.values(), indexing="ij")
+    rng = np.random.default_rng(7)
+    fields = dict(grid, W=1.0, CORNER="tt", DEVICE="nfet_01v8")
+    for quantity in tables.QUANTITIES:
+        values = np.sin(3 * axes[1] + axes[2]) * np.exp(-axes[0]) + axes[3] ** 2 + 0.1 * rng.standard_normal(axes[0].shape)
+        values[:, 2:4, 1, :] = 0.5  # a flat stretch
+        fields[quantity] = values
+    return tables.Table(fields, Path("uneven.mat")), grid
+
+
+@pytest.mark.parametrize("point", [
+    (0.16, 0.05, 0.02, 0.1),     # the first interval of every axis
+    (2.5, 1.7, 1.5, 1.0),        # the last
+    (0.6, 0.32, 0.2, 0.25),      # inside, across the flat stretch
+    (0.18, 0.3, 0.4, 0.2),       # on nodes
+    (3.0, 1.8, 1.8, 1.2),        # the far corner
+    (0.15, 0.0, 0.0, 0.0),       # the near corner
+])
+def test_one_point_lookup_matches_scipy_on_the_whole_grid(point):
+    """The one-point path folds its own 1-d cubics; scipy's interpolator on the whole grid is the second
+    computation."""
+    table, grid = _uneven_table()
+    names = ("ID", "GM", "CGS")
+    ours = table.lookup_many(names, L=point[0], VGS=point[1], VDS=point[2], VSB=point[3])
+    whole = RegularGridInterpolator(tuple(grid.values()), np.stack([table.fields[n] for n in names], axis=-1),
+                                    method="pchip")(np.array([point]))[0]
+    for name, value in zip(names, whole):
+        assert ours[name] == pytest.approx(value, rel=1e-12, abs=1e-15)
+
+
+def test_one_point_lookup_matches_the_vector_path():
+    table, _ = _uneven_table()
+    along = table.lookup_many(("GM",), L=0.7, VGS=np.array([0.2, 0.9, 1.3]), VDS=0.7, VSB=0.4)["GM"]
+    for vgs, value in zip((0.2, 0.9, 1.3), along):
+        assert table.lookup_many(("GM",), L=0.7, VGS=vgs, VDS=0.7, VSB=0.4)["GM"] == pytest.approx(value, rel=1e-12)
+
+
+def test_one_point_lookup_off_the_grid_fails():
+    table, _ = _uneven_table()
+    with pytest.raises(tables.OffGridError):
+        table.lookup_many(("GM",), L=0.7, VGS=1.81, VDS=0.7, VSB=0.4)

@@ -199,9 +199,12 @@ def compare(tool, bench):
     rows = []
     for case in CASES:
         kinds = set(case.benches)
-        for corner in bench.get(case.name, {}):
-            if corner not in tool.get(case.name, {}):
-                raise CheckError(f"{case.name}: the tool has no figures at {corner}")
+        ran = bench.get(case.name, {})
+        unknown = [corner for corner in ran if corner not in tool.get(case.name, {})]
+        if unknown:
+            raise CheckError(f"{case.name}: the tool has no figures at {', '.join(unknown)}")
+        # in the band's order of corners, whatever order the bench figures came in
+        for corner in [corner for corner in tool.get(case.name, {}) if corner in ran]:
             for figure in FIGURES:
                 if figure.bench not in kinds:
                     continue

@@ -36,6 +36,8 @@ UNITS = {
     **{f"poly_contact_r_{corner}": "ohm" for corner in CORNERS},
     **{f"via4_cut_r_models_{corner}": "ohm" for corner in CORNERS},
     **{f"xhigh_rsh_{corner}": "ohm/sq" for corner in CORNERS},
+    **{f"fox_poly_cap_{corner}": "1" for corner in CORNERS},
+    "poly_substrate_cap": "fF/um^2",
     **{f"{metal}_area_cap{suffix}": "aF/um^2" for metal in METALS for suffix in ("", "_high", "_low")},
     **{f"{metal}_fringe_cap{suffix}": "aF/um" for metal in METALS for suffix in ("", "_high", "_low")},
     "met5_met4_overlap_cap": "aF/um^2",
@@ -171,6 +173,7 @@ def read_models(root, kit, values):
         ("mim_dw", "sw_cap_mim_dw", "cap", 6),
         ("via4_cut_r_models", "sw_rcvia4", "res", 0),
         ("xhigh_rsh", "sw_sky130_fd_pr__res_xhigh_po_rs", "res", 0),
+        ("fox_poly_cap", "sw_fox_poly_cap", "cap", 0),
     ]
     # The process_mc_factor term some lines carry is zero outside Monte Carlo, so only the braces count.
     for name, parameter, kind, scale in corner_parameters:
@@ -198,10 +201,33 @@ def read_models(root, kit, values):
                                           rf"\.model\s+{model}\s+r\s.*\stref\s*=\s*(\S+)(?:\s.*)?", spice_number)
         record(values, f"{metal}_tref", tref, resistors, line)
 
+    # the poly resistors' capacitance to the substrate, in the parasitic capacitor that the kit's models hang on
+    # each end of the resistor
+    capacitors = read_spice(root, f"{continuous}/models_capacitors.spice")
+    parasitic = capacitors.part(subckt_lines(capacitors.lines, "sky130_fd_pr__model__parasitic__cap_p2ps"),
+                                "subckt sky130_fd_pr__model__parasitic__cap_p2ps")
+    line, (area,) = parasitic.numbers("poly_substrate_cap", r"\.param\s+crpf_precision\s*=",
+                                      rf"\.param\s+crpf_precision\s*=\s*{NUMBER}\s*")
+    record(values, "poly_substrate_cap", area, parasitic, line, 3)
+
     global_models = read_spice(root, f"{continuous}/models_global.spice")
     line, (mismatch,) = global_models.numbers("mim_mismatch", r"\+\s*sw_mm_cmim\s*=",
                                               r"\+\s*sw_mm_cmim\s*=\s*(\S+)\s*", spice_number)
     record(values, "mim_mismatch", mismatch, global_models, line)
+
+
+def subckt_lines(lines, name):
+    """The numbered lines of one .subckt, from its header to its .ends."""
+    inside, found = False, []
+    for number, line in lines:
+        words = line.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        if inside:
+            found.append((number, line))
+            if words and words[0].lower() == ".ends":
+                return found
+    raise KitError(f".subckt {name} not found, or not closed")
 
 
 def lib_section(lines, name):

@@ -6,6 +6,7 @@ from scipy.optimize import brentq
 
 from qtank import size as size_module
 from qtank import tables
+from qtank.tank import POLY_MIN_LENGTH, xhigh, xhigh_resistance
 
 FINGER = size_module.FINGER
 SHORT = size_module.SHORT
@@ -13,15 +14,6 @@ SHORT = size_module.SHORT
 # the kit's generator draws cap_mim_m3_1 up to this side; a larger capacitor is an array of such squares
 MIM_MAX = 30.0
 
-# res_xhigh_po_0p35, as the kit's model computes it: the body's effective width (w - 0.056 less its
-# narrow-width term 0.0672 (0.69 - w)) and the two heads, 188.2 / (effective width + 1.41) each
-POLY_WIDTH = 0.35
-POLY_EFFECTIVE_WIDTH = POLY_WIDTH - 0.056 - 0.0672 * (0.69 - POLY_WIDTH)
-POLY_LENGTH_OFFSET = 0.0592
-POLY_HEADS = 2 * 188.2 / (POLY_EFFECTIVE_WIDTH + 1.41)
-
-# the kit's generator draws a res_xhigh_po_0p35 at least this long
-POLY_MIN_LENGTH = 0.5
 
 # an AC ground lets the gate follow the tank by at most this, from the gate's Cgd and Cgs against its capacitor
 GATE_FOLLOW = 0.01
@@ -53,20 +45,6 @@ CASCODE_LENGTHS = (1.0, 1.5, 2.0, 3.0)
 
 class PeripheryError(size_module.SizeError):
     pass
-
-
-def xhigh(values, resistance, res="typ"):
-    """Drawn length in um of a res_xhigh_po_0p35 that gives a resistance in ohm, and the resistance it gives at a res
-    corner, both at the model's nominal temperature."""
-    sheet = values["xhigh_rsh_typ"].value
-    length = round((resistance - POLY_HEADS) * POLY_EFFECTIVE_WIDTH / sheet + POLY_LENGTH_OFFSET, 2)
-    length = max(length, POLY_MIN_LENGTH)
-    return length, xhigh_resistance(values, length, res)
-
-
-def xhigh_resistance(values, length, res="typ"):
-    sheet = values[f"xhigh_rsh_{res}"].value
-    return sheet * (length - POLY_LENGTH_OFFSET) / POLY_EFFECTIVE_WIDTH + POLY_HEADS
 
 
 def mim_array(values, capacitance):

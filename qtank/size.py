@@ -15,7 +15,7 @@ from qtank import corners as corners_module
 from qtank import kit as kit_module
 from qtank import spiral as spiral_module
 from qtank import tables
-from qtank.tank import (AMPLITUDE_SHAPE, BANK_BIAS_R, DAC_SWITCH_UNIT, DIFFUSION, BOLTZMANN, FINGER, GATE_FEED, KELVIN, M1_VDS, M4_GATE_R,
+from qtank.tank import (AMPLITUDE_SHAPE, BANK_BIAS_R, bank_bias_current, DAC_SWITCH_UNIT, DIFFUSION, BOLTZMANN, FINGER, GATE_FEED, KELVIN, M1_VDS, M4_GATE_R,
                         QUANTITIES, SHORT, SOURCE_BLOCK, T0, Device, Network, Point, Response, SizeError, State,
                         _device, amplitude, effective_gm, gain, gate_resistance, input_transfer, mim, network,
                         noise, operating_point, resonance, at_codes, response, spiral_admittance, tank_capacitance,
@@ -664,6 +664,11 @@ def overhead(ctx, sizes):
     return (OVERHEAD_BRANCHES + m1_bias_units(ctx, sizes)) * ctx.iref + detector
 
 
+def supply(ctx, corner, sizes, point, state):
+    """The supply's current at a code pair, in A: M1, the tail, the bias branches and the bank's bias resistors."""
+    return sizes.m1_current + point.tail + overhead(ctx, sizes) + bank_bias_current(ctx, corner, sizes, state.ccode)
+
+
 def tail_for_bandwidth(ctx, corner, sizes, bandwidth, ccode=None):
     """Tail fingers, operating point, state and sizes at which the running tank has about this bandwidth."""
     ccode = (sizes.ccode_max + 1) // 2 if ccode is None else ccode
@@ -689,7 +694,7 @@ def noise_point(ctx, corner, sizes):
     fingers, point, state, trial = tail_for_bandwidth(ctx, corner, sizes, middle)
     frequency = resonance(ctx, trial, state, point)
     factor, shares = noise(ctx, trial, state, point, frequency)
-    supply = sizes.m1_current + point.tail + overhead(ctx, sizes)
+    supply = sizes.m1_current + point.tail + overhead(ctx, sizes) + bank_bias_current(ctx, corner, sizes, state.ccode)
     return 10 * math.log10(factor), supply, shares, point
 
 
@@ -826,7 +831,7 @@ def predict(ctx, sizes, corner, table, trip, g0_scale=1.0, backoff=None):
     g0 = -net.cell.real
     if net.total.real <= 0:
         figures = dict(oscillates=1, g0_ms=g0 * 1e3, gcode=calibration.gcode, ccode=calibration.ccode,
-                       f0_mhz=frequency / 1e6, idd_ma=(sizes.m1_current + point.tail + overhead(ctx, sizes)) * 1e3)
+                       f0_mhz=frequency / 1e6, idd_ma=supply(ctx, corner, sizes, point, state) * 1e3)
         return Prediction(corner.name, calibration, figures)
     result = response(ctx, sizes, state, point)
     factor, shares = noise(ctx, sizes, state, point, result.peak)
@@ -834,7 +839,7 @@ def predict(ctx, sizes, corner, table, trip, g0_scale=1.0, backoff=None):
     decay = 20 * math.log10(math.e) * 200e-9 * result.net / (2 * capacitance)
     figures = dict(
         gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6, ring_decay_db=decay,
-        nf_db=10 * math.log10(factor), idd_ma=(sizes.m1_current + point.tail + overhead(ctx, sizes)) * 1e3,
+        nf_db=10 * math.log10(factor), idd_ma=supply(ctx, corner, sizes, point, state) * 1e3,
         g0_ms=g0 * 1e3, q=result.q, gcode=calibration.gcode, ccode=calibration.ccode,
         net_ms=result.net * 1e3, tail_ma=point.tail * 1e3, vs_v=point.vs, tank_pf=capacitance * 1e12)
     return Prediction(corner.name, calibration, dict(figures, shares=shares))

@@ -40,6 +40,22 @@ DIFFUSION = netlist.Diffusion(0.29, 0.28)
 DAC_SWITCH_UNIT = 0.42
 BANK_BIAS_R = 1e6
 
+# res_xhigh_po_0p35, as the kit's model computes it: the body's effective width (w - 0.056 less its
+# narrow-width term 0.0672 (0.69 - w)) and the two heads, 188.2 / (effective width + 1.41) each
+POLY_WIDTH = 0.35
+POLY_EFFECTIVE_WIDTH = POLY_WIDTH - 0.056 - 0.0672 * (0.69 - POLY_WIDTH)
+POLY_LENGTH_OFFSET = 0.0592
+POLY_HEADS = 2 * 188.2 / (POLY_EFFECTIVE_WIDTH + 1.41)
+
+# the kit's generator draws a res_xhigh_po_0p35 at least this long
+POLY_MIN_LENGTH = 0.5
+
+# its capacitance to the substrate, as the kit's model hangs it on each end: half of a width of w - 0.056 by the
+# drawn length and 2.08 um
+POLY_CAP_WIDTH = POLY_WIDTH - 0.056
+POLY_CAP_EXTENSION = 2.08
+POLY_CAP_SHARE = 0.5
+
 # The amplitude above the edge goes as AMPLITUDE_SHAPE Vov sqrt(excess). A square-law pair gives sqrt(32/3) = 3.27
 # and an exponential one 2.0. 2.52 is what the second review's run of the first cell read (29 mV times the root of
 # the excess in percent, benches/review/detector_edge.sp) with Vov from the tt table at that cell's bias.
@@ -96,6 +112,35 @@ def mim(values, side, cap="typ"):
     """cap_mim_m3_1 of a square side in um, as the kit's model computes it, in F."""
     effective = side + values[f"mim_dw_{cap}"].value
     return values[f"mim_ca_{cap}"].value * 1e-15 * effective ** 2
+
+
+def xhigh(values, resistance, res="typ"):
+    """Drawn length in um of a res_xhigh_po_0p35 that gives a resistance in ohm, and the resistance it gives at a res
+    corner, both at the model's nominal temperature."""
+    sheet = values["xhigh_rsh_typ"].value
+    length = round((resistance - POLY_HEADS) * POLY_EFFECTIVE_WIDTH / sheet + POLY_LENGTH_OFFSET, 2)
+    length = max(length, POLY_MIN_LENGTH)
+    return length, xhigh_resistance(values, length, res)
+
+
+def xhigh_resistance(values, length, res="typ"):
+    sheet = values[f"xhigh_rsh_{res}"].value
+    return sheet * (length - POLY_LENGTH_OFFSET) / POLY_EFFECTIVE_WIDTH + POLY_HEADS
+
+
+def xhigh_end_capacitance(values, resistance, cap="typ"):
+    """The capacitance to the substrate at either end of the res_xhigh_po_0p35 drawn for a resistance, in F."""
+    length, _ = xhigh(values, resistance)
+    area = POLY_CAP_SHARE * POLY_CAP_WIDTH * (length + POLY_CAP_EXTENSION)
+    return area * values["poly_substrate_cap"].value * 1e-15 * values[f"fox_poly_cap_{cap}"].value
+
+
+def bank_bias_current(ctx, corner, sizes, ccode):
+    """The supply's current through the bias resistors of the bank's bits that are on, each with vdd across it and
+    its switch near ground; at the model's nominal temperature, so about a tenth low at -40 C."""
+    _, resistance = xhigh(ctx.values, BANK_BIAS_R, corner.res)
+    on = sum(1 for bit in range(sizes.bank_bits) if ccode >> bit & 1 and bit not in sizes.open_bits)
+    return on * corner.vdd / resistance
 
 
 def gate_resistance(ctx, corner, sizes):
@@ -363,6 +408,7 @@ def cell_network(ctx, sizes, point, omega):
     corner = point.corner
     m3, m4 = point.m3, point.m4
     g_gate = 1 / M4_GATE_R
+    gate_end = xhigh_end_capacitance(ctx.values, M4_GATE_R, corner.cap)
     y_dac = unit_admittance(point, omega)
     y_dac = 1 / (1 / y_dac + ctx.wiring(corner, "cell_source"))
     jw = 1j * omega
@@ -378,7 +424,7 @@ def cell_network(ctx, sizes, point, omega):
         vg = 0j
     else:
         gs = -jw * m4.cgs
-        gg = g_gate + jw * (m4.cgs + m4.cgd + m4.cgb + sizes.m4_gate_c)
+        gg = g_gate + jw * (m4.cgs + m4.cgd + m4.cgb + sizes.m4_gate_c + gate_end)
         gt = -g_gate - jw * m4.cgd
         determinant = ss * gg - sg * gs
         vs = (-st * gg + sg * gt) / determinant
@@ -388,7 +434,7 @@ def cell_network(ctx, sizes, point, omega):
     # current into the cell from the tank: M3's gate, M4's drain, the gate resistor and M4's drain junction
     y_cell = (jw * (m3.cgs + m3.cgd + m3.cgb) - jw * m3.cgs * vs
               + m4.gm * (vg - vs) + m4.gds * (1 - vs) - m4.gmb * vs + jw * (m4.cdd - m4.cdg * vg - m4.cds * vs)
-              + g_gate * (1 - vg) + jw * point.junctions["tank"])
+              + g_gate * (1 - vg) + jw * (point.junctions["tank"] + gate_end))
 
     # a unit current into s, with the tank held
     if sizes.m4_gate_c is None:
@@ -445,16 +491,17 @@ def network(ctx, sizes, state, point, frequency):
         transfer = m2_noise = 0j
     y_cascode += 1j * omega * point.junctions["tank_m2"]
 
-    # an off bit's switch drain hangs on its bias resistor to vdd
+    # an off bit's switch drain hangs on its bias resistor to vdd, and carries the resistor's end capacitance
     unit = mim(ctx.values, sizes.bank_unit, corner.cap)
+    bias_end = xhigh_end_capacitance(ctx.values, BANK_BIAS_R, corner.cap)
     y_bank = 0j
     for bit in range(sizes.bank_bits):
         count = 2 ** bit
         y_unit = 1j * omega * unit * count
         if state.ccode >> bit & 1 and bit not in sizes.open_bits:
-            drain = point.switch_on.gds * count + 1j * omega * point.junctions["bank_on"][bit]
+            drain = point.switch_on.gds * count + 1j * omega * (point.junctions["bank_on"][bit] + bias_end)
         else:
-            drain = (1j * omega * (point.switch_off.cdd * count + point.junctions["bank_off"][bit])
+            drain = (1j * omega * (point.switch_off.cdd * count + point.junctions["bank_off"][bit] + bias_end)
                      + 1 / BANK_BIAS_R)
         y_bank += 1 / (1 / y_unit + 1 / drain)
     fixed = mim(ctx.values, sizes.fixed_cap, corner.cap)
@@ -610,6 +657,7 @@ def at_codes(ctx, sizes, corner, gcode, ccode, overhead):
         if network(ctx, sizes, trial, at, resonance(ctx, sizes, trial, at)).total.real <= 0:
             edge = code
             break
+    supply = sizes.m1_current + point.tail + overhead + bank_bias_current(ctx, corner, sizes, ccode)
     return dict(gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6, q=result.q,
-                nf_db=10 * math.log10(factor), idd_ma=(sizes.m1_current + point.tail + overhead) * 1e3,
+                nf_db=10 * math.log10(factor), idd_ma=supply * 1e3,
                 g0_ms=-cell.cell.real * 1e3, vs_ratio=abs(cell.ratio), edge_code=edge)

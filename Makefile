@@ -8,7 +8,7 @@ VENV := .venv
 CONFIG := signoff/bpa_1g9.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup kit spiral spiral-plots spiral-convergence spiral-check size netlist benches tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
+.PHONY: all setup kit spiral spiral-plots spiral-convergence spiral-check size netlist benches check tables tables-timing table-plots layout signoff test budget hand-sweep review-studies clean
 
 all: kit tables size spiral netlist signoff
 
@@ -53,6 +53,11 @@ benches:
 	for bench in $(BENCHES); do for corner in tt ss ff; do \
 		signoff sim $(CONFIG) $$bench --schematic --corner $$corner || exit 1; done; done
 
+# the tank model's figures for the committed schematic held against ac, noise, tail and gzero at each corner;
+# see docs/check.md
+check: setup tables
+	$(VENV)/bin/qtank check
+
 # gm/ID tables of both devices at the specification's corners, into build/tables
 tables: build/tables/report.txt
 
@@ -77,10 +82,11 @@ build/mag/bpa_1g9_core.mag: layout/bpa_1g9_core.tcl
 signoff: layout
 	signoff run $(CONFIG)
 
-# the committed generated files are held against fresh runs in scratch folders, never rewritten here
+# the committed generated files are held against fresh runs in scratch folders, never rewritten here; the
+# benches that qtank check runs (tests/test_check.py) are not run twice, so only kick runs after the tests
 test: setup layout tables
 	$(VENV)/bin/pytest -q
-	$(MAKE) benches
+	$(MAKE) benches BENCHES=kick
 	signoff run $(CONFIG)
 
 # 1 us transient of the extracted core, timed; see docs/budget.md

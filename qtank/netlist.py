@@ -175,10 +175,11 @@ def stage(design, name, writer):
     writer.fet("pcas", PFET, "vb2", "pbias", "vdd", "vdd", pfet_width, pfet_length, 1)
 
     writer.comment("M1's bias: a replica of M1 under a replica of M2, and the gate feed")
-    replica, replica_length = design.number("bias.m1.replica_um"), design.number("bias.m1.replica_length_um")
-    writer.fet("m1r", NFET, "m1r_drain", "m1bias", "vss", "vss", replica, replica_length, 1)
-    writer.fet("m2r", NFET, "m1bias", "vb2", "m1r_drain", "vss", design.number("bias.m1.replica_cascode_um"),
-               replica_length, 1)
+    replica_length = design.number("bias.m1.replica_length_um")
+    width, count = fingers_of(design.number("bias.m1.replica_um"), finger)
+    writer.fet("m1r", NFET, "m1r_drain", "m1bias", "vss", "vss", width, replica_length, count)
+    width, count = fingers_of(design.number("bias.m1.replica_cascode_um"), finger)
+    writer.fet("m2r", NFET, "m1bias", "vb2", "m1r_drain", "vss", width, replica_length, count)
     writer.mim("cm1", "m1bias", "vss", design.number("bias.m1.cap_um"), design.count("bias.m1.cap_count"))
     writer.poly("rfeed", "m1bias", "rfin", design.number("bias.m1.feed_length_um"))
 

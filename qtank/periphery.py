@@ -72,23 +72,23 @@ def gate_capacitor(cgd, cgs, cgb, source_ratio):
 
 
 def m1_bias(ctx, sizes, points, m1_drain):
-    """M1's replica: a finger at M1's current density under a replica of M2, with the gate fed from above the replica
-    cascode. Its multiple of iref keeps it near one of M1's fingers, so that the kit's narrow-width terms stay out of
-    the ratio. The replica cascode's drain is the replica's gate, well under the tank, so it is drawn wider than M2
-    by as much as puts its source, the replica's drain, where M1's drain sits at the first corner."""
+    """M1's replica: one finger of M1's own width under a replica of M2, with the gate fed from above the replica
+    cascode. The kit's models bin the width, and near 4 um a finger's current at a given VGS moves by a third between
+    3.2 and 4 um at ff, so the replica is exactly one of M1's fingers and carries its share of M1's current, a whole
+    multiple of iref (the sizing picks M1's current so). The replica cascode's drain is the replica's gate, well under
+    the tank, so it is drawn as more fingers of the same width than M2's share, as many as put its source, the
+    replica's drain, nearest where M1's drain sits at the first corner."""
     units = size_module.m1_bias_units(ctx, sizes)
-    density = sizes.m1_current / (sizes.m1_fingers * FINGER)
-    width = round(units * ctx.iref / density, 2)
     first = ctx.band.corners[0].name
     point, drain = points[first], m1_drain[first]
     table = ctx.curves[first].table
     per_um = float(table.lookup("ID", L=SHORT, VGS=point.m2.vgs, VDS=point.m1.vgs - drain, VSB=drain))
-    cascode = round(units * ctx.iref / per_um, 2)
+    cascode = max(1, round(units * ctx.iref / per_um / FINGER)) * FINGER
     feed = size_module.GATE_FEED
     capacitance = 1 / (2 * math.pi * ctx.band.centre * FEED_SHARE * feed)
     side, count = mim_array(ctx.values, capacitance)
     length, drawn = xhigh(ctx.values, feed)
-    return dict(mirror_fingers=units, replica_um=width, replica_length_um=SHORT, replica_cascode_um=cascode,
+    return dict(mirror_fingers=units, replica_um=FINGER, replica_length_um=SHORT, replica_cascode_um=cascode,
                 feed_kohm=round(drawn / 1e3, 3), feed_length_um=length, cap_um=side, cap_count=count)
 
 

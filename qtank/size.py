@@ -708,40 +708,53 @@ def corner_named(ctx, name):
     return next(corner for corner in ctx.band.corners if corner.name == name)
 
 
+# M1's current a finger, in multiples of iref, its fingers and its most current
+M1_UNITS = (1, 2, 3)
+M1_FINGERS = (40, 160)
+M1_CURRENT_MAX = 3e-3
+
+
 def choose_front(ctx, sizes, corner):
     """M1's fingers and current and the cell's fingers, from the noise figure and the supply at the noise corner.
 
-    For each shape the current that meets the noise target is found, and the one with the least supply is kept. When
-    that supply is over the band's supply target, the point at the supply target is found too, and the noise point
-    is kept while its supply stays within the specification's limit.
+    M1's current is its fingers times a whole multiple of iref, the current of its replica finger (qtank/periphery.py,
+    m1_bias). For each cell and multiple the fingers that meet the noise target are found, and the one with the
+    least supply is kept. When that supply is over the band's supply target, the point at the supply target is found
+    too, and the noise point is kept while its supply stays within the specification's limit.
     """
     target = ctx.band.design["nf_db_target"]
     supply_target = ctx.band.design["idd_ma_target"] * 1e-3
     rows = []
 
-    def evaluate(cell, fingers, current):
+    def evaluate(cell, fingers, units):
+        current = fingers * units * ctx.iref
         trial = replace(sizes, m1_fingers=fingers, m1_current=current, m3_fingers=cell, m4_fingers=cell)
         nf, supply, shares, point = noise_point(ctx, corner, trial)
         rows.append(dict(cell=cell, fingers=fingers, current=current, nf_db=nf, supply=supply))
         return nf, supply, trial
 
-    shapes = [(cell, fingers) for cell in (32, 40, 48, 56) for fingers in (60, 80, 100)]
+    shapes = [(cell, units) for cell in (32, 40, 48, 56) for units in M1_UNITS]
     at_noise, at_supply = [], []
-    for cell, fingers in shapes:
-        low, high = 0.8e-3, 3.0e-3
-        if evaluate(cell, fingers, high)[0] > target:
+    for cell, units in shapes:
+        most = min(M1_FINGERS[1], int(M1_CURRENT_MAX / (units * ctx.iref) + 1e-9))
+        low, high = M1_FINGERS[0], most
+        # the widest M1 may load the tank past resonance in the band; such a shape is left out
+        try:
+            if evaluate(cell, high, units)[0] > target:
+                continue
+        except SizeError:
             continue
-        for _ in range(9):
-            middle = (low + high) / 2
-            low, high = (middle, high) if evaluate(cell, fingers, middle)[0] > target else (low, middle)
-        at_noise.append(evaluate(cell, fingers, high))
-        low, high = 0.5e-3, 3.0e-3
-        for _ in range(9):
-            middle = (low + high) / 2
-            low, high = (middle, high) if evaluate(cell, fingers, middle)[1] < supply_target else (low, middle)
-        at_supply.append(evaluate(cell, fingers, low))
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if evaluate(cell, middle, units)[0] > target else (low, middle)
+        at_noise.append(evaluate(cell, high, units))
+        low, high = M1_FINGERS[0], most
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if evaluate(cell, middle, units)[1] < supply_target else (low, middle)
+        at_supply.append(evaluate(cell, low, units))
     if not at_noise and not at_supply:
-        raise SizeError(f"no front end meets the noise target at {corner.name} within 3 mA in M1")
+        raise SizeError(f"no front end meets the noise target at {corner.name} within {M1_CURRENT_MAX * 1e3:g} mA in M1")
     noise_best = min(at_noise, key=lambda r: r[1]) if at_noise else None
     supply_best = min(at_supply, key=lambda r: r[0]) if at_supply else None
     limit = ctx.band.spec["idd_ma_max"] * 1e-3

@@ -3,7 +3,6 @@ import re
 import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
@@ -12,19 +11,24 @@ import pytest
 from scipy.optimize import brentq
 
 import scratch
-from qtank import cli, size, spiral
+from qtank import check, cli, netlist, size, spiral
 from qtank.size import SizeError, State
 
 BAND = Path("bands/bpa_1g9.toml")
 LIMITS = Path("signoff/bpa_1g9.limits.toml")
+DESIGN = Path("design/bpa_1g9/design.toml")
 
 
 @pytest.fixture(scope="module")
-def ctx():
+def design():
+    return netlist.Design(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def ctx(design):
     """The default band with the spiral that its committed design.toml chose, which tests/test_generated.py holds
     against a fresh search."""
-    chosen = tomllib.loads(Path("design/bpa_1g9/design.toml").read_text())["search"]["chosen_nh"]
-    return size.context(BAND, inductance=chosen * 1e-9)
+    return size.context(BAND, inductance=design.number("search.chosen_nh") * 1e-9)
 
 
 @pytest.fixture(scope="module")
@@ -155,44 +159,122 @@ def spiral_by_hand(ctx, corner, frequency):
     return 1 / complex(series, omega * spiral.crols_inductance(ctx.coil)) + 1j * omega * (oxide.port1 + oxide.feedthrough)
 
 
+# res_xhigh_po_0p35 as the kit's model computes it: the body's width less its narrow-width term, and a head at each
+# end; the end capacitance is on a width of w - 0.056 without that term
+XHIGH_WIDTH = 0.35
+XHIGH_BODY = XHIGH_WIDTH - 0.056 - 0.0672 * (0.69 - XHIGH_WIDTH)
+XHIGH_HEADS = 2 * 188.2 / (XHIGH_BODY + 1.41)
+
+
+def xhigh_by_hand(ctx, resistance, res):
+    """The length in um drawn for a resistance at the typical sheet, on the 0.01 um grid, and the resistance that
+    length gives at a res corner."""
+    values = ctx.values
+    length = round((resistance - XHIGH_HEADS) * XHIGH_BODY / values["xhigh_rsh_typ"].value + 0.0592, 2)
+    return length, values[f"xhigh_rsh_{res}"].value * (length - 0.0592) / XHIGH_BODY + XHIGH_HEADS
+
+
+def xhigh_end_by_hand(ctx, corner, resistance):
+    """The capacitance to the substrate that the kit's model hangs on each end: half the area of the drawn length
+    and 2.08 um."""
+    values = ctx.values
+    length, _ = xhigh_by_hand(ctx, resistance, corner.res)
+    area = 0.5 * (XHIGH_WIDTH - 0.056) * (length + 2.08)
+    return area * values["poly_substrate_cap"].value * 1e-15 * values[f"fox_poly_cap_{corner.cap}"].value
+
+
+def cascode_by_hand(device, below, omega, gate_c=None):
+    """A device with its source on the admittance below and its gate held, or on a capacitor gate_c to ground:
+    the admittance into its drain, and the current out of the tank into its drain for 1 A drawn from its source.
+    Each current is the device's own, from its gm, gmb, gds and capacitance matrix with the body at ground."""
+    jw = 1j * omega
+    # a gate on a capacitor follows the drain through Cgd and the source through Cgs
+    if gate_c is None:
+        by_drain = by_source = 0.0
+    else:
+        gate = device.cgs + device.cgd + device.cgb + gate_c
+        by_drain, by_source = device.cgd / gate, device.cgs / gate
+    from_gate = device.gm + jw * device.csg
+    source = below + device.gm + device.gmb + device.gds + jw * device.css - from_gate * by_source
+
+    def drain(vd, vs):
+        vg = by_drain * vd + by_source * vs
+        return (device.gm * (vg - vs) + device.gds * (vd - vs) - device.gmb * vs
+                + jw * (device.cdd * vd - device.cdg * vg - device.cds * vs))
+    # 1 V on the drain; then the drain held and 1 A drawn from the source
+    admittance = drain(1.0, (device.gds + jw * device.csd + from_gate * by_drain) / source)
+    return admittance, drain(0.0, -1 / source)
+
+
+def m2_by_hand(sizes, op, omega):
+    """M2 from the tank, over M1's drain with M1's output and the off steering cascode's source on it."""
+    m1 = op.m1
+    below = m1.gds + 1j * omega * (m1.cdd + op.m2_off.css + op.junctions["m1_drain"])
+    admittance, transfer = cascode_by_hand(op.m2, below, omega, sizes.cascode_gate_c)
+    return admittance + 1j * omega * op.junctions["tank_m2"], transfer
+
+
+def cell_by_hand(ctx, sizes, op, omega):
+    """The cell from the tank, by KCL at the common source s and at M4's gate, with M4's gate resistor."""
+    corner = op.corner
+    jw = 1j * omega
+    m3, m4 = op.m3, op.m4
+
+    # the DAC under s: each on unit's switch cascodes its leg, and the off units' switches hang their drains on s
+    units = op.units
+    legs = units.legs.gds + jw * (units.legs.cdd + op.junctions["dac_node"])
+    dac = cascode_by_hand(units.on, legs, omega)[0] + jw * (units.off.cdd + op.junctions["dac_s"])
+    dac = 1 / (1 / dac + wiring_by_hand(ctx, corner, "cell_source"))
+
+    # M4's gate: fed from the tank by its resistor and Cgd and from s by Cgs, held by its capacitor
+    end = xhigh_end_by_hand(ctx, corner, size.M4_GATE_R)
+    if sizes.m4_gate_c is None:
+        by_tank = by_source = 0.0
+    else:
+        gate = 1 / size.M4_GATE_R + jw * (m4.cgs + m4.cgd + m4.cgb + sizes.m4_gate_c + end)
+        by_tank, by_source = (1 / size.M4_GATE_R + jw * m4.cgd) / gate, jw * m4.cgs / gate
+
+    # s, driven by M3's gate and M4's drain on the tank and by M4's gate
+    from_gate = m4.gm + jw * m4.csg
+    source = (m3.gm + m3.gmb + m3.gds + jw * m3.css + m4.gm + m4.gmb + m4.gds + jw * m4.css
+              + jw * op.junctions["s"] + dac - from_gate * by_source)
+    vs = (m3.gm + jw * m3.csg + m4.gds + jw * m4.csd + from_gate * by_tank) / source
+    vg = by_tank + by_source * vs
+
+    # on the tank: M3's gate, M4's drain and its junction, the gate resistor and its end
+    return (jw * (m3.cgs + m3.cgd + m3.cgb - m3.cgs * vs)
+            + m4.gm * (vg - vs) + m4.gds * (1 - vs) - m4.gmb * vs + jw * (m4.cdd - m4.cdg * vg - m4.cds * vs)
+            + (1 - vg) / size.M4_GATE_R + jw * (op.junctions["tank"] + end))
+
+
 def tank_by_hand(ctx, sizes, state, op, frequency):
     """Capacitance and conductance on the tank, part by part, from the kit's formulas and the devices' figures."""
     corner = op.corner
     omega = 2 * math.pi * frequency
+    jw = 1j * omega
     capacitance = {"fixed": mim_by_hand(ctx, corner, sizes.fixed_cap),
-                   "layout_and_load": (ctx.band.design["layout_tank_ff"] + ctx.band.load["output_ff"]) * 1e-15,
-                   "bank": 0.0}
-    conductance = {"bank": 0.0}
+                   "layout_and_load": (ctx.band.design["layout_tank_ff"] + ctx.band.load["output_ff"]) * 1e-15}
+
+    # each bit's units in series with its switch's drain, which carries the bias resistor's end; an off switch's
+    # drain also hangs on the resistor to vdd, which is nothing beside an on switch
     unit = mim_by_hand(ctx, corner, sizes.bank_unit)
+    end = xhigh_end_by_hand(ctx, corner, size.BANK_BIAS_R)
+    bank = 0j
     for bit in range(sizes.bank_bits):
         count = 2 ** bit
         if state.ccode >> bit & 1:
-            # a unit through its on switch: a loss of (omega C)^2 R
-            capacitance["bank"] += unit * count
-            conductance["bank"] += (omega * unit * count) ** 2 / (op.switch_on.gds * count)
+            drain = op.switch_on.gds * count + jw * (op.junctions["bank_on"][bit] + end)
         else:
-            off = op.switch_off.cdd * count
-            capacitance["bank"] += unit * count * off / (unit * count + off)
+            drain = jw * (op.switch_off.cdd * count + op.junctions["bank_off"][bit] + end) + 1 / size.BANK_BIAS_R
+        bank += 1 / (1 / (jw * unit * count) + 1 / drain)
 
-    # M2 holds M1's drain, whose capacitance reaches the tank through M2's output conductance
-    m1, m2 = op.m1, op.m2
-    drain = complex(m1.gds, omega * (m1.cdd + m2.css + op.m2_off.css))
-    cascode = m2.gds * drain / (m2.gm + m2.gmb + m2.gds + drain)
-    capacitance["m2"] = m2.cdd + cascode.imag / omega
-    conductance["m2"] = cascode.real
-
-    # the cell: KCL at the common source, with the DAC's leg through the cell's source wiring
-    m3, m4, dac = op.m3, op.m4, op.dac
-    leg = 1 / (1 / dac.gds + wiring_by_hand(ctx, corner, "cell_source"))
-    common = complex(m3.gm + m3.gmb + m3.gds + m4.gm + m4.gmb + m4.gds + leg, omega * (m3.css + m4.css + dac.cdd))
-    follows = complex(m3.gm + m4.gds, omega * m3.cgs) / common
-    cell = (-(m4.gm + m4.gmb) * follows + m4.gds * (1 - follows) + 1j * omega * m3.cgs * (1 - follows)
-            + 1j * omega * (m3.cgd + m3.cgb + m4.cdd))
-    capacitance["cell"] = cell.imag / omega
-    conductance["cell"] = cell.real
-
+    m2, _ = m2_by_hand(sizes, op, omega)
+    cell = cell_by_hand(ctx, sizes, op, omega)
     coil = spiral_by_hand(ctx, corner, frequency)
-    conductance["spiral"] = coil.real
+    conductance = {"spiral": coil.real}
+    for name, admittance in (("bank", bank), ("m2", m2), ("cell", cell)):
+        capacitance[name] = admittance.imag / omega
+        conductance[name] = admittance.real
     return capacitance, conductance, coil
 
 
@@ -205,29 +287,43 @@ def centre_by_hand(ctx, sizes, state, op):
 
 CORNER_NAMES = ("tt", "ss", "ff")
 
+# each corner with M4's and M2's gates held, as the sizing holds them, and on the periphery's capacitors
+HAND_CASES = ([pytest.param(name, False, id=name) for name in CORNER_NAMES]
+              + [pytest.param(name, True, id=f"{name}-gate_capacitors") for name in CORNER_NAMES])
 
-@pytest.mark.parametrize("name", CORNER_NAMES)
-def test_centre_by_hand(ctx, sized, name):
-    sizes, state, op = calibrated(ctx, sized, name)
-    # the double count of the layout and load capacitance moves the centre by about 5%
+
+def designed(ctx, design, name, capacitors):
+    """A corner's running point at design.toml's sizes and codes. The hand sums take the design as it stands rather
+    than a fresh sizing, so that a planted fault in the tank model meets them even when it leaves the stage
+    unsizeable."""
+    sizes = check.sizes_of(design)
+    if not capacitors:
+        sizes = replace(sizes, m4_gate_c=None, cascode_gate_c=None)
+    state = State(design.count(f"predicted.{name}.gcode", 0), design.count(f"predicted.{name}.ccode", 0), True)
+    return sizes, state, size.operating_point(ctx, size.corner_named(ctx, name), sizes, state)
+
+
+@pytest.mark.parametrize("name, capacitors", HAND_CASES)
+def test_centre_by_hand(ctx, design, name, capacitors):
+    sizes, state, op = designed(ctx, design, name, capacitors)
+    # the double count of the layout and load capacitance moves the centre by about 6%
     assert size.resonance(ctx, sizes, state, op) == pytest.approx(centre_by_hand(ctx, sizes, state, op), rel=1e-3)
 
 
-@pytest.mark.parametrize("name", CORNER_NAMES)
-def test_gain_and_q_by_hand(ctx, sized, name):
-    sizes, state, op = calibrated(ctx, sized, name)
+@pytest.mark.parametrize("name, capacitors", HAND_CASES)
+def test_gain_and_q_by_hand(ctx, design, name, capacitors):
+    sizes, state, op = designed(ctx, design, name, capacitors)
     frequency = centre_by_hand(ctx, sizes, state, op)
     omega = 2 * math.pi * frequency
     capacitance, conductance, _ = tank_by_hand(ctx, sizes, state, op, frequency)
     net = sum(conductance.values())
 
     # gain at the centre: M1 degenerated by its source wiring, its gate divider from the pin, and M2's transfer
-    m1, m2 = op.m1, op.m2
+    m1 = op.m1
     source = wiring_by_hand(ctx, op.corner, "m1_source")
     gate = 1 / (1j * omega * (m1.cgs + m1.cgb + 2 * m1.cgd))
-    drain = complex(m1.gds, omega * (m1.cdd + m2.css + op.m2_off.css))
-    hand_gain = (m1.gm / (1 + (m1.gm + m1.gmb) * source) * abs(gate / (op.gate + source + gate))
-                 * abs((m2.gm + m2.gmb) / (m2.gm + m2.gmb + m2.gds + drain)) / net)
+    _, transfer = m2_by_hand(sizes, op, omega)
+    hand_gain = m1.gm / (1 + (m1.gm + m1.gmb) * source) * abs(gate / (op.gate + source + gate)) * abs(transfer) / net
     model_frequency = size.resonance(ctx, sizes, state, op)
     assert 20 * math.log10(size.gain(ctx, sizes, state, op, model_frequency)) == pytest.approx(20 * math.log10(hand_gain), abs=0.1)
 
@@ -405,7 +501,7 @@ def test_dwell_refuses_a_tank_that_does_not_grow(ctx, sized):
 def test_amplitude_by_hand(ctx, point):
     sizes, state, op = point
     net = size.Network(total=complex(-0.1e-3, 0), spiral=0j, cell=complex(-2e-3, 0), cascode=0j, caps=0j, bank=0j,
-                       y_ss=1 + 0j, ratio=0j, cell_tank=0j, transfer=0j, m2_noise=0j, node=0j)
+                       ratio=0j, to_tank=0j, transfer=0j, m2_noise=0j, node=0j)
     overdrive = 2 / (0.5 * (op.m3.gm_id + op.m4.gm_id))
     # 0.1 mS of net gain on 2 mS of G0 leaves the oscillation at 5% excess
     assert size.amplitude(op, net) == pytest.approx(size.AMPLITUDE_SHAPE * overdrive * math.sqrt(0.05))
@@ -432,12 +528,17 @@ def test_noise_shares_by_hand(ctx, point):
 
 def test_supply_by_hand(ctx, sized):
     sizes, sections = sized
-    for corner, figures in sections["predicted"].items():
-        # iref's diode, the mirror leg and the cascode's diode take 10 uA each, and M1's replica two of them, because
-        # M1's 19.4 uA a finger is nearest 20 uA; the detector 60 uA
-        assert 19e-6 < sizes.m1_current / sizes.m1_fingers < 20e-6
-        hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 3 * 0.010 + 2 * 0.010 + 0.060
-        assert figures["idd_ma"] == pytest.approx(hand, rel=1e-6), corner
+    for name, figures in sections["predicted"].items():
+        # iref's diode, the mirror leg and the cascode's diode take 10 uA each, and M1's replica finger a whole
+        # number of them, M1's current a finger; the detector 60 uA
+        units = round(sizes.m1_current / sizes.m1_fingers / 10e-6)
+        assert sizes.m1_current == pytest.approx(sizes.m1_fingers * units * 10e-6, rel=1e-12)
+        # each bank bit that is on holds vdd across its bias resistor
+        corner = size.corner_named(ctx, name)
+        _, bias = xhigh_by_hand(ctx, size.BANK_BIAS_R, corner.res)
+        bank = bin(figures["ccode"]).count("1") * corner.vdd / bias
+        hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 3 * 0.010 + units * 0.010 + 0.060 + bank * 1e3
+        assert figures["idd_ma"] == pytest.approx(hand, rel=1e-6), name
 
 
 def test_garbled_corner_fails(tmp_path):

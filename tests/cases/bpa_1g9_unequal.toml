@@ -1,5 +1,5 @@
 # hand-written test input: the keys of design/bpa_1g9/design.toml that the netlist, the benches and qtank check
-# read, with M3 and M4 of unequal width (R12); the benches' gzero_unequal case and qtank check's unequal case
+# read, with M3 at 40 and M4 at 72 fingers (R12); the benches' gzero_unequal case and qtank check's unequal case
 # band file: bands/bpa_1g9.toml
 
 [band]
@@ -8,28 +8,28 @@ centre_mhz = 1900
 kit = "sky130A"
 
 [spiral]
-turns = 4.5
-width_um = 10.5
+turns = 4
+width_um = 11.5
 spacing_um = 2.4
-outer_um = 238.14
-inductance_nh = 6.05007
+outer_um = 245.19
+inductance_nh = 5.20991
 
 [m1]
-fingers = 80
+fingers = 75
 finger_um = 4
 length_um = 0.15
-current_ma = 1.6377
+current_ma = 1.5
 gate = "poly strapped at both ends of every finger"
 drain_v = 0.5
 
 [m2]
-fingers = 80
+fingers = 75
 finger_um = 4
 length_um = 0.15
 role = "cascode"
 
 [m2s]
-fingers = 80
+fingers = 75
 finger_um = 4
 length_um = 0.15
 role = "steering cascode, on while det_en is high"
@@ -53,37 +53,37 @@ lsb_fingers = 1
 bits = 8
 base_ua = 10
 lsb_ua = 10
-full_scale_needed_fingers = 140
-edge_fingers = 18.0983
+full_scale_needed_fingers = 170
+edge_fingers = 21.5607
 corner_spread = 0.0128559
 
 [bank]
-unit_um = 1.86
-unit_ff = 8.0802
+unit_um = 2.04
+unit_ff = 9.5922
 bits = 6
 switch_fingers = 1
-lsb_ff = 6.78457
-lsb_bound_ff = 8.67574
-fixed_um = 8.65
-fixed_pf = 0.15488
+lsb_ff = 8.26297
+lsb_bound_ff = 10.378
+fixed_um = 11.4
+fixed_pf = 0.266805
 
 [predicted.tt]
-gcode = 32
-ccode = 25
+gcode = 39
+ccode = 24
 
 [predicted.ss]
-gcode = 56
-ccode = 8
+gcode = 66
+ccode = 7
 
 [predicted.ff]
-gcode = 13
-ccode = 47
+gcode = 18
+ccode = 44
 
 [bias.m1]
 mirror_fingers = 2
-replica_um = 3.91
+replica_um = 4
 replica_length_um = 0.15
-replica_cascode_um = 11.94
+replica_cascode_um = 12
 feed_kohm = 46.993
 feed_length_um = 6.4
 cap_um = 9.29
@@ -97,70 +97,70 @@ cap_count = 5
 cap_pf = 9.0902
 
 [bias.cascode.m1_drain_v]
-tt = 0.4972
-ss = 0.5601
-ff = 0.4302
+tt = 0.4985
+ss = 0.5617
+ff = 0.4312
 
 [bias.cascode.gate_follow]
-tt = 0.0091
-ss = 0.00875
-ff = 0.00929
+tt = 0.00855
+ss = 0.00822
+ff = 0.00873
 
 [bias.pfet]
 finger_um = 4
 length_um = 0.5
 
 [bias.pfet.headroom_v]
-tt = 0.3761
+tt = 0.376
 ss = 0.1866
 ff = 0.5747
 
 [steering_gate]
-ramp_kohm = 13.875
-ramp_length_um = 1.91
-driver_nfet_um = 0.64
-driver_pfet_um = 2.53
+ramp_kohm = 14.908
+ramp_length_um = 2.05
+driver_nfet_um = 0.6
+driver_pfet_um = 2.36
 driver_length_um = 0.15
 
 [steering_gate.current_ramp_ns]
-tt = 2.04
-ss = 4.164
-ff = 1.003
+tt = 2.047
+ss = 4.18
+ff = 1.006
 
 [steering_gate.window_v]
-tt = [1.1514, 1.3672]
-ss = [1.2199, 1.4722]
-ff = [1.0823, 1.2504]
+tt = [1.1517, 1.3669]
+ss = [1.2203, 1.472]
+ff = [1.0825, 1.2502]
 
 [m4_gate]
 gate_r_kohm = 100.026
 gate_r_length_um = 13.59
-gate_c_pf = 9.0902
+gate_c_pf = 10.9083
 gate_c_um = 30
-gate_c_count = 5
+gate_c_count = 6
 
 [m4_gate.gate_follow]
-tt = 0.00878
+tt = 0.00881
 ss = 0.00887
-ff = 0.00836
+ff = 0.00853
 
 [dac_switch]
 switch_um = 0.42
 switch_length_um = 0.15
 
 [dac_switch.unit_drain_v]
-tt = 0.8207
-ss = 0.7122
-ff = 0.8637
+tt = 0.8206
+ss = 0.7124
+ff = 0.8633
 
 [bank_bias]
-bias_kohm = 999.964
-bias_length_um = 135.6
+bias_kohm = 900.02
+bias_length_um = 122.05
 
 [decoupling]
 cap_um = 30
-cap_count = 7
-cap_pf = 12.7263
+cap_count = 8
+cap_pf = 14.5444
 
 [diffusion]
 end_um = 0.29

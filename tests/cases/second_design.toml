@@ -49,6 +49,7 @@ fixed_um = 7.66
 mirror_fingers = 2
 replica_um = 4.12
 replica_length_um = 0.15
+replica_cascode_um = 13.5
 feed_length_um = 6.4
 cap_um = 9.29
 cap_count = 1

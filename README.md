@@ -2,7 +2,7 @@
 
 qtank sizes a Q-enhanced LC bandpass stage for one band of a wake-up receiver front end on sky130. bpa_1g9 is the first stage it sizes, centred on 1.9 GHz: a cascode input pair drives an on-chip spiral tank, and a negative-conductance cell across the tank makes up for the spiral's loss. A current DAC, a switched MIM bank, an amplitude detector and a calibration controller will set the stage's Q and centre after power-up.
 
-This is the first form of the core, sized by hand. It holds the input pair, the negative-conductance cell with a fixed tail and the bias. Of qtank's steps, the kit values (`qtank kit`), the gm/ID tables (`qtank tables`, docs/tables.md), the spiral with its bench model (`qtank spiral`, docs/spiral.md), the sizing of the whole stage (`qtank size`, docs/sizing.md) and its schematic (`qtank netlist`, docs/design.md, "The generated stage") are built, and the benches ac, noise, kick, tail and gzero run the schematic at design.toml's codes (docs/benches.md). The generated stage has no layout yet, the calibration controller, the detector and the spiral cell are not built, and signoff/pending lists every part of the specification that is still open.
+This is the first form of the core, sized by hand. It holds the input pair, the negative-conductance cell with a fixed tail and the bias. Of qtank's steps, the kit values (`qtank kit`), the gm/ID tables (`qtank tables`, docs/tables.md), the spiral with its bench model (`qtank spiral`, docs/spiral.md), the sizing of the whole stage (`qtank size`, docs/sizing.md) and its schematic (`qtank netlist`, docs/design.md, "The generated stage") are built, and the benches ac, noise, kick, tail and gzero run the schematic at design.toml's codes (docs/benches.md). `qtank check` holds the tool's figures for the schematic against those benches at every corner (docs/check.md). The generated stage has no layout yet, the calibration controller, the detector and the spiral cell are not built, and signoff/pending lists every part of the specification that is still open.
 
 ## Pins of bpa_1g9_core
 
@@ -18,7 +18,7 @@ The spiral is not part of the core. It sits between `tank` and `vdd`, and benche
 ## Use
 
     make         # reads the kit values, builds the gm/ID tables, chooses the inductance and sizes the stage, draws the chosen spiral's files, writes the stage's schematic, builds the layout and signs off bpa_1g9
-    make test    # sets up a Python environment, builds the tables and layout, runs the tests, the benches at three corners and the whole signoff run
+    make test    # sets up a Python environment, builds the tables and layout, runs the tests (among them `qtank check`, which runs the benches ac, noise, tail and gzero at three corners), the kick bench at three corners and the whole signoff run
 
 Both commands do their own set-up on a fresh machine. They need the sky130A kit under $PDK_ROOT (the Makefile and .ci/run give its default, and the package and every deck read it from there), ngspice 45, Magic, Netgen, KLayout, Python 3.11 and `signoff`, the sign-off command installed on the machine. The Python environment in .venv takes numpy, scipy and matplotlib, and pytest and pygmid for the tests, from PyPI. `signoff run signoff/bpa_1g9.toml` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows, the run ends SIGNOFF OPEN at best.
 
@@ -26,7 +26,7 @@ Both commands do their own set-up on a fresh machine. They need the sky130A kit 
 
 A new band is a band file of its own, with its own name, limits file and [spiral] model name. `qtank size FILE` and then `qtank spiral --band FILE` write its files to design/NAME/ and benches/models/MODEL.spice and MODEL_filament.spice (docs/sizing.md, "A new band").
 
-Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and both bench models, from design.toml's inductance), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-convergence` (the filament solution's convergence run), `make spiral-check` (both bench models in ngspice at each corner against the tool's figures), `make size` (design/bpa_1g9/design.toml), `make netlist` (design/bpa_1g9/bpa_1g9.spice, and the netlist of the unequal-cell case in tests/cases), `make benches` (every bench of the generated stage at tt, ss and ff, which `make test` runs too), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
+Other targets are `make kit` (design/kit/sky130A.toml), `make spiral` (design/bpa_1g9/spiral.toml and both bench models, from design.toml's inductance), `make spiral-plots` (the plots of docs/spiral.md), `make spiral-convergence` (the filament solution's convergence run), `make spiral-check` (both bench models in ngspice at each corner against the tool's figures), `make size` (design/bpa_1g9/design.toml), `make netlist` (design/bpa_1g9/bpa_1g9.spice, and the netlist of the unequal-cell case in tests/cases), `make benches` (every bench of the generated stage at tt, ss and ff), `make check` (`qtank check` on the committed schematic, docs/check.md), `make tables` (the gm/ID tables in build/tables, about a minute on two cores), `make table-plots` (the plots of docs/tables.md), `make tables-timing` (the timed build of docs/tables.md), `make layout` (the Magic layout in build/mag), `make budget` (the timed transient of docs/budget.md), `make hand-sweep` (the sweep behind the hand sizing) and `make review-studies` (the short studies of docs/review.md). `qtank hand` holds the hand-sizing table against an ngspice operating point.
 
 ## Repository
 

@@ -1,5 +1,6 @@
 """Drain and source junction capacitance of nfet_01v8 per unit area, sidewall and gate edge, at each corner."""
 
+import bisect
 import json
 import os
 import subprocess
@@ -136,23 +137,38 @@ class Junction:
         self.corner = corner
         self.reverse = reverse
         self.curves = curves
+        self._grid = reverse.tolist()
+        self._lists = {name: values.tolist() for name, values in curves.items()}
 
     def parts(self, reverse_v):
         """cj, cjsw and cjswg at a reverse voltage, interpolated linearly."""
-        voltage = np.asarray(reverse_v, dtype=float)
         low, high = self.reverse[0], self.reverse[-1]
+        if isinstance(reverse_v, (float, int)):
+            # one voltage, as the sizing asks a few hundred thousand times, without numpy's per-call cost
+            voltage = float(reverse_v)
+            if not low - MARGIN <= voltage <= high + MARGIN:
+                raise tables.TableError(f"{self.path}: reverse voltage {reverse_v} V is off the grid ({low:g} to {high:g} V)")
+            voltage = min(max(voltage, low), high)
+            grid = self._grid
+            k = min(bisect.bisect_right(grid, voltage) - 1, len(grid) - 2)
+            fraction = (voltage - grid[k]) / (grid[k + 1] - grid[k])
+            return {name: values[k] + fraction * (values[k + 1] - values[k]) for name, values in self._lists.items()}
+        voltage = np.asarray(reverse_v, dtype=float)
         if np.any(~np.isfinite(voltage)) or np.any(voltage < low - MARGIN) or np.any(voltage > high + MARGIN):
             raise tables.TableError(f"{self.path}: reverse voltage {reverse_v} V is off the grid ({low:g} to {high:g} V)")
         voltage = np.clip(voltage, low, high)
         return {name: np.interp(voltage, self.reverse, values) for name, values in self.curves.items()}
 
-    def capacitance(self, area_um2, perimeter_um, width_um, reverse_v):
-        """Junction capacitance in F of a diffusion whose perimeter includes its gate edge of width_um."""
+    def capacitance(self, area_um2, perimeter_um, width_um, reverse_v, gate_edge=True):
+        """Junction capacitance in F of a diffusion whose perimeter includes its gate edge of width_um; without
+        gate_edge, the part along the gate edge is left out."""
         if area_um2 < 0 or width_um < 0 or perimeter_um < width_um:
             raise tables.TableError(f"{self.path}: no diffusion of area {area_um2} um^2, perimeter {perimeter_um} um "
                                     f"and gate edge {width_um} um")
         parts = self.parts(reverse_v)
-        result = area_um2 * parts["cj"] + (perimeter_um - width_um) * parts["cjsw"] + width_um * parts["cjswg"]
+        result = area_um2 * parts["cj"] + (perimeter_um - width_um) * parts["cjsw"]
+        if gate_edge:
+            result = result + width_um * parts["cjswg"]
         return float(result) if np.ndim(result) == 0 else result
 
 

@@ -300,6 +300,8 @@ class Context:
     schematic: bool = False
     cache: dict = field(default_factory=dict, repr=False)
     siblings: dict = field(default_factory=dict, repr=False)
+    # what depends on neither the spiral's method nor the schematic flag, shared by every sibling
+    shared: dict = field(default_factory=dict, repr=False)
 
     @property
     def end(self):

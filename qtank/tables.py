@@ -482,10 +482,16 @@ class Table:
 
     def check_point(self, **point):
         for axis, values in zip(("L", "VGS", "VDS", "VSB"), self.grid):
-            value = np.asarray(point[axis], dtype=float)
             low, high = values[0], values[-1]
             tolerance = 1e-9 * max(1.0, abs(high))
-            if np.any(value < low - tolerance) or np.any(value > high + tolerance):
+            given = point[axis]
+            if isinstance(given, (float, int)):
+                # one number, without numpy's per-call cost; a NaN fails the comparison as well
+                if not low - tolerance <= given <= high + tolerance:
+                    raise OffGridError(f"{self.path}: {axis} = {given} is off the grid ({low:g} to {high:g})")
+                continue
+            value = np.asarray(given, dtype=float)
+            if np.any(~(value >= low - tolerance)) or np.any(~(value <= high + tolerance)):
                 raise OffGridError(f"{self.path}: {axis} = {value} is off the grid ({low:g} to {high:g})")
 
     def lookup(self, name, L, VDS, VSB, VGS=None, GM_ID=None, ID_W=None):

@@ -225,9 +225,8 @@ def junction_extra(ctx, corner, width, fingers, voltage, side):
     junction = ctx.cache[key]
     ad, as_, pd, ps = DIFFUSION.geometry(width, fingers)
     area, perimeter = (ad, pd) if side == "drain" else (as_, ps)
-    drawn = junction.capacitance(area, perimeter, width, voltage)
-    bare = junction.capacitance(0.0, width, width, voltage)
-    return fingers * (drawn - bare)
+    # the bare device's gate-edge part, width times cjswg, is in the tables already
+    return fingers * junction.capacitance(area, perimeter, width, voltage, gate_edge=False)
 
 
 # the unit switches' drain node is solved to this, in V, in at most this many Newton steps
@@ -266,26 +265,33 @@ def switch_node(ctx, corner, sizes, gcode, vs, tail, drive, start=None):
 def operating_point(ctx, corner, sizes, state, g0_scale=1.0):
     """The stage's devices and nodes at a code, running or not; the bank's code moves none of them, so the sweeps
     of every ccode share one point a gcode."""
-    key = ("operating_point", corner.name, sizes, state.gcode, state.running, g0_scale)
+    key = ("operating_point", corner, sizes, state.gcode, state.running, g0_scale)
     if key not in ctx.cache:
-        ctx.cache[key] = _operating_point(ctx, corner, sizes, state, g0_scale)
+        if g0_scale == 1.0:
+            # on a 10 mV grid, so that the cell's and M2's curves are read a few times a corner; the point then
+            # depends on the spiral only through that level, so both methods' sizings share it
+            tank = round(round(tank_level(ctx, corner, sizes, state.running) / 0.01) * 0.01, 3)
+            shared = ("operating_point", ctx.schematic, corner, sizes, state.gcode, tank)
+            if shared not in ctx.shared:
+                ctx.shared[shared] = _operating_point(ctx, corner, sizes, state.gcode, tank)
+            ctx.cache[key] = ctx.shared[shared]
+        else:
+            # the mismatch allowance scales M3's and M4's gm on the nominal point, which nothing else reads
+            point = operating_point(ctx, corner, sizes, state)
+            ctx.cache[key] = replace(point, m3=replace(point.m3, gm=point.m3.gm * g0_scale),
+                                     m4=replace(point.m4, gm=point.m4.gm * g0_scale))
     return ctx.cache[key]
 
 
-def _operating_point(ctx, corner, sizes, state, g0_scale):
+def _operating_point(ctx, corner, sizes, gcode, tank):
     curves = ctx.curves[corner.name]
-    # on a 10 mV grid, so that the cell's and M2's curves are read a few times a corner
-    tank = round(round(tank_level(ctx, corner, sizes, state.running) / 0.01) * 0.01, 3)
     width1 = sizes.m1_fingers * FINGER
     m1 = curves.at_density(SHORT, width1, sizes.m1_current, M1_VDS, 0.0)
     m2 = curves.at_density(SHORT, width1, sizes.m1_current, tank - M1_VDS, M1_VDS)
     m2_off = curves.point(SHORT, width1, 0.0, tank - M1_VDS, M1_VDS)
     # the tables stop at 1.8 V, so a gate at ff's 1.89 V is read at 1.8 V, slightly pessimistic
     drive = min(corner.vdd, float(curves.table.grid[1][-1]))
-    m3, m4, dac_device, vs, tail, switches, below = cell_point(ctx, corner, sizes, state.gcode, tank, drive)
-    if g0_scale != 1.0:
-        m3 = replace(m3, gm=m3.gm * g0_scale)
-        m4 = replace(m4, gm=m4.gm * g0_scale)
+    m3, m4, dac_device, vs, tail, switches, below = cell_point(ctx, corner, sizes, gcode, tank, drive)
     switch_width = sizes.bank_switch_fingers * FINGER
     switch_on = curves.point(SHORT, switch_width, drive, 0.0, 0.0)
     # an off bit's switch drain is held at vdd through its bias resistor
@@ -308,12 +314,12 @@ def _operating_point(ctx, corner, sizes, state, g0_scale):
 def cell_point(ctx, corner, sizes, gcode, tank, drive):
     """The cell and the DAC under it at a code and a tank level: M3, M4, the legs, the cell's source and the tail,
     the unit switches, and the junctions at s and under the switches. The sizing's searches come back to the same
-    cell and code at many currents in M1, so each is solved once a context."""
-    key = ("cell_point", corner.name, tank, drive, sizes.m3_fingers, sizes.m4_fingers, sizes.dac_length,
+    cell and code at many currents in M1, so each is solved once for every sibling of the context."""
+    key = ("cell_point", corner, tank, drive, sizes.m3_fingers, sizes.m4_fingers, sizes.dac_length,
            sizes.dac_reference_fingers, sizes.dac_base_fingers, sizes.dac_lsb_fingers, sizes.dac_bits,
            sizes.dac_switch_um, gcode)
-    if key in ctx.cache:
-        return ctx.cache[key]
+    if key in ctx.shared:
+        return ctx.shared[key]
     curves = ctx.curves[corner.name]
     # tail from the DAC: the legs follow the reference's VGS, and their current depends on their drains, which
     # sit under s by the on switches' drop
@@ -359,8 +365,8 @@ def cell_point(ctx, corner, sizes, gcode, tank, drive):
             dac_node += extra(width, count, node, "source") + extra(FINGER, units, node, "drain")
     below = {"s": extra(FINGER, sizes.m3_fingers, vs, "source") + extra(FINGER, sizes.m4_fingers, vs, "source"),
              "dac_s": dac_s, "dac_node": dac_node}
-    ctx.cache[key] = (m3, m4, dac_device, vs, tail, switches, below)
-    return ctx.cache[key]
+    ctx.shared[key] = (m3, m4, dac_device, vs, tail, switches, below)
+    return ctx.shared[key]
 
 
 # the tank node

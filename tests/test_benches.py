@@ -253,6 +253,20 @@ def test_missing_corner_fails(tmp_path):
     refused(run("ac", tmp_path, unset=["SIGNOFF_CORNER"]), "SIGNOFF_CORNER is not set")
 
 
+@pytest.mark.parametrize("corners, message", [
+    ('[[corner]]\nname = "ss"\n', "0 corners named tt, not one"),
+    ('[[corner]]\nname = "tt"\n\n[[corner]]\nname = "tt"\n', "2 corners named tt, not one"),
+    ('[[corner]]\nname = "tt"\ncap = "huge"\n', "has cap 'huge'"),
+])
+def test_band_without_one_good_corner_fails(tmp_path, corners, message):
+    band_text = (ROOT / "tests/cases/benches/band.toml").read_text()
+    band = tmp_path / "band.toml"
+    band.write_text(band_text[:band_text.index("[[corner]]")] + corners)
+    design = tmp_path / "design.toml"
+    design.write_text(DESIGN.read_text().replace("# band file: tests/cases/benches/band.toml", f"# band file: {band}"))
+    refused(run("ac", tmp_path / "run", design=design), message)
+
+
 def test_design_without_predicted_gcode_fails(tmp_path):
     lines = DESIGN.read_text().splitlines()
     start = lines.index("[predicted.tt]")

@@ -49,10 +49,6 @@ def test_planted_model_constant_moves_the_design(fresh, tmp_path):
 
 # a second band
 
-# listed miss: no inductance meets bpa_1g8 (best bandwidth 59.61 MHz at tt filament, trip 80 mV, G0 -5%, with
-# 7.00 nH, against 60 MHz), so its outputs are
-# not written and the test of a second band's own files does not reach them
-@pytest.mark.xfail(strict=True, reason="bpa_1g8: no inductance meets the band")
 def test_second_band_keeps_to_its_own_files(fresh, tmp_path):
     folder = copy_of(fresh, tmp_path / "run")
     before = files_under(folder)

@@ -5,6 +5,7 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from qtank import corners, junction, tables
@@ -74,6 +75,31 @@ def test_reverse_voltage_off_the_grid(built, reverse):
     found = junction.load(built, "tt")
     with pytest.raises(tables.TableError, match="off the grid"):
         found.capacitance(1.0, 8.0, 4.0, reverse)
+
+
+@pytest.mark.parametrize("reverse", [float("nan"), float("inf"), [0.5, float("nan")]], ids=["nan", "inf", "nan_in_list"])
+def test_reverse_voltage_not_a_number(built, reverse):
+    found = junction.load(built, "tt")
+    with pytest.raises(tables.TableError, match="off the grid"):
+        found.capacitance(1.0, 8.0, 4.0, reverse)
+
+
+def test_one_voltage_reads_as_a_list_does(built):
+    found = junction.load(built, "tt")
+    # grid nodes, both ends, points between nodes, and the margin just outside either end
+    voltages = [0.0, 0.05, 0.0731, 0.999, 1.0, 1.37, 1.95, 2.0, -0.5 * junction.MARGIN, 2.0 + 0.5 * junction.MARGIN]
+    along = found.capacitance(1.0, 8.0, 4.0, np.array(voltages))
+    for voltage, expected in zip(voltages, along):
+        assert found.capacitance(1.0, 8.0, 4.0, voltage) == pytest.approx(expected, rel=1e-14), voltage
+
+
+def test_without_the_gate_edge_by_hand(built):
+    found = junction.load(built, "tt")
+    parts = found.parts(0.7)
+    assert found.capacitance(1.0, 8.0, 4.0, 0.7, gate_edge=False) == pytest.approx(1.0 * parts["cj"] + 4.0 * parts["cjsw"],
+                                                                                  rel=1e-14)
+    assert (found.capacitance(1.0, 8.0, 4.0, 0.7) - found.capacitance(1.0, 8.0, 4.0, 0.7, gate_edge=False)
+            == pytest.approx(4.0 * parts["cjswg"], rel=1e-12))
 
 
 def _missing(path):

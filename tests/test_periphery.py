@@ -149,7 +149,7 @@ def stage(tmp_path_factory, design):
     ("m1_drain", ("bias", "cascode", "m1_drain_v", "tt"), 0.05),
     pytest.param("unit_drain", ("dac_switch", "unit_drain_v", "tt"), 0.05, marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the tables hold 4 um fingers, and the 0.42 um DAC switch's narrow-width terms "
-                            "put the unit's drain at 0.765 V in ngspice against 0.8215 V predicted at tt")),
+                            "put the unit's drain at 0.764 V in ngspice against 0.8206 V predicted at tt")),
 ])
 def test_predicted_voltage_against_ngspice(stage, design, name, key, tolerance):
     predicted = design

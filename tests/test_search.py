@@ -91,9 +91,9 @@ def low_band(tmp_path_factory):
 
 
 # Listed miss: no candidate meets the band. The best bandwidth reached at the filament end's spread cases is
-# 55.47 MHz at ss (trip 80 mV, G0 +5%) with 8.73 nH, against 60 MHz; gain, noise figure and centre are each met
-# by some candidate. The back-off allowed by code 0 at ff's lower loss is too short for ss's flatter G0.
-@pytest.mark.xfail(strict=True, reason="bpa_1g35 unmet: bandwidth 55.47 MHz at ss filament (trip 80 mV, G0 +5%), 8.73 nH")
+# 57.82 MHz at tt (trip 80 mV, G0 -5%) with 9.13 nH, against 60 MHz; gain, noise figure and supply are each met
+# by some candidate.
+@pytest.mark.xfail(strict=True, reason="bpa_1g35 unmet: bandwidth 57.82 MHz at tt filament (trip 80 mV, G0 -5%), 9.13 nH")
 def test_band_at_1g35_is_sized_with_no_value_given_by_hand(low_band):
     folder, result = low_band
     assert "inductance_nh" not in (scratch.ROOT / "tests/cases/bpa_1g35.toml").read_text()

@@ -426,9 +426,9 @@ def test_bank_lsb_and_allocation(sized):
     assert sections["allocation_percent"]["total"] <= 1.0
 
 
-# listed miss: with the chosen 6.15 nH spiral, a spread case's centre lies 0.69% off, past the 0.48% that the
+# listed miss: with the chosen 5.21 nH spiral, a spread case's centre lies 0.59% off, past the 0.56% that the
 # allocation's items add up to (though inside the specification's 1%)
-@pytest.mark.xfail(strict=True, reason="modelled worst centre 0.69% against an allocation of 0.48%")
+@pytest.mark.xfail(strict=True, reason="modelled worst centre 0.59% against an allocation of 0.56%")
 def test_modelled_worst_centre_lies_inside_the_allocation(sized):
     _, sections = sized
     assert sections["allocation_percent"]["modelled_worst"] <= sections["allocation_percent"]["total"]
@@ -440,9 +440,6 @@ def test_predictions_meet_the_band(sized):
         assert figures["fails"] == [], corner
 
 
-# listed miss: the only candidate that meets every row draws 2.57 mA at ss, over the band's 2.4 mA target (and
-# under the 3 mA limit)
-@pytest.mark.xfail(strict=True, reason="supply 2.57 mA at ss against the 2.4 mA target")
 def test_supply_within_the_target(sized):
     _, sections = sized
     for corner, figures in sections["predicted"].items():
@@ -539,6 +536,38 @@ def test_supply_by_hand(ctx, sized):
         bank = bin(figures["ccode"]).count("1") * corner.vdd / bias
         hand = sizes.m1_current * 1e3 + figures["tail_ma"] + 3 * 0.010 + units * 0.010 + 0.060 + bank * 1e3
         assert figures["idd_ma"] == pytest.approx(hand, rel=1e-6), name
+
+
+def test_operating_point_follows_the_corner_it_is_given(ctx, sized):
+    sizes, sections = sized
+    corner = size.corner_named(ctx, "ss")
+    state = State(sections["predicted"]["ss"]["gcode"], sections["predicted"]["ss"]["ccode"], True)
+    nominal = size.operating_point(ctx, corner, sizes, state)
+    # a corner moved in vdd or temperature keeps its name, and must not be read back as the named corner's point
+    for moved in (replace(corner, vdd=round(corner.vdd * 0.95, 3)), replace(corner, vdd=round(corner.vdd * 1.05, 3)),
+                  replace(corner, temp=corner.temp + 40)):
+        point = size.operating_point(ctx, moved, sizes, state)
+        assert point.corner == moved
+        if moved.vdd != corner.vdd:
+            assert point.tank != nominal.tank
+
+
+def test_spiral_methods_share_a_point_but_the_schematic_keeps_its_own(ctx, sized):
+    sizes, sections = sized
+    corner = size.corner_named(ctx, "tt")
+    state = State(sections["predicted"]["tt"]["gcode"], sections["predicted"]["tt"]["ccode"], False)
+    crols = size.operating_point(ctx, corner, sizes, state)
+    # with M2 off the tank sits at vdd whatever the spiral's resistance, so the filament sizing reads this point
+    assert size.operating_point(ctx.at("filament"), corner, sizes, state) is crols
+    drawn = size.operating_point(ctx.as_drawn(), corner, sizes, state)
+    assert crols.gate > 0 and drawn.gate == 0.0
+    assert drawn.tank == crols.tank and drawn.vs == crols.vs
+
+
+def test_running_bandwidth_moves_with_vdd_in_design(sized):
+    sizes, sections = sized
+    for name, row in sections["drift_supply"].items():
+        assert row["bw_mhz_vdd_lower"] != row["bw_mhz_vdd_higher"], name
 
 
 def test_garbled_corner_fails(tmp_path):

@@ -29,11 +29,7 @@ def test_inductance_and_q_at_tt():
     assert bench(corner).q == pytest.approx(tool(corner).q, rel=spiral.BENCH_AGREEMENT)
 
 
-# listed miss: the bench model's inductance moves with the res corner while the tool holds it (S1 of the review of
-# the sizing); for the chosen 6.15 nH spiral it reads 3.3% low at ss with Q 4.1% high, and 1.6% high at ff with Q
-# 2.1% low
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason="S1: inductance moves with the res corner"))
-                                  for name in ("ss", "ff")])
+@pytest.mark.parametrize("name", ["ss", "ff"])
 def test_inductance_and_q_at_other_corners(name):
     corner = CORNERS[name]
     assert bench(corner).effective_inductance == pytest.approx(tool(corner).effective_inductance, rel=spiral.BENCH_AGREEMENT)
@@ -68,9 +64,9 @@ def test_planted_fixed_loss_is_caught(fixed_loss):
         assert bench(corner, fixed_loss).loss != pytest.approx(tool(corner).loss, rel=spiral.BENCH_AGREEMENT)
 
 
-# listed miss: the filament bench model's loss at ff reads 3.26% over the filament solution's, against 2%, because
+# listed miss: the filament bench model's loss at ff reads 4.14% over the filament solution's, against 2%, because
 # its eddy branch follows Crols's crowding with the sheet resistance and not the filament solution's
-@pytest.mark.xfail(strict=True, reason="filament bench model: loss at ff +3.26% against 2%")
+@pytest.mark.xfail(strict=True, reason="filament bench model: loss at ff +4.14% and Q -4.49% against 2%")
 def test_committed_models_pass_the_ngspice_check(capsys):
     assert cli.main(["spiral", "--ngspice"]) == 0
     assert "misses" not in capsys.readouterr().err

@@ -136,6 +136,15 @@ def nfet():
 
 
 @pytest.mark.parametrize("axis", list(EDGES))
+@pytest.mark.parametrize("given", [float("nan"), np.array([0.5, np.nan])], ids=["number", "array"])
+def test_point_not_a_number_is_refused(nfet, axis, given):
+    point = dict(INSIDE)
+    point[axis] = given if np.ndim(given) == 0 else np.where(np.isnan(given), np.nan, INSIDE[axis])
+    with pytest.raises(tables.OffGridError, match=axis):
+        nfet.lookup_many(("GM",), **point)
+
+
+@pytest.mark.parametrize("axis", list(EDGES))
 @pytest.mark.parametrize("edge", [0, 1])
 def test_point_just_past_each_edge_is_refused(nfet, axis, edge):
     point = dict(INSIDE)

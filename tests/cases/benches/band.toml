@@ -6,3 +6,10 @@ model = "standin_spiral"
 [load]
 output_ff = 50
 iref_ua = 20
+
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss"
+cap = "high"

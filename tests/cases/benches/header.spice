@@ -13,6 +13,6 @@ msky130_fd_pr__nfet_01v8 d g s b standin_nfet w=1u l=1u
 .model standin_nfet nmos level=1 vto=0.8 kp=200u
 
 * spiral left open, the tank's inductor being in the stage
-.subckt standin_spiral p1 p2 sub
+.subckt standin_spiral p1 p2 sub cap_side=0
 ropen p1 p2 1e12 noisy=0
 .ends standin_spiral

@@ -15,38 +15,28 @@ The noise bench needs its injections because the kit's poly resistors are noisel
 
 ## Results
 
-Figures from `make benches` and `signoff sim` on 2026-12-24, on this commit's files, beside design.toml's predictions at the same codes. The predictions count 80 fF of layout capacitance, the wiring resistance, M1's drawn gate resistance and the detector's 60 uA, none of which the schematic holds, so the two sets are not expected to agree yet. Holding the tool to the schematic is the comparison that comes next (qtank check, not built).
+Figures from `make benches` on 2026-12-25, on the committed design.toml (5.21 nH, M3 and M4 of 48 fingers), at design.toml's codes. docs/check.md holds them against the tool's predictions for the schematic, which leave out the 80 fF of layout capacitance, the wiring resistance and the detector's 60 uA. The schematic's centre therefore sits near 1960 MHz, about 3% above the band's 1900 MHz, where the first prediction set, which counts the layout, puts the calibrated stage.
 
-| Figure | tt bench | tt predicted | ss bench | ss predicted | ff bench | ff predicted |
-|---|---|---|---|---|---|---|
-| gcode, ccode | 29, 27 | | 50, 12 | | 13, 47 | |
-| gain_db | 31.82 | 32.77 | 31.33 | 32.49 | 31.65 | 32.61 |
-| f0_mhz | 1864.4 | 1901.8 | 1866.0 | 1895.7 | 1873.8 | 1902.3 |
-| bw_mhz | 108.1 | 91.9 | 103.9 | 87.1 | 125.2 | 110.0 |
-| Q (f0 over bw) | 17.3 | 20.7 | 18.0 | 21.8 | 15.0 | 17.3 |
-| s11_db | -0.99 | | -1.06 | | -0.68 | |
-| nf_db | 3.65 | 4.16 | 4.87 | 5.48 | 2.44 | 2.69 |
-| idd_ma | 2.370 | 2.358 | 2.532 | 2.567 | 2.176 | 2.197 |
-| ring_decay_db | 76.7 | 509.8 | 73.9 | 490.9 | 79.4 | 603.8 |
-| g0_ms (gzero) | 1.488 | 1.609 | 2.085 | 2.236 | 0.910 | 1.016 |
-| vs_ratio (gzero) | 0.432 | | 0.431 | | 0.420 | |
-| vs_ratio (gzero_unequal) | 0.324 | | 0.321 | | 0.314 | |
-| edge_code (tail) | 47 | | 71 | | 28 | |
-| net_ms_code0 (tail) | 2.216 | | 2.686 | | 1.795 | |
-| q_before_edge (tail) | 345 | | 414 | | 234 | |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| gcode, ccode | 39, 24 | 66, 7 | 18, 44 |
+| gain_db | 31.50 | 33.91 | 29.21 |
+| f0_mhz | 1958.6 | 1959.8 | 1973.2 |
+| bw_mhz | 77.63 | 53.69 | 119.15 |
+| Q (f0 over bw) | 25.2 | 36.5 | 16.6 |
+| s11_db | -0.82 | -1.11 | -0.47 |
+| nf_db | 4.51 | 5.93 | 2.99 |
+| idd_ma | 1.942 | 2.192 | 1.765 |
+| ring_decay_db | 78.5 | 76.2 | 82.0 |
+| g0_ms (gzero) | 1.926 | 2.647 | 1.214 |
+| vs_ratio (gzero) | 0.442 | 0.437 | 0.436 |
+| M3 and M4 currents (gzero, uA) | 202.2, 199.0 | 336.9, 331.4 | 96.6, 95.3 |
+| g0_ms (gzero_unequal) | 1.719 | 2.398 | 1.047 |
+| vs_ratio (gzero_unequal) | 0.329 | 0.325 | 0.323 |
+| edge_code (tail) | 54 | 79 | 34 |
+| net_ms_code0 (tail) | 2.442 | 2.884 | 2.083 |
+| q_before_edge (tail) | 1504 | 1529 | 650 |
 
-The schematic's centre sits 1.5 to 2.0% under the prediction although it holds none of the 80 fF of layout, so it carries about 115 to 125 fF more device capacitance at the tank than the model. G0 reads 7 to 10% under the model, and the bandwidth reads 14 to 19% wider. These are S1's and S2's findings, now with the drawn diffusion on every device, and they are for the comparison to repair. The noise figure reads 0.25 to 0.6 dB under the prediction, which counts M1's gate resistance and the wiring that the schematic lacks. The model's ring figure is the tank's decay alone. The bench's late value is 2.7 to 4.4 uV, far above that decay, and what sets it was not traced; the figure stays far over the 20 dB limit.
+The ss bandwidth of the schematic (53.7 MHz) lies under the 60 MHz limit, because the schematic lacks the layout's capacitance and wiring loss that the calibration's codes were chosen for. It is not a figure of the specification, which the cal bench of step 6 measures on the extracted stage. The model's ring figure is the tank's decay alone (545 dB at tt). The bench's late value is 1.4 to 2.4 uV, far above that decay, and what sets it was not traced; the figure stays far over the 20 dB limit.
 
-v(s)/v(tank) falls from 0.43 to 0.32 when M3 is narrowed and M4 widened, so the gzero bench tells gm3 from gm4 (R12).
-
-An ngspice operating point of the same netlist at the same codes and corners, from a scratch deck like the one in tests/test_periphery.py, puts M1 at 2.013, 1.972 and 1.974 mA at tt, ss and ff against design.toml's 1.943 mA, and M1's drain at 0.528, 0.605 and 0.451 V against the 0.500, 0.564 and 0.433 V that the sizing predicts for the cascode's bias.
-
-## Run time
-
-One run of each bench at tt, timed as a whole `signoff sim` command on this machine on 2026-12-24:
-
-| Bench | ac | noise | kick | tail | gzero | gzero_unequal |
-|---|---|---|---|---|---|---|
-| Seconds | 1.3 | 1.9 | 22.8 | 30.5 | 1.9 | 1.7 |
-
-The kick runs at 5 ps because at 25 ps the step moved the near-cancelling rings of the pulse's two edges, and a stand-in circuit read 36.8 dB against 39.2 dB by hand (tests/test_benches.py).
+v(s)/v(tank) falls from 0.44 to 0.32 when M3 is narrowed and M4 widened, so the gzero bench tells gm3 from gm4 (R12).

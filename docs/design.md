@@ -63,15 +63,15 @@ The short-L mirrors follow drain voltage. In an operating point at ff, 1.89 V an
 
 ## Tank loss
 
-The first benches attached a hand-valued spiral model: 5 nH in series with a fixed 10.9 ohm, and 60 fF from each port to ground. The benches now attach spiral_1g9_model, which `qtank spiral` writes for the synthesised met5 spiral (docs/spiral.md), and the hand model is gone. Its series loss runs through the kit's res_generic_m5 and _m4, so the res corner and the temperature reach the tank. In ngspice at 1.9 GHz, with port 2 grounded, the two compare as follows (the hand model in a run made for these notes, the generated one from `qtank spiral --ngspice`):
+The first benches attached a hand-valued spiral model: 5 nH in series with a fixed 10.9 ohm, and 60 fF from each port to ground. The benches now attach spiral_1g9_model, which `qtank spiral` writes for the synthesised met5 spiral (docs/spiral.md), and the hand model is gone. Its series loss runs through the kit's res_generic_m5 and _m4, so the res corner and the temperature reach the tank. In ngspice at 1.9 GHz, with port 2 grounded, the two compare as follows (the hand model in a run made for these notes, the generated one for the chosen 5.21 nH spiral from `qtank spiral --ngspice` on 2026-12-25):
 
 | Corner | Hand model: loss (mS), Q | Generated model: loss (mS), Q |
 |---|---|---|
-| tt | 2.96, 5.23 | 2.55, 5.50 |
-| ss | 2.96, 5.23 | 3.17, 4.35 |
-| ff | 2.96, 5.23 | 2.14, 6.62 |
+| tt | 2.96, 5.23 | 2.44, 5.52 |
+| ss | 2.96, 5.23 | 3.04, 4.22 |
+| ff | 2.96, 5.23 | 2.03, 6.83 |
 
-So at tt the tank loses 14% less than it did, the loss now spreads from 2.14 mS at ff to 3.17 mS at ss where it stood still, and the spiral's own capacitance on `tank` rises from 60 fF to 166 fF plus 30 fF of feedthrough. The spread is narrower than the sheet resistance alone gives (in the plan, about 3 mS at tt, 4.2 to 4.5 mS at ss and 1.7 mS at ff), because the crowding part of the loss falls as the sheet resistance rises. The DAC's range comes from these figures with the sizing step.
+So at tt the tank loses 18% less than it did, the loss now spreads from 2.03 mS at ff to 3.04 mS at ss where it stood still, and the spiral's own capacitance on `tank` rises from 60 fF to 159 fF at typical cap plus 27 fF of feedthrough. The spread is narrower than the sheet resistance alone gives (in the plan, about 3 mS at tt, 4.2 to 4.5 mS at ss and 1.7 mS at ff), because the crowding part of the loss falls as the sheet resistance rises. The DAC's range comes from these figures with the sizing step.
 
 ## Layout
 
@@ -79,7 +79,7 @@ layout/bpa_1g9_core.tcl builds the cell in build/mag with the kit's generators (
 
 ## How the sized stage moved with the chosen inductance
 
-The sizing now chooses the spiral itself and holds the design at both ends of the spiral's bracket. Against the previous sizing (5 nH, 4 turns 12/2.8 um, Crols's model alone), the run of `make size` on 2026-12-24 chose 6.15 nH (4.5 turns, 10.5 um wide, 2.4 um apart, 240.27 um outer). The cell grew from 40 to 56 fingers for M3 and M4, now that the front's choice also tries 48 and 56. The DAC went to an LSB of one finger (10 uA), a base of one finger and 7 bits, with a back-off of 13 codes, because code 0 must stay the back-off and two codes under the lowest edge (16.1 fingers, ff at the filament end). The predicted gain rose from 26 to 27.6 dB to about 32 dB, and the noise figure at ss fell from 6.28 to 5.48 dB (5.52 dB at the filament end). The supply rose from 2.30 to 2.56 mA at ss (2.60 mA at the filament end), over the 2.4 mA target and under the 3 mA limit, and to 2.57 and 2.61 mA once the generated stage's bias was counted at five branches of iref. design/bpa_1g9/design.toml holds every size and figure.
+The sizing chooses the spiral itself and holds the design at both ends of the spiral's bracket. The run of `make size` on 2026-12-24 chose 6.15 nH (4.5 turns, 10.5 um wide, 2.4 um apart), with M3 and M4 of 56 fingers, a DAC of 7 bits and a back-off of 13 codes, and it predicted about 32 dB of gain, 5.48 dB of noise figure at ss and 2.57 mA at ss. After the repairs of the tank model that `qtank check` asked for (docs/check.md), which put into the model the device capacitance that the earlier model lacked (the schematic's centre had read 1.5 to 2.0% under its prediction, about 115 to 125 fF at the tank), the run of `make size` on 2026-12-25 chose 5.21 nH (4 turns, 11.5 um wide, 2.4 um apart, 245.19 um outer). M3 and M4 went to 48 fingers and M1 to 75 fingers at 1.5 mA. The DAC keeps an LSB and a base of one finger (10 uA) and went to 8 bits with a back-off of 18 codes, because ss's flatter G0 per code needs the longer back-off. The predicted gain fell to 28.1 to 28.8 dB, the noise figure at ss rose to 6.41 dB (6.46 dB at the filament end) and the supply fell to 2.28 mA at ss (2.33 mA at the filament end), now within the 2.4 mA target. design/bpa_1g9/design.toml holds every size and figure, and docs/sizing.md gives the search.
 
 
 ## The generated stage
@@ -98,13 +98,13 @@ The sizing now chooses the spiral itself and holds the design at both ends of th
 
 ### Operation
 
-The reference current flows into the DAC's reference diode (one finger of 4/2 um), whose gate line feeds every DAC leg and one more leg that hands iref to a pfet mirror (4/0.5 um fingers). The pfet mirror gives M1's bias two multiples of iref and the cascode's diode one. M1's bias is a replica of one finger of M1 (4.12/0.15 um) under a replica of M2 of the same size, with the replica's gate fed from the replica cascode's drain, so the replica's drain sits near M1's and the channel-length terms cancel. Two multiples keep the replica near one of M1's fingers, because the kit's narrow-width terms move a mirror's ratio by tens of percent at 2 um (a plain diode of 2.06 um gave M1 1.84 mA at tt against 1.94 mA, and one of 1.68 um gave 2.35 mA). M1's gate takes the replica's gate voltage through a 47 kohm feed, and a MIM on that node keeps the bias's own noise off the gate.
+The reference current flows into the DAC's reference diode (one finger of 4/2 um), whose gate line feeds every DAC leg and one more leg that hands iref to a pfet mirror (4/0.5 um fingers). The pfet mirror gives M1's bias two multiples of iref and the cascode's diode one. M1's bias is a replica of one finger of M1 (4/0.15 um) under a replica cascode of whole 4 um fingers (three, 12 um), with the replica's gate fed from the replica cascode's drain, so the replica's drain sits near M1's and the channel-length terms cancel. The replica carries two multiples of iref, and M1's current is its finger count times that (75 fingers at 20 uA, 1.5 mA). The replica must be exactly one of M1's fingers, because the kit bins nfet_01v8 by width: at ff a replica of 3.22 um, sized to match M1's finger current, set M1's current 22% above the design in ngspice (docs/check.md), and a plain diode of 2.06 um gave M1 1.84 mA at tt against 1.94 mA. M1's gate takes the replica's gate voltage through a 47 kohm feed, and a MIM on that node keeps the bias's own noise off the gate.
 
-M2's gate sits on a single diode, 0.54/3 um, whose VGS at iref is M2's VGS plus the 0.5 V that the model gives M1's drain. Its MIM (six 30 um squares, 10.9 pF) is also M2's AC ground, sized so that the gate follows the tank by under 1% through M2's Cgd and Cgs. While det_en is low, the steering cascode M2s has its gate at vss. While det_en is high, two inverters drive M2s's gate to vdd through an 11.2 kohm ramp resistor, and M2 turns off because its source rises above its fixed gate. M2's gate never switches, so no charge is taken from its bias when det_en falls. M2 and M2s share M1's drain as a differential pair, so M1's current moves over only a few hundred millivolts of M2s's gate (1.15 to 1.37 V at tt), and the gate's RC must be long enough that the current, not just the gate, takes 1 ns to move (L4). The sizing finds that window from the tables and sets the RC so the current moves from 10% to 90% in 1 ns at the fastest corner (predicted 2.0, 4.2 and 1.0 ns at tt, ss and ff). In ngspice, with det_en rising in 0.1 ns at design.toml's codes, M2's current fell from 90% to 10% in 1.81, 3.59 and 1.01 ns at tt, ss and ff, and the tank rose to its new level with 1.7, 0.4 and 8.2 mV of overshoot. A first 3.5 kohm resistor, sized for a 1 ns gate time constant, moved the current in 0.44 ns and overshot by 25 mV at tt. These come from scratch decks of 2026-12-24; tests/test_periphery.py runs the tt case. While steered, M1's drain rises to about 0.95 V and M1 draws about 3.0 mA at tt. The falling edge of det_en, at the end of the calibration, is not studied yet.
+M2's gate sits on a single diode, 0.54/3 um, whose VGS at iref is M2's VGS plus the 0.5 V that the model gives M1's drain. Its MIM (five 30 um squares, 9.09 pF) is also M2's AC ground, sized so that the gate follows the tank by under 1% through M2's Cgd and Cgs. While det_en is low, the steering cascode M2s has its gate at vss. While det_en is high, two inverters drive M2s's gate to vdd through an 11.2 kohm ramp resistor, and M2 turns off because its source rises above its fixed gate. M2's gate never switches, so no charge is taken from its bias when det_en falls. M2 and M2s share M1's drain as a differential pair, so M1's current moves over only a few hundred millivolts of M2s's gate (1.15 to 1.37 V at tt predicted), and the gate's RC must be long enough that the current, not just the gate, takes 1 ns to move (L4). The sizing finds that window from the tables and sets the RC so the current moves from 10% to 90% in 1 ns at the fastest corner (predicted 2.0, 4.2 and 1.0 ns at tt, ss and ff). In ngspice, on the sizing of 2026-12-24 (6.15 nH), with det_en rising in 0.1 ns at its codes, M2's current fell from 90% to 10% in 1.81, 3.59 and 1.01 ns at tt, ss and ff, and the tank rose to its new level with 1.7, 0.4 and 8.2 mV of overshoot. On that sizing, a first 3.5 kohm resistor, sized for a 1 ns gate time constant, moved the current in 0.44 ns and overshot by 25 mV at tt. These come from scratch decks of 2026-12-24; tests/test_periphery.py runs the tt case. While steered, M1's drain rose to about 0.95 V and M1 drew about 3.0 mA at tt on that sizing. The falling edge of det_en, at the end of the calibration, is not studied yet.
 
-M4's gate takes the tank's DC level through 100 kohm (F2) and is held to vss by seven 30 um MIM squares (12.7 pF), sized so that the gate follows the tank by under 1% at the centre, against about 4% with the 2 pF of the first sizing (S1). The gate network settles in about 1.3 us (RC), which the calibration's step 6 must allow for after det_en moves the tank's DC level.
+M4's gate takes the tank's DC level through 100 kohm (F2) and is held to vss by six 30 um MIM squares (10.9 pF), sized so that the gate follows the tank by under 1% at the centre, against about 4% with the 2 pF of the first sizing (S1). The gate network settles in about 1.3 us (RC), which the calibration's step 6 must allow for after det_en moves the tank's DC level.
 
-Each DAC unit is a 4/2 um leg under a 0.42/0.15 um switch whose drain is the cell's source node. A switch with its gate at vdd runs as its unit's cascode. An off switch keeps its leg's capacitance off the source node, which a switch at the leg's source did not do (the cell's G0 read 21% under the model with all 127 legs on the node, 7.5% with the switches on top). The base unit's switch has its gate on vdd. The bank's units hang from the tank with an nfet switch to vss each, and a 1 Mohm resistor from each bit's switch drain to vdd gives an off switch's drain a defined level (S1). The fixed MIM goes from the tank to vss, and seven 30 um squares from vdd to vss decouple the supply beside the tank (F7).
+Each DAC unit is a 4/2 um leg under a 0.42/0.15 um switch whose drain is the cell's source node. A switch with its gate at vdd runs as its unit's cascode. An off switch keeps its leg's capacitance off the source node, which a switch at the leg's source did not do (the cell's G0 read 21% under the model with all 127 legs on the node, 7.5% with the switches on top). The base unit's switch has its gate on vdd. The bank's units hang from the tank with an nfet switch to vss each, and a 900 kohm resistor from each bit's switch drain to vdd gives an off switch's drain a defined level (S1). The fixed MIM goes from the tank to vss, and eight 30 um squares from vdd to vss decouple the supply beside the tank (F7).
 
 ### Sizes
 
@@ -112,16 +112,16 @@ Every size comes from design.toml. The sizes the sizing did not give before are 
 
 | Part | Rule | bpa_1g9 |
 |---|---|---|
-| M1's replica | one finger at M1's current density, at the multiple of iref nearest M1's finger current | 4.12/0.15 um at 20 uA |
+| M1's replica | one of M1's 4 um fingers, at a whole multiple of iref that M1's fingers multiply to M1's current; its cascode of whole 4 um fingers that sets the replica's drain at M1's | 4/0.15 um at 20 uA, cascode 12 um |
 | cascode diode | the length whose VGS follows M2's VGS plus 0.5 V best over the corners, the width that meets it at tt | 0.54/3 um; M1's drain 0.50, 0.56 and 0.43 V predicted at tt, ss and ff |
-| gate capacitors of M2 and M4 | the gate follows the tank by at most 1% | 10.9 pF and 12.7 pF |
-| ramp resistor | M1's current moves from 10% to 90% in 1 ns at the fastest corner, with M2s's gate capacitance and the lowest res corner | 11.22 kohm |
-| steering drivers | on-resistance a tenth of the ramp resistor | 0.79 and 3.13 um |
+| gate capacitors of M2 and M4 | the gate follows the tank by at most 1% | 9.09 pF and 10.9 pF |
+| ramp resistor | M1's current moves from 10% to 90% in 1 ns at the fastest corner, with M2s's gate capacitance and the lowest res corner | 14.91 kohm |
+| steering drivers | on-resistance a tenth of the ramp resistor | 0.6 and 2.36 um |
 | DAC switch | the narrowest that leaves each unit's drain 0.5 V | 0.42/0.15 um a unit |
-| bank bias resistors | together at most 1% of the least net conductance | 1 Mohm |
-| decoupling | ten times the tank's capacitance | 12.7 pF |
+| bank bias resistors | together at most 1% of the least net conductance | 900 kohm |
+| decoupling | ten times the tank's capacitance | 14.5 pF |
 
-tests/test_periphery.py holds the predicted voltages and gate following against an ngspice run of the stage at tt. One is a listed miss (strict xfail): the DAC unit's drain sits at 0.765 V in ngspice against 0.8215 V predicted, because the tables hold 4 um fingers and the 0.42 um switch's narrow-width terms raise its VGS. The unit keeps 0.27 V over the 0.5 V it needs.
+tests/test_periphery.py holds the predicted voltages and gate following against an ngspice run of the stage at tt. One is a listed miss (strict xfail): the DAC unit's drain sits at 0.764 V in ngspice against 0.8206 V predicted, because the tables hold 4 um fingers and the 0.42 um switch's narrow-width terms raise its VGS. The unit keeps 0.26 V over the 0.5 V it needs.
 
 Capacitors above one 30 um square, the kit generator's largest, are arrays of such squares. Poly resistor lengths follow the kit model's effective width and head resistance for res_xhigh_po_0p35, from its sheet resistance in the kit values.
 

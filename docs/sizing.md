@@ -2,43 +2,43 @@
 
 `qtank size bands/bpa_1g9.toml` (`make size`) chooses the spiral's inductance and sizes the whole stage from the band file, the gm/ID tables and the spiral model. It writes design/bpa_1g9/design.toml, which holds every device size, both code widths, the calibration's parameters, the candidate inductances and the figures it predicts at tt, ss and ff at both ends of the spiral's bracket. The file is generated and committed. Its first line records the command that wrote it and its second the band file, and tests/test_generated.py runs that command again in a scratch folder, from fresh kit values, and fails if the result differs.
 
-The figures of "The inductance search" below come from the run that wrote the committed design.toml (`make size`, 2026-12-24). The sections after it were written for the previous sizing, on a 5 nH spiral from the band file and with Crols's model alone, and their figures have not been brought up to the chosen spiral yet; design.toml holds the current ones.
+The figures of this page come from the run that wrote the committed design.toml (`make size`, 2026-12-25), unless a section names another run. That run's model holds the repairs that `qtank check` asked for (docs/check.md).
 
 ## The inductance search
 
-The band file gives no inductance. The sizing derives a range from the centre and the area cap: its top is the lower of 100 ohm of reactance at the centre (8.38 nH at 1.9 GHz) and the largest inductance whose spiral fits the area cap with its self-resonance at the band's ratio, and its bottom is a quarter of the top. It synthesises a spiral for each of six inductances spaced evenly in log terms, sizes the whole stage on each at both ends of the bracket, and judges every row at every corner and spread case. The spread cases' bandwidth moves by a few MHz from one inductance to the next, as the codes round, so when no candidate of the grid meets every row, eight more are tried about the one that comes closest, 0.1 nH apart. Of those that meet every row, the one of the lowest worst noise figure within the supply target (2.4 mA) is kept, or, if none is within it, the one of the lowest worst supply. The candidates are sized two at a time in forked processes that share the loaded tables.
+The band file gives no inductance. The sizing derives a range from the centre and the area cap: its top is the lower of 100 ohm of reactance at the centre (8.38 nH at 1.9 GHz) and the largest inductance whose spiral fits the area cap with its self-resonance at the band's ratio, and its bottom is a quarter of the top. It synthesises a spiral for each of six inductances spaced evenly in log terms, sizes the whole stage on each at both ends of the bracket, and judges every row at every corner and spread case. The spread cases' bandwidth moves by a few MHz from one inductance to the next, as the codes round, so when no candidate of the grid meets every row, eight more are tried about the one that comes closest, 0.1 nH apart. Of those that meet every row, the one of the lowest worst noise figure within the supply target (2.4 mA) is kept, or, if none is within it, the one of the lowest worst supply. The candidates are sized three at a time in forked processes that share the loaded tables.
 
-For bpa_1g9 `make size` printed this on 2026-12-24, with the bias counted at five branches of iref (worst figures over the corners and both ends, the spread cases counted in the misses):
+For bpa_1g9 `make size` printed this on 2026-12-25 (worst figures over the corners and both ends, the spread cases counted in the misses):
 
 | L (nH) | Turns | W/S (um) | Outer (um) | Q tt/ss/ff, Crols | NF (dB) | Supply (mA) | Gain (dB) | Misses |
 |---|---|---|---|---|---|---|---|---|
-| 2.09 | 3.5 | 14.5/4 | 191.05 | 4.68/3.78/5.31 | - | - | - | no front end meets the noise target at ss |
-| 2.76 | 3.75 | 14.5/4 | 211.36 | 5.03/4.05/5.71 | 13.74 | 2.28 | 13.94 | 56 |
-| 3.65 | 4 | 13.5/4 | 228.49 | 5.32/4.17/6.31 | 8.29 | 2.28 | 22.70 | 18 |
-| 4.81 | 4 | 12/2.8 | 242.04 | 5.49/4.21/6.72 | 6.55 | 2.34 | 27.39 | 4 |
-| 6.35 | 4.5 | 10.5/2.4 | 244.51 | 5.53/4.09/7.20 | 5.53 | 2.56 | 31.83 | 2 |
-| 8.38 | 5.25 | 8.5/2.4 | 238.95 | 5.30/3.71/7.60 | - | - | - | the fixed capacitance exceeds the centre's |
-| 6.45 | 4.5 | 10.5/2.4 | 246.62 | 5.53/4.08/7.20 | 5.53 | 2.56 | 32.07 | 1 |
-| 6.25 | 4.5 | 10.5/2.4 | 242.40 | 5.54/4.10/7.20 | 5.54 | 2.60 | 32.28 | 4 |
-| 6.55 | 4.5 | 10.5/2.4 | 248.71 | 5.52/4.07/7.20 | 5.53 | 2.52 | 32.45 | 4 |
-| **6.15** | 4.5 | 10.5/2.4 | 240.27 | 5.54/4.10/7.20 | 5.52 | 2.61 | 31.31 | 0 |
-| 6.65 | 4.75 | 10.5/2.8 | 246.29 | 5.52/4.04/7.28 | 5.55 | 2.53 | 32.49 | 5 |
-| 6.05 | 4.5 | 10.5/2.4 | 238.14 | 5.54/4.11/7.19 | 5.53 | 2.67 | 31.61 | 1 |
-| 6.75 | 4.75 | 10.5/2.8 | 248.27 | 5.51/4.02/7.28 | 5.53 | 2.49 | 32.83 | 1 |
-| 5.95 | 4.5 | 11.5/2.8 | 247.89 | 5.55/4.16/6.99 | 5.52 | 2.60 | 31.91 | 1 |
+| 2.09 | 3.5 | 14.5/4 | 191.05 | 4.68/3.78/5.31 | - | - | - | no front end meets the noise target at ss within 3 mA in M1 |
+| 2.76 | 3.75 | 14.5/4 | 211.36 | 5.03/4.05/5.71 | 8.55 | 3.04 | 18.38 | 27 |
+| 3.65 | 4 | 13.5/4 | 228.49 | 5.32/4.17/6.31 | 7.97 | 2.49 | 21.31 | 12 |
+| 4.81 | 4 | 12/2.8 | 242.04 | 5.49/4.21/6.72 | 6.72 | 2.32 | 26.00 | 1 |
+| 6.35 | 4.5 | 10.5/2.4 | 244.51 | 5.53/4.09/7.20 | 5.54 | 2.70 | 31.76 | 2 |
+| 8.38 | 5.25 | 8.5/2.4 | 238.95 | 5.30/3.71/7.60 | - | - | - | the devices and the spiral already hold more capacitance than the centre allows |
+| 4.91 | 4 | 12/2.8 | 244.77 | 5.50/4.21/6.73 | 6.65 | 2.32 | 26.51 | 1 |
+| 4.71 | 4 | 13/3.2 | 249.86 | 5.49/4.26/6.52 | 6.71 | 2.31 | 26.07 | 0 |
+| 5.01 | 4 | 12/2.8 | 247.48 | 5.50/4.21/6.74 | 6.56 | 2.29 | 26.49 | 0 |
+| 4.61 | 4 | 13/3.2 | 247.03 | 5.48/4.26/6.51 | 6.78 | 2.31 | 25.54 | 0 |
+| 5.11 | 4.5 | 11.5/3.2 | 232.68 | 5.49/4.14/6.97 | 6.56 | 2.30 | 27.17 | 1 |
+| 4.51 | 4 | 13/3.2 | 244.18 | 5.47/4.26/6.50 | 6.92 | 2.30 | 24.89 | 0 |
+| **5.21** | 4 | 11.5/2.4 | 245.19 | 5.52/4.21/6.84 | 6.46 | 2.33 | 27.08 | 0 |
+| 4.41 | 4 | 13.5/3.6 | 248.11 | 5.45/4.26/6.41 | 6.98 | 2.29 | 25.02 | 3 |
 
-Every miss from 4.81 nH up is the low end of the bandwidth window in a spread case at trip 80 mV, mostly at the filament end. 6.15 nH is the only candidate that meets every row, so it is kept although its worst supply (2.61 mA) is over the 2.4 mA target. Its margin is thin: its neighbours 0.1 nH away miss by 1 to 6 MHz of bandwidth.
+Every miss from 4.81 nH up is the centre at ff at the filament end, 1919 to 1921 MHz against 1919 MHz, in a spread case at trip 40 mV. Five candidates meet every row, all within the 2.4 mA supply target, and 5.21 nH has the lowest worst noise figure among them (6.46 dB, ss at the filament end), so it is kept. Its neighbours 0.1 nH away miss the same centre by up to 2 MHz, so the choice rests on a thin margin at ff.
 
 Predicted figures of the chosen design at both ends of the bracket (`make size`):
 
 | Corner | Gain (dB) | Centre (MHz) | Bandwidth (MHz) | NF (dB) | Supply (mA) | gcode | ccode |
 |---|---|---|---|---|---|---|---|
-| tt, Crols | 32.8 | 1901.8 | 91.9 | 4.16 | 2.36 | 29 | 27 |
-| ss, Crols | 32.5 | 1895.7 | 87.1 | 5.48 | 2.57 | 50 | 12 |
-| ff, Crols | 32.6 | 1902.3 | 110.0 | 2.69 | 2.20 | 13 | 47 |
-| tt, filaments | 32.9 | 1902.1 | 85.9 | 4.16 | 2.36 | 29 | 37 |
-| ss, filaments | 32.7 | 1896.7 | 81.0 | 5.52 | 2.61 | 54 | 19 |
-| ff, filaments | 31.3 | 1908.9 | 121.2 | 2.64 | 2.14 | 7 | 61 |
+| tt, Crols | 28.7 | 1896.8 | 98.5 | 4.89 | 2.02 | 39 | 24 |
+| ss, Crols | 28.8 | 1896.5 | 89.9 | 6.41 | 2.28 | 66 | 7 |
+| ff, Crols | 28.1 | 1908.2 | 124.8 | 3.19 | 1.81 | 18 | 44 |
+| tt, filaments | 28.9 | 1904.0 | 91.7 | 4.88 | 2.01 | 38 | 34 |
+| ss, filaments | 29.1 | 1898.1 | 82.4 | 6.46 | 2.33 | 71 | 15 |
+| ff, filaments | 27.1 | 1916.1 | 133.1 | 3.09 | 1.72 | 9 | 60 |
 
 ### Listed misses
 
@@ -46,20 +46,19 @@ These tests fail and are kept as listed misses (strict xfail) with their figures
 
 | Test | Figure |
 |---|---|
-| tests/test_search.py, bpa_1g35 sized with no value given by hand | no candidate meets the band; best bandwidth 55.47 MHz at ss by the filament solution (trip 80 mV, G0 +5%) with 8.73 nH |
-| tests/test_generated.py, a second band keeps to its own files | bpa_1g8 is not met; best bandwidth 59.61 MHz at tt by the filament solution (trip 80 mV, G0 -5%) with 7.00 nH, so its outputs are not written |
-| tests/test_size.py, the modelled worst centre inside the allocation | 0.69% against the allocation's 0.48% |
-| tests/test_size.py, the supply within the target | 2.57 mA at ss against the 2.4 mA target (the limit is 3 mA) |
-| tests/test_spiral_bench.py, L and Q at ss and ff | the bench model's inductance moves with the res corner (S1): Q 4.1% high at ss, 2.1% low at ff |
-| tests/test_spiral_bench.py, the committed models pass the ngspice check | the filament bench model's loss at ff is 3.26% over the filament solution's, against 2% |
+| tests/test_search.py, bpa_1g35 sized with no value given by hand | no candidate meets the band; best bandwidth 57.82 MHz at tt by the filament solution (trip 80 mV, G0 -5%) with 9.13 nH |
+| tests/test_size.py, the modelled worst centre inside the allocation | 0.59% against the allocation's 0.56% |
+| tests/test_spiral_bench.py, the committed models pass the ngspice check | the filament bench model's loss at ff is 4.14% over the filament solution's and its Q 4.49% under, against 2% |
 
 ### How the bracket enters the sizing
 
-The bank's range is sized on the capacitance that the centre needs with both methods' inductance at every corner, so the bank covers both. The DAC's full scale is the most tail that any corner needs at either end, which is ss at both (120 fingers for the chosen spiral). Its base sits the back-off and two codes under the lowest edge at either end, which is ff by the filament solution's lower loss, so code 0 is stable there with the back-off's margin. The back-off is chosen on the calibrated bandwidth at both ends. That lowest edge limits the back-off, and ss's flatter G0 per code needs a longer one, so the DAC's LSB is halved, a bit added, while the window's margin stays negative. For the chosen spiral the LSB is one finger (10 uA), the base one finger, the DAC has 7 bits and the back-off is 13 codes. The count-to-code table is built with Crols's model, as the tool's model, and the filament end is calibrated with that same table. design.toml gives the filament end's predictions and spread cases under [filament].
+The bank's range is sized on the capacitance that the centre needs with both methods' inductance at every corner, so the bank covers both. The DAC's full scale is the most tail that any corner needs at either end, which is ss at both (170 fingers for the chosen spiral). Its base sits the back-off and two codes under the lowest edge at either end, which is ff by the filament solution's lower loss, so code 0 is stable there with the back-off's margin. The back-off is chosen on the calibrated bandwidth at both ends. That lowest edge limits the back-off, and ss's flatter G0 per code needs a longer one, so the DAC's LSB is halved, a bit added, while the window's margin stays negative. For the chosen spiral the LSB is one finger (10 uA), the base one finger, the DAC has 8 bits and the back-off is 18 codes. The count-to-code table is built with Crols's model, as the tool's model, and the filament end is calibrated with that same table. design.toml gives the filament end's predictions and spread cases under [filament].
 
 ### Speed
 
-The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, OUT a scratch file, pinned to two cores (0 and 1) with two counted runs and no warm-up, on 2026-12-24 while a CI run used other cores: 78.6 s of wall time at the median (76.9 to 80.2 s) and 136 s of CPU, with a peak of 282 MiB. That is within the 90 s asked for on two cores, with little to spare.
+The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, pinned to two cores with `taskset` and timed by `/usr/bin/time -v`, at 03:05 UTC on 2026-12-25 while a pytest run shared the machine. It took 8 min 28 s of wall time and 575 s of CPU in one run, and wrote the committed design.toml's content to the byte. That is far over the 90 s asked for on two cores, which the search of 2026-12-24 met (78.6 s of wall time, 136 s of CPU). The model now solves each operating point with the DAC's switch node, the junctions, M4's gate node and M2's cascode network, and the DAC has 8 bits where it had 7, so each sweep of the codes holds twice the operating points. Most of the time goes to the one-point table lookups inside the switch node's Newton steps.
+
+Four changes brought the CPU time down from 1373 s (a run of 02:12 UTC on the same two cores, beside a test run), each leaving design.toml unchanged to the byte. An operating point with a mismatch allowance is now the nominal point with M3's and M4's gm scaled, and a junction capacitance and a table's bounds check of one point are read without numpy, which gave 977 s at 02:40 UTC with no other sizing running. The operating points and the cell's solutions, which depend on the spiral only through the tank's DC level, are then shared between the two ends of the bracket and the schematic's set, which gave the 575 s above. The first timed run counted a fix as well: the operating points had been cached by the corner's name, so the running bandwidth with vdd moved 5% read the nominal point, and design.toml's [drift_supply] gave the same bandwidth both ways. They are now cached by the whole corner.
 
 The sized circuit is drawn as a schematic (`qtank netlist`, docs/design.md) and run in the benches of docs/benches.md, but not laid out or signed off yet. The hand-drawn first core stays signed off until the generated layout of step 7 replaces it.
 
@@ -67,12 +66,15 @@ The sized circuit is drawn as a schematic (`qtank netlist`, docs/design.md) and 
 
 The band file holds the specification's limits, the corners, the load and the source, the spiral's target, and the sizing's own margins (`[design]`). A test holds its limits and corners against signoff/bpa_1g9.limits.toml.
 
-The stage is modelled as one small-signal network at the tank node. Everything in it comes from the nfet tables at each corner or from the spiral model:
+The stage is modelled as one small-signal network at the tank node (qtank/tank.py). Everything in it comes from the nfet tables at each corner, the junction tables, the kit values or the spiral model:
 
-- The spiral's admittance at the frequency in question, with its loss at the corner's res corner and temperature.
-- The cell, with its source node solved out, so that G0 carries the capacitances and output conductances at the centre and not only gm3 gm4 / (gm3 + gm4).
-- The cascode's output, or M2's off-state capacitance while det_en is high.
-- The fixed MIM, the bank, whose units each sit in series with their switch's on-resistance or off-capacitance, the 80 fF of layout capacitance on `tank` and the 50 fF load.
+- The spiral's admittance at the frequency in question, with its loss at the corner's res corner and temperature and its oxide capacitance at the cap corner.
+- The cell, with its source node and M4's gate solved as nodes, so that G0 carries the capacitances, M4's source-to-drain transcapacitance, the output conductances and the gate's following through its 100 kohm feed and its MIM, and not only gm3 gm4 / (gm3 + gm4). The DAC's units sit under the node through their switches, each solved for its own drain voltage.
+- The cascode's output, with M1's drain and M2's gate solved as nodes, so M2's gate following the tank through its Cgd shows as a real conductance, or M2's off-state capacitance while det_en is high.
+- The fixed MIM and the bank, whose units each sit in series with their switch's on-resistance or off-capacitance, the off switches' drains held at vdd by their bias resistors.
+- The junction capacitance of every device on `tank`, `s` and M1's drain, for the diffusion that the netlist draws, at the node's DC level.
+- The substrate capacitance of the poly resistors that hang from those nodes (the bank's bias resistors and M4's gate feed), half of each body's at each end.
+- The 80 fF of layout capacitance on `tank`, the wiring resistances and the 50 fF load. The schematic's prediction set leaves out the 80 fF, the wiring and the detector's 60 uA, as docs/check.md says.
 
 The DAC's legs sit at the reference diode's VGS, and their current follows their drain voltage at `s` as the tables give it. The cell's operating point is solved so that M3 and M4 carry what the DAC supplies.
 
@@ -98,12 +100,12 @@ Each of these corners comes from the figures that the model gives at every corne
 
 | Quantity | Picked as | Corner |
 |---|---|---|
-| Noise point | highest noise figure at the starting shape (5.02, 6.63 and 3.29 dB) | ss |
+| Noise point | highest noise figure at the starting shape (5.06, 6.70 and 3.31 dB) | ss |
 | Bank, low end | least MIM needed at the centre | ss |
 | Bank, high end | most MIM needed at the centre | ff |
 | Bank LSB | least off-switch capacitance (1.49 fF) | ff |
 | DAC full scale | most tail fingers needed (170) | ss |
-| DAC base | lowest edge in fingers (30.7) | ff |
+| DAC base | lowest edge in fingers (21.6, at the filament end) | ff |
 | Count-to-code table | need nearest the middle of the bank | tt |
 
 With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the bank's ends swap and the full scale moves to tt, and the sizing follows.
@@ -112,81 +114,81 @@ With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the ba
 
 | Device | Fingers | W (um) | L (um) | Note |
 |---|---|---|---|---|
-| M1 | 80 | 4 | 0.15 | 1.530 mA, gate poly strapped at both ends of every finger, drain held at 0.5 V |
-| M2, M2s | 80 | 4 | 0.15 | cascode and steering cascode |
-| M3, M4 | 40 | 4 | 0.15 | M4's gate through 100 kohm and 2 pF from the tank's DC level |
+| M1 | 75 | 4 | 0.15 | 1.5 mA, 20 uA a finger, gate poly strapped at both ends of every finger, drain held at 0.5 V |
+| M2, M2s | 75 | 4 | 0.15 | cascode and steering cascode |
+| M3, M4 | 48 | 4 | 0.15 | M4's gate through 100 kohm and 10.9 pF from the tank's DC level |
 | DAC reference | 1 | 4 | 2 | carries iref |
-| DAC base | 4 | 4 | 2 | 40 uA |
-| DAC bits | 7 | 4 | 2 | LSB of 2 fingers, 20 uA |
-| Bank | 6 bits | | | cap_mim_m3_1 units of 2.14 um (10.5 fF), one 4/0.15 um switch finger a unit, LSB 9.14 fF against a bound of 11.40 fF |
-| Fixed MIM | | | | 13.03 um square, 0.347 pF |
+| DAC base | 1 | 4 | 2 | 10 uA |
+| DAC bits | 8 | 4 | 2 | LSB of 1 finger, 10 uA |
+| Bank | 6 bits | | | cap_mim_m3_1 units of 2.04 um (9.59 fF), one 4/0.15 um switch finger a unit, LSB 8.26 fF against a bound of 10.38 fF |
+| Fixed MIM | | | | 11.4 um square, 0.267 pF |
 
-The calibration backs off k = 11 codes. It counts over 0.5 us and holds each code for at least 138 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
+The calibration backs off k = 18 codes. It counts over 0.5 us and holds each code for at least 119 ns, the time an oscillation one code past the edge takes to grow from 1 mV to the 80 mV trip at the slowest corner. The detector's trip amplitude at the tank must lie within 40 to 80 mV over corners and mismatch. That range is the detector's specification for step 6.
 
 ## Parts around the sized devices
 
-After the search, `qtank size` sizes the bias, the gate networks of M2 and M4, the steering drivers, the DAC's and the bank's switches and biases and the decoupling from the same tables (qtank/periphery.py), and writes them to design.toml for `qtank netlist`. docs/design.md, "The generated stage", gives each rule. The predicted supply counts M1's bias at the multiple of iref that keeps its replica near one of M1's fingers (two, for 19.4 uA a finger), so the bias takes five branches of iref, 50 uA, where the first sizing counted four.
+After the search, `qtank size` sizes the bias, the gate networks of M2 and M4, the steering drivers, the DAC's and the bank's switches and biases and the decoupling from the same tables (qtank/periphery.py), and writes them to design.toml for `qtank netlist`. docs/design.md, "The generated stage", gives each rule. M1's current is chosen as its finger count times a whole multiple of iref, the current of its replica, which is one of M1's own fingers. For each cell of 32 to 56 fingers and each multiple of one to three, the sizing finds the fingers of M1 that reach the noise target and those that reach the supply target ("Noise figure and supply" below). For bpa_1g9 the supply binds, at 75 fingers of two multiples (20 uA a finger), so the bias takes five branches of iref, 50 uA. The predicted supply also counts the current of each bank bit that is on through its bias resistor.
 
 ## Predicted figures
 
 | Corner | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Ring decay (dB) | Noise figure (dB) | Supply (mA) | G0 (mS) | Q | gcode | ccode |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 27.4 | 1900.0 | 110.4 | 612 | 4.79 | 2.02 | 1.93 | 17.2 | 17 | 33 |
-| ss | 27.6 | 1900.2 | 99.8 | 562 | 6.28 | 2.30 | 2.71 | 19.0 | 31 | 16 |
-| ff | 26.4 | 1900.8 | 145.1 | 797 | 3.11 | 1.79 | 1.12 | 13.1 | 6 | 54 |
+| tt | 28.7 | 1896.8 | 98.5 | 545 | 4.89 | 2.02 | 1.94 | 19.3 | 39 | 24 |
+| ss | 28.8 | 1896.5 | 89.9 | 506 | 6.41 | 2.28 | 2.67 | 21.1 | 66 | 7 |
+| ff | 28.1 | 1908.2 | 124.8 | 685 | 3.19 | 1.81 | 1.22 | 15.3 | 18 | 44 |
 
 The table is at the middle of the trip range (57 mV) with no mismatch. Each corner is also sized at both ends of the trip range and both signs of the 5% G0 allowance, and each of these twelve cases is judged against every row, as the nominal case is. design.toml gives each case's figures under [spread.CORNER.CASE]. A case that fails its calibration or leaves the tank oscillating is an unmet row, and `qtank size` then refuses the band, naming the corner and the case.
 
 | Corner | Case | Gain (dB) | f0 (MHz) | Bandwidth (MHz) | Noise figure (dB) | Supply (mA) | gcode | ccode |
 |---|---|---|---|---|---|---|---|---|
-| tt | trip 40 mV, G0 -5% | 27.2 | 1899.5 | 112.3 | 4.81 | 2.04 | 18 | 33 |
-| tt | trip 40 mV, G0 +5% | 26.6 | 1901.8 | 121.1 | 4.76 | 1.98 | 15 | 33 |
-| tt | trip 80 mV, G0 -5% | 29.7 | 1896.1 | 84.4 | 4.85 | 2.10 | 21 | 33 |
-| tt | trip 80 mV, G0 +5% | 29.4 | 1897.9 | 87.2 | 4.81 | 2.04 | 18 | 33 |
-| ss | trip 40 mV, G0 -5% | 27.4 | 1899.3 | 101.5 | 6.31 | 2.34 | 33 | 16 |
-| ss | trip 40 mV, G0 +5% | 26.5 | 1894.8 | 111.7 | 6.23 | 2.23 | 28 | 17 |
-| ss | trip 80 mV, G0 -5% | 29.6 | 1895.7 | 78.7 | 6.35 | 2.40 | 36 | 16 |
-| ss | trip 80 mV, G0 +5% | 28.9 | 1890.8 | 85.5 | 6.28 | 2.30 | 31 | 17 |
-| ff | trip 40 mV, G0 -5% | 26.0 | 1906.1 | 151.9 | 3.11 | 1.79 | 6 | 53 |
-| ff | trip 40 mV, G0 +5% | 25.0 | 1903.1 | 170.1 | 3.08 | 1.75 | 4 | 54 |
-| ff | trip 80 mV, G0 -5% | 28.8 | 1902.5 | 110.4 | 3.16 | 1.86 | 9 | 53 |
-| ff | trip 80 mV, G0 +5% | 29.1 | 1897.9 | 106.7 | 3.14 | 1.84 | 8 | 54 |
+| tt | trip 40 mV, G0 -5% | 28.5 | 1896.6 | 101.0 | 4.90 | 2.04 | 41 | 24 |
+| tt | trip 40 mV, G0 +5% | 27.4 | 1898.9 | 115.1 | 4.85 | 1.97 | 34 | 24 |
+| tt | trip 80 mV, G0 -5% | 31.2 | 1893.6 | 74.2 | 4.94 | 2.09 | 46 | 24 |
+| tt | trip 80 mV, G0 +5% | 30.6 | 1895.1 | 79.1 | 4.90 | 2.03 | 40 | 24 |
+| ss | trip 40 mV, G0 -5% | 28.7 | 1895.9 | 90.8 | 6.44 | 2.32 | 70 | 7 |
+| ss | trip 40 mV, G0 +5% | 27.8 | 1898.6 | 100.8 | 6.37 | 2.22 | 60 | 7 |
+| ss | trip 80 mV, G0 -5% | 31.0 | 1892.8 | 69.6 | 6.48 | 2.37 | 75 | 7 |
+| ss | trip 80 mV, G0 +5% | 30.8 | 1894.6 | 71.5 | 6.41 | 2.28 | 66 | 7 |
+| ff | trip 40 mV, G0 -5% | 27.6 | 1908.7 | 133.4 | 3.19 | 1.81 | 18 | 44 |
+| ff | trip 40 mV, G0 +5% | 26.6 | 1911.2 | 150.0 | 3.16 | 1.77 | 14 | 44 |
+| ff | trip 80 mV, G0 -5% | 31.1 | 1900.4 | 88.6 | 3.23 | 1.87 | 24 | 45 |
+| ff | trip 80 mV, G0 +5% | 30.8 | 1901.4 | 91.2 | 3.21 | 1.84 | 21 | 45 |
 
-Every row holds at every corner and in every case. The worst corners are ff for gain and for the widest bandwidth, and ss for the narrowest bandwidth, the noise figure and the supply. The supply counts M1, the tail, four 10 uA bias branches and 60 uA for the detector, which step 6 must keep to.
+Every row holds at every corner and in every case. The worst corners are ff for gain and for the widest bandwidth, and ss for the narrowest bandwidth, the noise figure and the supply. The supply counts M1, the tail, five 10 uA bias branches, the bank's bias current and 60 uA for the detector, which step 6 must keep to.
 
 ### Noise figure and supply
 
-The noise figure binds at ss. At 5.5 dB, the target that leaves room for extraction and mismatch, the stage needs 2.95 mA at ss. At the 2.4 mA supply target it reaches 6.34 dB. The sizing keeps the noise point only while its supply stays under 93% of the 3 mA limit (2.79 mA), so here the supply binds. The design sits at 2.30 mA and 6.28 dB at ss, which leaves 0.72 dB for extraction and mismatch against the 7 dB limit. The first core's RC extraction cost 1.0 dB, mostly through its vss tap mesh. The wiring limits below are what keep this design's cost lower.
+The noise figure binds at ss. At 5.5 dB, the target that leaves room for extraction and mismatch, the stage needs 3.04 mA at ss. At the 2.4 mA supply target it reaches 6.47 dB. The sizing keeps the noise point only while its supply stays under 93% of the 3 mA limit (2.79 mA), so here the supply binds. The design sits at 2.28 mA and 6.41 dB at ss, which leaves 0.59 dB for extraction and mismatch against the 7 dB limit. The first core's RC extraction cost 1.0 dB, mostly through its vss tap mesh. The wiring limits below are what keep this design's cost lower.
 
 These are the noise factor's added parts at ss, where 1 is the source's own noise:
 
 | M1 | M1's gate and source wiring | M2 | M3 | M4 | DAC | spiral | bank | M1's gate feed |
 |---|---|---|---|---|---|---|---|---|
-| 2.19 | 0.18 | 0.11 | 0.13 | 0.15 | 0.23 | 0.25 | 0.006 | 0.001 |
+| 2.23 | 0.18 | 0.21 | 0.12 | 0.17 | 0.22 | 0.24 | 0.002 | 0.001 |
 
-M1's drain noise uses the tables' thermal part and the flicker part at 1.9 GHz. The gate resistance is counted as drawn: the poly of each 4 um finger is contacted at both ends by our own straps, 48.2 ohm/sq over 4/0.15 um divided by 12, plus half of a 152 ohm poly contact, over 80 fingers, plus the feed's wiring. The kit's poly resistors are noiseless in ngspice, so the tool adds the 4kT/R of the 47 kohm gate feed by hand. M4's gate RC (100 kohm and 2 pF) is left out, because it filters its own noise to about 0.02 nV per root hertz at 1.9 GHz.
+M1's drain noise uses the tables' thermal part and the flicker part at 1.9 GHz. The gate resistance is counted as drawn: the poly of each 4 um finger is contacted at both ends by our own straps, 48.2 ohm/sq over 4/0.15 um divided by 12, plus half of a 152 ohm poly contact, over 75 fingers, plus the feed's wiring. The kit's poly resistors are noiseless in ngspice, so the tool adds the 4kT/R of the 47 kohm gate feed by hand. The noise of M4's gate feed (100 kohm on 10.9 pF) is left out, because the MIM filters it to under 0.01 nV per root hertz at 1.9 GHz.
 
 ### The DAC and the detector
 
 | Corner | Codes inside the bandwidth window | det falls above the stable edge by (codes, 40 mV trip) | by (codes, 80 mV trip) |
 |---|---|---|---|
-| tt | 13 | 1 | 4 |
-| ss | 15 | 1 | 4 |
-| ff | 9 | 1 | 5 |
+| tt | 22 | 1 | 7 |
+| ss | 27 | 2 | 7 |
+| ff | 17 | 2 | 9 |
 
-The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allowance (tt needs 100 and ff 60), and 7 bits give 258. The lowest edge, ff's, sits at 30.7 fingers with the allowance, 13.3 codes above the 4-finger base, against the k + 2 = 13 that the base must leave.
+The full scale needs 170 fingers to trip ss with 40% to spare and the 5% G0 allowance (tt needs 90 and ff 50), and 8 bits give 256. The lowest edge, ff's at the filament end, sits at 21.6 fingers with the allowance, 20.6 codes above the 1-finger base, against the k + 2 = 20 that the base must leave.
 
 ### The centre's 1%
 
 | Item | % of the centre |
 |---|---|
-| Bank rounding (half the largest LSB step at a calibrated code) | 0.21 |
+| Bank rounding (half the largest LSB step at a calibrated code) | 0.27 |
 | Count resolution (one count in 950) | 0.11 |
-| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.06 |
-| Large-signal pull (the largest move of the pull at a spread case's last count from its corner's nominal) | 0.13 |
-| Total | 0.50 |
+| Table, back-off and steering (half the spread over corners of the offset that the table corrects) | 0.09 |
+| Large-signal pull (the largest move of the pull at a spread case's last count from its corner's nominal) | 0.10 |
+| Total | 0.56 |
 
-The model's own worst centre error, over the corners, trip ends and allowances above, is 0.48% (ss, trip 80 mV, G0 +5%, one ccode above the nominal case). The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.45 to 0.55% lower and G0 moves by under 7 uS. The table's offset of 0.13% carries this together with the back-off's capacitance and the pull.
+The model's own worst centre error, over the corners, trip ends and allowances above, is 0.59%, over the allocation, and tests/test_size.py lists it as a miss. The count is taken with det_en high, when M2 is off and the tank sits 10 to 20 mV higher. With det_en low the centre is 0.59 to 0.78% lower and G0 moves by under 16 uS. The table's offset of 0.22% carries this together with the back-off's capacitance and the pull.
 
 ### The large-signal pull
 
@@ -212,15 +214,15 @@ This is the temperature change after calibration that keeps the running bandwidt
 
 | Corner | Fixed tail: cooler (K) | Fixed tail: warmer (K) | PTAT tail: cooler (K) | PTAT tail: warmer (K) |
 |---|---|---|---|---|
-| tt | 51 | 71.5 | 189.5 | 133.5 |
-| ss | 29 | 59.5 | 81 | 104.5 |
-| ff | 126.5 | 76.5 | 85.5 | 157.5 |
+| tt | 37 | 80.5 | 191.5 | 155 |
+| ss | 21.5 | 65.5 | 70 | 123.5 |
+| ff | 136.5 | 100 | 95 | 200 |
 
-The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature raises G0 by the slope of ln G0 against ln tail that the tables give at the calibrated code (0.85 at ss to 0.94 at ff). The PTAT tail widens the narrowest direction from 29 K to 81 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 81 K or warming by more than 104.5 K. A 5% change of vdd moves the bandwidth by at most 6.2% (ss, vdd lower) and keeps it inside the window at every corner.
+The spiral's loss follows the kit's sheet resistance. G0 at a fixed tail is taken to fall by 0.19% a kelvin, from the first cell's run in the second review's case 1 (3.82 mS at 85 C, 4.87 mS at -40 C), because the tables hold no other temperature. A reference that rises with absolute temperature raises G0 by the slope of ln G0 against ln tail that the tables give at the calibrated code (0.95 at ss to 1.03 at ff). The PTAT tail widens the narrowest direction from 21.5 K to 70 K, so it is the recommended reference. With it, `recal` is needed after cooling by more than 70 K or warming by more than 123.5 K. A 5% change of vdd moves the bandwidth by at most 7.9% (ss, vdd lower, 89.9 to 97.0 MHz) and keeps it inside the window at every corner.
 
 ### Steering and settling
 
-When the steering cascode takes M1's current, M2 turns off and the tank rings. Ramped over 1 ns, the kick falls from the plan's 55 mV to 1.0 to 6.0 mV. The ring then decays with the tank's own time constant at gcode 0 (0.8 to 1.3 ns), so it is under 2 mV within 1 ns at every corner. The controller waits that long, and more, before it reads det.
+When the steering cascode takes M1's current, M2 turns off and the tank rings. Ramped over 1 ns, the kick falls from the plan's 55 mV to 0.1 to 7.0 mV. The ring then decays with the tank's own time constant at gcode 0 (0.76 to 1.20 ns), so it is under 2 mV within 1 ns at every corner. The controller waits that long, and more, before it reads det.
 
 ### Wiring
 
@@ -240,17 +242,17 @@ The first core's taps sat 22 to 27 ohm from the vss pin, so these limits ask for
 
 | Fault | tt | ss | ff |
 |---|---|---|---|
-| M3 at half width | passes (85.9 MHz) | passes (83.2 MHz) | passes (115.1 MHz) |
-| Bank MSB open | passes (1912.7 MHz, ccode 63) | bandwidth fails (53.7 MHz) | centre fails (2028.9 MHz) |
-| Back-off skipped | bandwidth and ringing fail (3.1 MHz) | bandwidth fails (11.7 MHz) | oscillates |
+| M3 at half width | passes (79.9 MHz) | passes (75.0 MHz) | passes (103.2 MHz) |
+| Bank MSB open | passes (1896.1 MHz, ccode 56) | passes (1901.1 MHz, ccode 38) | centre fails (1974.1 MHz) |
+| Back-off skipped | bandwidth and ringing fail (1.6 MHz) | bandwidth fails (11.2 MHz) | oscillates |
 
-The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, ff still oscillates once M2 turns on at the code at which det fell, tt lands at 3.1 MHz with its ring too slow, and ss at 11.7 MHz.
+The calibration makes up for M3 at half width with a larger tail at every corner, so the fault shows at no corner. As R11 of the design review allows, this stays as a listed miss. The DAC is not narrowed to catch it. Without the back-off, ff still oscillates once M2 turns on at the code at which det fell, tt lands at 1.6 MHz with its ring too slow, and ss at 11.2 MHz.
 
 ## A new band
 
-A band file of its own names its limits file, its [spiral] model and its name, and no inductance. `qtank size FILE` and then `qtank spiral --band FILE` write to design/NAME/ and benches/models/MODEL.spice and MODEL_filament.spice, so a second band never touches the first band's files. tests/cases/bpa_1g8.toml, a 1.8 GHz band of our own, is sized this way in a scratch folder by tests/test_generated.py, which also holds bpa_1g9's files unchanged. Each output records its band file in its second line, and a band file whose outputs would land on another band file's is refused.
+A band file of its own names its limits file, its [spiral] model and its name, and no inductance. `qtank size FILE` and then `qtank spiral --band FILE` write to design/NAME/ and benches/models/MODEL.spice and MODEL_filament.spice, so a second band never touches the first band's files. tests/cases/bpa_1g8.toml, a 1.8 GHz band of our own, is sized this way in a scratch folder by tests/test_generated.py, which also holds bpa_1g9's files unchanged. A run of `qtank size tests/cases/bpa_1g8.toml` on 2026-12-25 chose 5.08 nH for it, and every row is met. Each output records its band file in its second line, and a band file whose outputs would land on another band file's is refused.
 
-tests/cases/bpa_1g35.toml, a 1.35 GHz band of our own with the same limits but its centre, is sized by tests/test_search.py in a scratch folder with no value given by hand. No candidate meets it. The best bandwidth at the filament end's spread cases is 55.47 MHz at ss (trip 80 mV, G0 +5%) with 8.73 nH, against 60 MHz, and the test is a listed miss.
+tests/cases/bpa_1g35.toml, a 1.35 GHz band of our own with the same limits but its centre, is sized by tests/test_search.py in a scratch folder with no value given by hand. No candidate meets it. The best bandwidth at the filament end's spread cases is 57.82 MHz at tt (trip 80 mV, G0 -5%) with 9.13 nH, against 60 MHz, and the test is a listed miss (a run of `qtank size tests/cases/bpa_1g35.toml` on 2026-12-25).
 
 Every band file is held against the limits file it names, by whatever path it is given, before anything is sized. A band that no candidate meets ends with exit status 2. For each candidate it prints each unmet row once, at the corner or spread case where it misses most, with the figure and the limit, or why the candidate can't be sized. It then prints the best figure that any candidate reached for each row, or the candidate that meets it:
 
@@ -270,4 +272,4 @@ This is from a run of the search before its refinement step. tests/test_size.py 
 - **Temperature.** The tables hold one temperature a corner, so G0's temperature coefficient is the plan's measured figure.
 - **Large-signal pull.** The pull rests on one run of the sized cell at tt, and the amplitude law on one run of the first cell.
 - **Extraction.** Nothing here is extracted. The layout capacitance on `tank` is the first core's 80 fF, and the wiring is at its limits.
-- **Cross-check.** docs/benches.md gives the generated schematic's ngspice figures beside these predictions. Holding the tool to them, with a prediction set for the schematic alone, is not built yet (plan:check).
+- **Cross-check.** `qtank check` holds the model's prediction set for the schematic against ngspice at tt, ss and ff (docs/check.md). The first set, which counts the layout, waits for the extracted stage.

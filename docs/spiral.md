@@ -75,45 +75,52 @@ Our reading runs 7 to 15% low on the sparse two-turn spirals of 6 um track and u
 
 ## Synthesis
 
-`qtank spiral` searches whole quarter turns from 1.5 to 10, widths from 2 to 30 um in 0.5 um steps and spacings from met5's minimum of 1.6 um to 4 um in 0.4 um steps. For each it solves the outer size that gives the band's inductance by (2), rounds it to 0.01 um, and keeps the geometry with the best Q at the centre at tt. A geometry must fit the band's outer size, keep met5's and met4's minimum width and spacing from the tech file, hold at least one via4 cut in a landing, resonate at least twice the centre, and have its Crols inductance within 5% of both Greenhouse's and Mohan's. Without that last bound the search chose a dense 6-turn spiral on which our reading runs 19% above Greenhouse, taking the error as Q.
+`qtank spiral` searches whole quarter turns from 1.5 to 10, widths from 2 to 30 um in 0.5 um steps and spacings from met5's minimum of 1.6 um to 4 um in 0.4 um steps. For each it solves the outer size that gives the band's inductance by (2), rounds it to 0.01 um, and keeps the geometry with the best Q at the centre at tt. A geometry must fit the band's outer size, keep met5's and met4's minimum width and spacing from the tech file, hold at least one via4 cut in a landing, resonate at least twice the centre, and have its Crols inductance within 5% of both Greenhouse's and Mohan's. For the earlier 5 nH spiral, the search without that last bound chose a dense 6-turn spiral on which our reading ran 19% above Greenhouse, taking the error as Q.
 
-For bpa_1g9 (5 nH, at most 250 um outer) the result is 4 turns, 12 um wide, 2.8 um apart and 247.21 um outer, with an inner opening of 134.41 um (design/bpa_1g9/spiral.toml). Greenhouse gives it 4.79 nH and Mohan 4.90 nH, 4.4% and 2.0% under the 5.00 nH of our reading.
+For bpa_1g9 (5.21 nH chosen by the sizing, at most 250 um outer) the result is 4 turns, 11.5 um wide, 2.4 um apart and 245.19 um outer, with an inner opening of 138.79 um (design/bpa_1g9/spiral.toml). Greenhouse gives it 4.96 nH and Mohan 5.08 nH. Our reading of 5.21 nH thus lies 5.0% above Greenhouse's, just inside the 5% bound, and 2.6% above Mohan's.
 
 | Corner | Series R (ohm) | of which crowding (ohm) | Q | Tank loss (mS) | Self-resonance (GHz) |
 |---|---|---|---|---|---|
-| tt, 27 C | 9.31 | 2.04 | 5.50 | 2.55 | 5.05 |
-| ss, 85 C, res and cap high | 11.76 | 1.46 | 4.21 | 3.18 | 4.65 |
-| ff, -40 C, res and cap low | 7.73 | 3.35 | 6.74 | 2.13 | 5.28 |
+| tt, 27 C | 9.66 | 2.05 | 5.52 | 2.44 | 5.07 |
+| ss, 85 C, res and cap high | 12.27 | 1.47 | 4.21 | 3.05 | 4.66 |
+| ff, -40 C, res and cap low | 7.95 | 3.37 | 6.84 | 2.02 | 5.31 |
 
-These figures come from `qtank spiral` (make spiral) on the kit values above. The tank loss is the real part of the port's admittance at 1.9 GHz. Two things set it apart from the plan's estimate of 3, 4.2 to 4.5 and 1.7 mS. First, the spiral is now designed rather than guessed, and its loss at tt is 14% under the hand model's. Second, the crowding loss falls as the sheet resistance rises, so the corners spread less than the sheet resistance does: ss is 1.25 times tt and ff 0.84 times, where the sheet resistance alone gives 1.40 and 0.61.
+These are the figures that `qtank spiral` wrote to design/bpa_1g9/spiral.toml from the kit values above. The tank loss is the real part of the port's admittance at 1.9 GHz. Two things set it apart from the plan's estimate of 3, 4.2 to 4.5 and 1.7 mS. First, the spiral is now designed rather than guessed. Its loss at tt is 18% under the 2.96 mS of the hand-valued model that the first benches used, 5 nH in series with 10.9 ohm. Second, the crowding loss falls as the sheet resistance rises, so the corners spread less than the sheet resistance does. The loss at ss is 1.25 times that at tt and the loss at ff 0.83 times, where the sheet resistance alone gives 1.40 and 0.61.
 
-The crowding term rests on Kuhn and Ibrahim's low-frequency form, and at 1.9 GHz this spiral sits at 1.7 times omega_crit at tt, 1.2 at ss and 2.8 at ff. Past about omega_crit the form overstates the rise, so the ff loss here is likely high. The figures also leave out the substrate's own loss: Crols's model was made for lowly doped substrates, and ours is treated the same way. The plan notes that the kit's three inductor models reach Q of 8.7 to 12.9 at 1.9 GHz. Under this model a met5 spiral of 5 nH reaches 5.5. An area cap of 300 or 400 um raised it only to 5.52 in a run made for these notes, because wider tracks lose to crowding what they save in DC resistance.
+The crowding term rests on Kuhn and Ibrahim's low-frequency form, and at 1.9 GHz this spiral sits at 1.7 times omega_crit at tt, 1.2 at ss and 2.7 at ff. Past about omega_crit the form overstates the rise, so the ff loss here is likely high. The figures also leave out the substrate's own loss. Crols's model was made for lowly doped substrates, and ours is treated the same way. The plan notes that the kit's three inductor models reach Q of 8.7 to 12.9 at 1.9 GHz. Under this model the met5 spiral of 5.21 nH reaches 5.52. For the earlier 5 nH spiral, whose Q was 5.50, an area cap of 300 or 400 um raised it only to 5.52 in a run made for these notes, because wider tracks lose to crowding what they save in DC resistance.
 
 ## The bench model
 
-`qtank spiral` writes the subcircuit spiral_1g9_model (ports p1, p2 and sub), which the benches attach with p1 on `tank`, p2 on vdd and sub on ground. It has its own name, never the spiral cell's, so that signoff's extraction of the cell never replaces it.
+`qtank spiral` writes the subcircuit spiral_1g9_model, with ports p1, p2 and sub and a parameter cap_side. The benches (benches/stage.py) attach it with p1 on `tank`, p2 on vdd, sub on ground and cap_side at the corner's cap corner, -1 for low, 0 for typical and 1 for high. It has its own name, never the spiral cell's, so that signoff's extraction of the cell never replaces it.
 
 | Element | Value at tt | Role |
 |---|---|---|
-| rturns | res_generic_m5, 12 um wide, 3040.15 um long | the turns' DC loss, with the skin factor at the centre in its length |
-| runder | res_generic_m4, 12 um wide, 59.2 um long | the underpass |
+| rturns | res_generic_m5, 11.5 um wide, 3059.95 um long | the turns' DC loss, with the skin factor at the centre in its length |
+| runder | res_generic_m4, 11.5 um wide, 55.6 um long | the underpass |
 | rvias | 0.0155 ohm | the two landings of 49 via4 cuts |
-| lmain | 1.578 nH | Crols's inductance, less what the eddy branch carries |
-| leddy, reddy | 3.430 nH in parallel with a res_generic_m5 of 819 ohm | the crowding loss |
-| cfeed | 29.5 fF | underpass overlap, between the ports |
-| cox1, cox2 | 165.7 fF, 176.0 fF | oxide capacitance to sub |
+| lmain | 1.7735 nH | Crols's inductance, less what the eddy branch carries |
+| leddy, reddy | 3.445 nH in parallel with a res_generic_m5 of 822.5 ohm | the crowding loss |
+| cfeed | 27.1 fF | underpass overlap, between the ports |
+| cox1, cox2 | 158.9 fF, 168.4 fF | oxide capacitance to sub, with the underpass's own at p2 |
 
-The kit's resistors carry signoff's res corner and the temperature into the loss. The crowding loss must instead fall as the sheet resistance rises, and a resistor R_e in parallel with an inductance L_e does that: while R_e is well above omega L_e, the pair adds (omega L_e)^2 / R_e of series resistance, which rises as f^2 and falls as R_e rises. R_e is a res_generic_m5 drawn 100 times the track's width, so the kit's corner narrowing does not reach it. It is a model element, not a drawn wire. At tt R_e is 20 times omega L_e, and lmain is lowered so the total inductance at the centre stays that of (2). At ff R_e falls to 12 times omega L_e, and the branch's inductance falls with it, which lowers the bench's inductance by 0.2% from its value at tt. The capacitors are typical and ideal, so at ss and ff the bench's effective inductance and Q differ from the tool's, which use the tech file's cap corners. Its loss does not depend on them.
+The kit's resistors carry signoff's res corner and the temperature into the loss. The crowding loss must instead fall as the sheet resistance rises, and a resistor R_e in parallel with an inductance L_e does that. While R_e is well above omega L_e, the pair adds (omega L_e)^2 / R_e of series resistance, which rises as f^2 and falls as R_e rises. R_e is a res_generic_m5 drawn 100 times the track's width, so the kit's corner narrowing does not reach it. It is a model element, not a drawn wire. At tt R_e is 20 times omega L_e, and lmain is lowered so the total inductance at the centre stays that of (2). At ff R_e falls to 12 times omega L_e, and the branch's inductance falls with it, which lowers the bench's series inductance by 0.3% from its value at tt. The capacitors are ideal, and through cap_side they take the tech file's cap corner as the tool's model does. At cap high cox1 and cox2 are 193.0 and 204.6 fF, and at cap low 140.2 and 148.4 fF. cfeed is 27.1 fF at every corner.
 
-`qtank spiral --ngspice` (make spiral-check) gave, in ngspice 45 at 1.9 GHz:
+The second subcircuit, spiral_1g9_model_filament, has the same elements fitted to the filament solution (see The bracket). Its rturns takes the drawn length of 3057.94 um, and lmain is 3.924 nH, leddy 0.977 nH and reddy 233.2 ohm at tt.
 
-| Corner | Effective L, bench / tool (nH) | Q, bench / tool | Loss, bench / tool (mS) |
-|---|---|---|---|
-| tt | 5.781 / 5.781 | 5.501 / 5.501 | 2.550 / 2.550 |
-| ss | 5.771 / 5.930 | 4.352 / 4.209 | 3.168 / 3.177 |
-| ff | 5.770 / 5.700 | 6.624 / 6.743 | 2.143 / 2.133 |
+`qtank spiral --ngspice` (make spiral-check) on 2026-12-25 gave, in ngspice 45 at 1.9 GHz:
 
-tests/test_spiral_bench.py holds the bench's effective inductance and Q at tt, and its loss at ss and ff, within 2% of the tool, and `qtank spiral --ngspice` exits 1 when one of these misses. The inductance and Q at ss miss the same bound (2.7% and 3.4%) because the bench's inductance moves with the res corner. That is finding S1 of the review of the sizing, and it stands as a listed miss (a strict xfail in tests/test_spiral_bench.py) until the comparison of the sizing with ngspice repairs it. A planted copy of the model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch) fails that bound at both corners, since the tool's ss and ff losses lie 25% and 16% from tt.
+| Model | Corner | Effective L, bench / tool (nH) | Q, bench / tool | Loss, bench / tool (mS) |
+|---|---|---|---|---|
+| Crols | tt | 6.0178 / 6.0178 | 5.5250 / 5.5250 | 2.4395 / 2.4395 |
+| Crols | ss | 6.1774 / 6.1713 | 4.2171 / 4.2090 | 3.0443 / 3.0526 |
+| Crols | ff | 5.9144 / 5.9331 | 6.8273 / 6.8374 | 2.0309 / 2.0216 |
+| Filament | tt | 5.6104 / 5.6104 | 6.1942 / 6.1942 | 2.3492 / 2.3492 |
+| Filament | ss | 5.7437 / 5.7571 | 4.3932 / 4.3728 | 3.1561 / 3.1620 |
+| Filament | ff | 5.5332 / 5.5088 | 9.3090 / 9.7466 | 1.6077 / 1.5439 |
+
+tests/test_spiral_bench.py holds the Crols bench model's effective inductance and Q at tt, ss and ff, and its loss at ss and ff, within 2% of the tool. `qtank spiral --ngspice` holds the three figures of both bench models at every corner to the same bound, and exits 1 when one misses. In the run above the Crols bench model lies within 0.5% of the tool throughout. The filament bench model holds at tt and ss, but at ff its loss reads 4.14% over the filament solution's and its Q 4.49% under, against the 2% bound. Its eddy branch makes the excess loss over DC grow as met5's sheet resistance falls, as Crols's crowding term does, and the filament solution's excess grows less than that at ff. `qtank spiral --ngspice` therefore exits 1 on the committed models, and the miss stands as a listed one (a strict xfail in tests/test_spiral_bench.py).
+
+A planted copy of the Crols bench model with fixed resistors of their tt values (tests/faults/spiral_fixed_loss.patch, with rturns 7.37499 ohm, runder 0.222885 ohm and reddy 822.532 ohm) fails the loss bound at both ss and ff. The tool's loss at ss is 1.25 times that at tt (3.0526 against 2.4395 mS), and at ff 0.83 times (2.0216 mS).
 
 ## The filament solution
 
@@ -180,15 +187,15 @@ The inner and outer turns carry most of it, and the middle two take 16% between 
 
 ## The bracket
 
-`qtank spiral` gives in spiral.toml, at each corner, the loss and effective inductance at the centre by both methods and their ratio. For the chosen bpa_1g9 spiral (4.5 turns, 10.5 um wide, 2.4 um apart, 240.27 um outer, 6.15 nH by Crols's reading, 5.87 nH by Greenhouse's sum and 5.82 nH by the filament solution at the centre at tt), `make spiral` printed:
+`qtank spiral` gives in spiral.toml, at each corner, the loss and effective inductance at the centre by both methods and their ratio. For the chosen bpa_1g9 spiral (4 turns, 11.5 um wide, 2.4 um apart, 245.19 um outer, 5.21 nH by Crols's reading, 4.96 nH by Greenhouse's sum and 4.90 nH by the filament solution at the centre), the committed spiral.toml holds:
 
 | Corner | Loss, Crols (mS) | Loss, filaments (mS) | Ratio | Effective L, Crols (nH) | Effective L, filaments (nH) | Q, Crols | Q, filaments | R_ac/R_dc, filaments |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.999 | 1.962 | 0.982 | 7.329 | 6.868 | 5.54 | 6.05 | 1.066 |
-| ss | 2.551 | 2.656 | 1.041 | 7.555 | 7.079 | 4.10 | 4.22 | 1.037 |
-| ff | 1.585 | 1.281 | 0.809 | 7.206 | 6.730 | 7.20 | 9.61 | 1.138 |
+| tt | 2.439 | 2.349 | 0.963 | 6.018 | 5.610 | 5.52 | 6.19 | 1.077 |
+| ss | 3.053 | 3.162 | 1.036 | 6.171 | 5.757 | 4.21 | 4.37 | 1.043 |
+| ff | 2.022 | 1.544 | 0.764 | 5.933 | 5.509 | 6.84 | 9.75 | 1.153 |
 
-The parallel loss at ss reads higher by the filament solution, although its series resistance is lower, because its inductance is 6% lower and the loss goes as R/(omega L)^2. The excess loss at tt falls 37% on the outer turn, 29% on the fourth and 22% on the inner half turn. Crols's model stays the tool's model and that of benches/models/spiral_1g9_model.spice. benches/models/spiral_1g9_model_filament.spice has the same elements fitted to the filament solution at the centre at tt, with its whole rise over DC in the eddy branch, for the tail bench. The sizing holds the design at both ends of the bracket (docs/sizing.md).
+The parallel loss at ss reads higher by the filament solution, although its series resistance is lower, because its inductance is 7% lower and the loss goes as R/(omega L)^2. Crols's model stays the tool's model and that of benches/models/spiral_1g9_model.spice. benches/models/spiral_1g9_model_filament.spice has the same elements fitted to the filament solution at the centre at tt, with its whole rise over DC in the eddy branch, for the tail bench. The sizing holds the design at both ends of the bracket (docs/sizing.md).
 
 ## The paper's example on met5
 

@@ -9,6 +9,7 @@ gm3 from gm4.
 
 import argparse
 import json
+import math
 import re
 import subprocess
 import sys
@@ -230,9 +231,18 @@ def table(rows):
 
 
 def past(rows):
-    return [f"{row.figure.name} at {row.corner} ({row.case}): tool {row.tool:.4g}, ngspice {row.bench:.4g}, "
-            f"{row.difference:+.3g}{'%' if row.figure.relative else ' ' + row.figure.unit} against "
-            f"{row.figure.bound:g}{'%' if row.figure.relative else ' ' + row.figure.unit}" for row in rows if not row.within]
+    lines = []
+    for row in rows:
+        if row.within:
+            continue
+        unit = "%" if row.figure.relative else " " + row.figure.unit
+        where = f"{row.figure.name} at {row.corner} ({row.case})"
+        if math.isnan(row.tool):
+            lines.append(f"{where}: the model gives no figure, its tank oscillating at these codes; ngspice {row.bench:.4g}")
+        else:
+            lines.append(f"{where}: tool {row.tool:.4g}, ngspice {row.bench:.4g}, {row.difference:+.3g}{unit} against "
+                         f"{row.figure.bound:g}{unit}")
+    return lines
 
 
 def main(argv=None):

@@ -300,7 +300,8 @@ class Context:
     schematic: bool = False
     cache: dict = field(default_factory=dict, repr=False)
     siblings: dict = field(default_factory=dict, repr=False)
-    # what depends on neither the spiral's method nor the schematic flag, shared by every sibling
+    # solutions that reach the spiral only through the tank's DC level, shared by every sibling; a key that
+    # depends on the schematic flag holds it
     shared: dict = field(default_factory=dict, repr=False)
 
     @property

@@ -653,8 +653,15 @@ def at_codes(ctx, sizes, corner, gcode, ccode, overhead):
     """
     state = State(gcode, ccode, True)
     point = operating_point(ctx, corner, sizes, state)
-    result = response(ctx, sizes, state, point)
-    factor, _ = noise(ctx, sizes, state, point, result.peak)
+    if network(ctx, sizes, state, point, resonance(ctx, sizes, state, point)).total.real > 0:
+        result = response(ctx, sizes, state, point)
+        factor, _ = noise(ctx, sizes, state, point, result.peak)
+        small_signal = dict(gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6,
+                            q=result.q, nf_db=10 * math.log10(factor))
+    else:
+        # a model whose tank oscillates at these codes has no gain peak, bandwidth or noise figure; each reads as
+        # not a number, which no comparison passes
+        small_signal = dict.fromkeys(("gain_db", "f0_mhz", "bw_mhz", "q", "nf_db"), math.nan)
     cell = network(ctx, sizes, state, point, ctx.band.centre)
     edge = sizes.gcode_max + 1
     for code in range(sizes.gcode_max + 1):
@@ -664,6 +671,4 @@ def at_codes(ctx, sizes, corner, gcode, ccode, overhead):
             edge = code
             break
     supply = sizes.m1_current + point.tail + overhead + bank_bias_current(ctx, corner, sizes, ccode)
-    return dict(gain_db=result.gain_db, f0_mhz=result.peak / 1e6, bw_mhz=result.bandwidth / 1e6, q=result.q,
-                nf_db=10 * math.log10(factor), idd_ma=supply * 1e3,
-                g0_ms=-cell.cell.real * 1e3, vs_ratio=abs(cell.ratio), edge_code=edge)
+    return dict(small_signal, idd_ma=supply * 1e3, g0_ms=-cell.cell.real * 1e3, vs_ratio=abs(cell.ratio), edge_code=edge)

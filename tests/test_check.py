@@ -2,6 +2,7 @@
 corner, its planted faults, and the parts that read the benches' lines."""
 
 import json
+import math
 import os
 import stat
 import sys
@@ -175,6 +176,28 @@ def test_past_names_figure_corner_and_case():
     rows = [check.Row("stage", "ss", _figure("g0_ms"), 10.0, 5.0), check.Row("stage", "tt", _figure("g0_ms"), 5.0, 5.0)]
     lines = check.past(rows)
     assert len(lines) == 1 and lines[0].startswith("g0_ms at ss (stage): tool 10, ngspice 5, +100%")
+
+
+def test_tool_without_a_figure_fails_its_row():
+    row = check.Row("stage", "tt", _figure("gain_db"), math.nan, 31.5)
+    assert not row.within
+    assert check.past([row]) == ["gain_db at tt (stage): the model gives no figure, its tank oscillating at these "
+                                 "codes; ngspice 31.5"]
+
+
+def test_oscillating_model_gives_no_small_signal_figures_but_its_g0():
+    design = check.netlist.Design(ROOT / "design/bpa_1g9/design.toml")
+    sizes = check.sizes_of(design)
+    ctx = check.size.context(ROOT / "bands/bpa_1g9.toml", inductance=design.number("spiral.inductance_nh") * 1e-9)
+    drawn = ctx.as_drawn()
+    corner = check.size.corner_named(drawn, "tt")
+    # full scale at the predicted ccode oscillates in the model as on the bench (edge code 53 against 255)
+    figures = check.tank.at_codes(drawn, sizes, corner, sizes.gcode_max, design.count("predicted.tt.ccode"),
+                                  check.size.overhead(drawn, sizes))
+    for name in ("gain_db", "f0_mhz", "bw_mhz", "q", "nf_db"):
+        assert math.isnan(figures[name]), name
+    for name in ("idd_ma", "g0_ms", "vs_ratio", "edge_code"):
+        assert math.isfinite(figures[name]) and figures[name] > 0, name
 
 
 def _tool_and_bench():

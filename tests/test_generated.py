@@ -158,6 +158,15 @@ def same(one, other):
     return one == other
 
 
+def test_crossed_band_swaps_the_bank_ends(other_bands):
+    default, crossed = other_bands["default"]["worst"], other_bands["crossed"]["worst"]
+    assert (crossed["bank_low"], crossed["bank_high"]) == ("ff crols", "ss filament"), crossed
+    assert (default["bank_low"], default["bank_high"]) == ("ss crols", "ff filament"), default
+
+
+# listed miss: with ss at low R and C the DAC's full scale still binds at ss (80 fingers against 70 at tt and 60 at
+# ff by Crols's loss, in a run of 2026-12-25), so it does not move with the crossed corners
+@pytest.mark.xfail(strict=True, reason="crossed band: the DAC's full scale stays at ss (80 fingers against 70 at tt)")
 def test_crossed_band_is_sized_at_other_corners(other_bands):
     default, crossed = other_bands["default"]["worst"], other_bands["crossed"]["worst"]
     moved = {key for key in default if crossed[key] != default[key]}

@@ -20,7 +20,7 @@ The check runs the benches ac, noise, tail and gzero of docs/benches.md at tt, s
 
 A relative bound is a percentage of the ngspice figure. A second case, tests/cases/bpa_1g9_unequal.toml, is the same stage with M3 at 40 and M4 at 72 fingers. Its gzero bench (gzero_unequal) is held on G0 and v(s)/v(tank), because with equal devices the ratio cannot tell gm3 from gm4.
 
-The check prints a table with the tool's figure beside ngspice's and the difference (tool minus ngspice), and exits 1 naming each figure, corner and case past its bound. A bench that exits non-zero, prints no result line or more than one, or prints a figure that is not a number stops the check with exit 2, and so does a design.toml key that is missing. The bench figures are written to build/check/measured.json, and `qtank check --measured FILE` holds the model against such a file without running ngspice. The planted faults of tests/test_check.py use that option.
+The check prints a table with the tool's figure beside ngspice's and the difference (tool minus ngspice), and exits 1 naming each figure, corner and case past its bound. A bench that exits non-zero, prints no result line or more than one, or prints a figure that is not a number stops the check with exit 2, and so does a design.toml key that is missing. Where the model's tank oscillates at the design's codes, the model has no gain peak, bandwidth or noise figure, and those rows fail with that reason. The planted G0 doubling shows this case at every corner. The bench figures are written to build/check/measured.json, and `qtank check --measured FILE` holds the model against such a file without running ngspice. The planted faults of tests/test_check.py use that option.
 
 ## Results
 
@@ -66,19 +66,19 @@ The thinnest margins are the edge, one code under ngspice's at every corner and 
 
 ## Repairs
 
-S1 and S2 of the design review found the centre 0.4 to 1.2% under the prediction, G0 about 6% low, the bandwidth up to 18% wide and the edge 2 to 3.5 codes higher. The first run of the check, on the sizing of 2026-12-24 (6.15 nH), had 28 of its 33 figures past their bounds. Each repair below is in the model or the circuit, and the stage was sized again after it.
+S1 and S2 of the design review found the centre 0.4 to 1.2% under the prediction, G0 about 6% low, the bandwidth up to 18% wide and the edge 2 to 3.5 codes higher. The first run of the check, on the sizing of 2026-12-24 (6.15 nH), had 28 of its 33 figures past their bounds. Each repair below is in the model or the circuit, never in a bound, and the stage was sized again after the repairs.
 
 | Part | Repair | What it moved |
 |---|---|---|
-| M4's gate network | the gate capacitor is sized so that the gate follows the tank by under 1% (10.9 pF now), and the model solves the gate as a node with M4's Cgs, Cgd and the 100 kohm feed | made together with the four rows below, from 28 figures past to 5 on the sizes of 2026-12-24 |
+| M4's gate network | the gate capacitor is sized so that the gate follows the tank by under 1% (10.9 pF now), and the model solves the gate as a node with M4's Cgs, Cgd and the 100 kohm feed | made together with the five rows below, from 28 figures past to 5 on the sizes of 2026-12-24 (left past: the centre +0.307% at tt and +0.521% at ss, the supply -3.21% at tt, the edge -2 codes at tt and ss) |
 | M4's source-to-drain transcapacitance | the tables hold csd, and the cell's network carries it between `s` and the tank | as above |
 | the bank's off switches | a bias resistor from each bit's switch drain to vdd sets its DC level, and the model reads each switch's junction at that level | as above |
 | M2's output | M2 is solved with M1's drain and its own gate as nodes, so its gate's following through Cgd appears as a real conductance on the tank | as above |
 | junctions on the tank | the tables hold drain and source junction capacitance per um for the diffusion the netlist draws, and every device on the tank, `s` and M1's drain carries it | as above |
 | the spiral bench model | its oxide and underpass capacitance follows the corner's cap corner through a cap_side parameter, which the benches set, as the tool's spiral model does; it was fixed at typical | as above |
-| the poly resistors | the substrate capacitance of each res_xhigh_po_0p35 body is counted at the node it hangs from (the bank's bias resistors, M4's gate feed) | centre at tt from +0.198% to -0.005%, at ss from +0.433% to +0.030%, at ff from -0.112% to -0.173% |
-| the bank's bias current | the current of each on bit's bias resistor is counted in the supply | supply at ff from -5.11% to -4.53%, at tt from +1.52% to +1.79% |
-| M1's bias | the replica is one whole 4 um finger of M1 and M1's current a whole multiple of iref a finger (two, 20 uA), so the kit's width bins cannot set the mirror ratio | supply at ff from -21.9% to -0.97%, and with it the gain at ff from -1.08 dB to +0.21 dB, the noise figure at ff from +0.257 dB to -0.033 dB and the edge at ff from -2 codes to -1 |
+| the poly resistors | the substrate capacitance of each res_xhigh_po_0p35 body is counted at the node it hangs from (the bank's bias resistors, M4's gate feed) | on the sizes of an interim 6.05 nH sizing, held fixed: centre at tt from +0.198% to -0.005%, at ss from +0.433% to +0.030%, at ff from -0.112% to -0.173% |
+| the bank's bias current | the current of each on bit's bias resistor is counted in the supply | on the same sizes: supply at ff from -5.11% to -4.53%, at tt from +1.52% to +1.79% |
+| M1's bias | the replica is one whole 4 um finger of M1 and M1's current a whole multiple of iref a finger (two, 20 uA), so the kit's width bins cannot set the mirror ratio | from an interim 6.35 nH sizing with a 3.22 um replica to the committed 5.21 nH sizing: supply at ff from -21.9% to -0.97%, and with it the gain at ff from -1.08 dB to +0.21 dB, the noise figure at ff from +0.257 dB to -0.033 dB and the edge at ff from -2 codes to -1 |
 
 The last row needs a word. The sizing of the day before had chosen a replica 3.22 um wide to match M1's finger current to its multiple of iref. The kit bins nfet_01v8 by width, and its current per um at the same VGS reads 3.7 uA at 3 um against 5.35 uA at 4 um at ff, so the narrow replica set M1's current 22% above the design. A replica that is one of M1's own fingers takes the same bin, and M1's finger count then sets its current by a whole multiple of iref.
 

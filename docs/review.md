@@ -18,7 +18,7 @@ Each finding of the design review of the first plan is listed with the test or r
 | R12 | A swap of gm3 and gm4 was invisible | Covered. The gzero bench prints v(s)/v(tank), and its second case, tests/cases/bpa_1g9_unequal.toml with M3 at 40 and M4 at 72 fingers, reads 0.32 against 0.44 for the equal cell at every corner (docs/benches.md). `qtank check` holds the tool's ratio for that case within 2% at tt, ss and ff, and a planted swap of gm3 and gm4 in the tool (tests/faults/gm_swapped.patch) fails it at tt (tests/test_check.py, docs/check.md). |
 | R13 | The noise figure read low at hot corners | In part. The noise bench of the generated stage makes the 50 ohm source noiseless and adds its 4kT0R at 290 K by hand (benches/noise.sp), and tests/test_benches.py holds it against a hand calculation on a stand-in circuit. The cal bench of step 6 does the same. |
 | R14 | M4's gate bias was not given | Covered for the bias. M4's gate is tied to vdd in the first core's schematic, where the tank sits at DC through the spiral, and signoff's lvs holds the layout to it. The generated stage takes M4's gate from the tank's DC level instead (F2), and its gzero bench holds the cell's tank pin at the stage's own operating point (docs/benches.md). |
-| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth). The corners at which the noise point, the DAC's ends, the bank's ends and the table are sized come from the modelled figures at every corner too, and design.toml's [worst] names them. tests/test_generated.py holds them against the figures they were picked from, with the corners listed in both orders and for a band of our own with crossed R and C corners, where the bank's ends and the DAC's full scale move. |
+| R15 | Sizing aimed at the wrong worst corner | Covered in the sizing. The calibration is modelled at each corner, and design.toml's [worst] names the corner of each row from those results (ff for gain and the widest bandwidth, ss for the noise figure, the supply and the narrowest bandwidth). The corners at which the noise point, the DAC's ends, the bank's ends and the table are sized come from the modelled figures at every corner too, and design.toml's [worst] names them. tests/test_generated.py holds them against the figures they were picked from, with the corners listed in both orders and for a band of our own with crossed R and C corners, where the bank's ends swap. The DAC's full scale stays at ss there (80 fingers against 70 at tt), so the test that expected it to move is a listed miss. |
 
 ## Findings from measuring the first core
 

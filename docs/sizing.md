@@ -47,6 +47,7 @@ These tests fail and are kept as listed misses (strict xfail) with their figures
 | Test | Figure |
 |---|---|
 | tests/test_search.py, bpa_1g35 sized with no value given by hand | no candidate meets the band; best bandwidth 57.82 MHz at tt by the filament solution (trip 80 mV, G0 -5%) with 9.13 nH |
+| tests/test_generated.py, the crossed band sized at other corners | the DAC's full scale stays at ss with ss at low R and C (80 fingers against 70 at tt); the bank's ends do swap |
 | tests/test_size.py, the modelled worst centre inside the allocation | 0.59% against the allocation's 0.56% |
 | tests/test_spiral_bench.py, the committed models pass the ngspice check | the filament bench model's loss at ff is 4.14% over the filament solution's and its Q 4.49% under, against 2% |
 
@@ -108,7 +109,7 @@ Each of these corners comes from the figures that the model gives at every corne
 | DAC base | lowest edge in fingers (21.6, at the filament end) | ff |
 | Count-to-code table | need nearest the middle of the bank | tt |
 
-With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the bank's ends swap and the full scale moves to tt, and the sizing follows.
+With ss at low R and C and ff at high (tests/cases/bpa_1g9_crossed.toml), the bank's ends swap, and the sizing follows. The DAC's full scale stays at ss, which still needs the most tail (80 fingers against 70 at tt and 60 at ff, in a run of `qtank size tests/cases/bpa_1g9_crossed.toml` on 2026-12-25), so the test that expected it to move is a listed miss.
 
 ## Design
 
@@ -192,7 +193,7 @@ The model's own worst centre error, over the corners, trip ends and allowances a
 
 ### The large-signal pull
 
-The counter sees the tank while it oscillates, at the first code whose amplitude reaches the trip, and the model's own frequency at that code is the zero of the small-signal susceptance. The network already holds the cell's capacitance at each code, so the pull is only what the steady oscillation adds. benches/review/large_signal_pull.sp measures it on the sized cell (M3 and M4 of 40 fingers, M4's gate network, an ideal tail) with the generated spiral model and a 0.91 pF tank capacitor, at tt. For each excess of the tail over the edge it finds the AC zero of the susceptance on a 10 kHz grid and the transient's frequency over 200 cycles after the amplitude has settled, at a 1 ps step.
+The counter sees the tank while it oscillates, at the first code whose amplitude reaches the trip, and the model's own frequency at that code is the zero of the small-signal susceptance. The network already holds the cell's capacitance at each code, so the pull is only what the steady oscillation adds. benches/review/large_signal_pull.sp measures it on the cell of an earlier sizing (M3 and M4 of 40 fingers, M4's gate network, an ideal tail) with the generated spiral model and a 0.91 pF tank capacitor, at tt. For each excess of the tail over the edge it finds the AC zero of the susceptance on a 10 kHz grid and the transient's frequency over 200 cycles after the amplitude has settled, at a 1 ps step.
 
 | Excess G0 | Amplitude (mV) | AC centre (MHz) | Oscillation (MHz) | Oscillation above the AC centre |
 |---|---|---|---|---|

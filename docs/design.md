@@ -100,9 +100,9 @@ The sizing chooses the spiral itself and holds the design at both ends of the sp
 
 The reference current flows into the DAC's reference diode (one finger of 4/2 um), whose gate line feeds every DAC leg and one more leg that hands iref to a pfet mirror (4/0.5 um fingers). The pfet mirror gives M1's bias two multiples of iref and the cascode's diode one. M1's bias is a replica of one finger of M1 (4/0.15 um) under a replica cascode of whole 4 um fingers (three, 12 um), with the replica's gate fed from the replica cascode's drain, so the replica's drain sits near M1's and the channel-length terms cancel. The replica carries two multiples of iref, and M1's current is its finger count times that (75 fingers at 20 uA, 1.5 mA). The replica must be exactly one of M1's fingers, because the kit bins nfet_01v8 by width: at ff a replica of 3.22 um, sized to match M1's finger current, set M1's current 22% above the design in ngspice (docs/check.md), and a plain diode of 2.06 um gave M1 1.84 mA at tt against 1.94 mA. M1's gate takes the replica's gate voltage through a 47 kohm feed, and a MIM on that node keeps the bias's own noise off the gate.
 
-M2's gate sits on a single diode, 0.54/3 um, whose VGS at iref is M2's VGS plus the 0.5 V that the model gives M1's drain. Its MIM (five 30 um squares, 9.09 pF) is also M2's AC ground, sized so that the gate follows the tank by under 1% through M2's Cgd and Cgs. While det_en is low, the steering cascode M2s has its gate at vss. While det_en is high, two inverters drive M2s's gate to vdd through an 11.2 kohm ramp resistor, and M2 turns off because its source rises above its fixed gate. M2's gate never switches, so no charge is taken from its bias when det_en falls. M2 and M2s share M1's drain as a differential pair, so M1's current moves over only a few hundred millivolts of M2s's gate (1.15 to 1.37 V at tt predicted), and the gate's RC must be long enough that the current, not just the gate, takes 1 ns to move (L4). The sizing finds that window from the tables and sets the RC so the current moves from 10% to 90% in 1 ns at the fastest corner (predicted 2.0, 4.2 and 1.0 ns at tt, ss and ff). In ngspice, on the sizing of 2026-12-24 (6.15 nH), with det_en rising in 0.1 ns at its codes, M2's current fell from 90% to 10% in 1.81, 3.59 and 1.01 ns at tt, ss and ff, and the tank rose to its new level with 1.7, 0.4 and 8.2 mV of overshoot. On that sizing, a first 3.5 kohm resistor, sized for a 1 ns gate time constant, moved the current in 0.44 ns and overshot by 25 mV at tt. These come from scratch decks of 2026-12-24; tests/test_periphery.py runs the tt case. While steered, M1's drain rose to about 0.95 V and M1 drew about 3.0 mA at tt on that sizing. The falling edge of det_en, at the end of the calibration, is not studied yet.
+M2's gate sits on a single diode, 0.54/3 um, whose VGS at iref is M2's VGS plus the 0.5 V that the model gives M1's drain. Its MIM (five 30 um squares, 9.09 pF) is also M2's AC ground, sized so that the gate follows the tank by under 1% through M2's Cgd and Cgs. While det_en is low, the steering cascode M2s has its gate at vss. While det_en is high, two inverters drive M2s's gate to vdd through a 14.9 kohm ramp resistor, and M2 turns off because its source rises above its fixed gate. M2's gate never switches, so no charge is taken from its bias when det_en falls. M2 and M2s share M1's drain as a differential pair, so M1's current moves over only a few hundred millivolts of M2s's gate (1.15 to 1.37 V at tt predicted), and the gate's RC must be long enough that the current, not just the gate, takes 1 ns to move (L4). The sizing finds that window from the tables and sets the RC so the current moves from 10% to 90% in 1 ns at the fastest corner (predicted 2.0, 4.2 and 1.0 ns at tt, ss and ff). In ngspice, on the sizing of 2026-12-24 (6.15 nH), with det_en rising in 0.1 ns at its codes, M2's current fell from 90% to 10% in 1.81, 3.59 and 1.01 ns at tt, ss and ff, and the tank rose to its new level with 1.7, 0.4 and 8.2 mV of overshoot. On that sizing, a first 3.5 kohm resistor, sized for a 1 ns gate time constant, moved the current in 0.44 ns and overshot by 25 mV at tt. These come from scratch decks of 2026-12-24; tests/test_periphery.py runs the tt case. While steered, M1's drain rose to about 0.95 V and M1 drew about 3.0 mA at tt on that sizing. The falling edge of det_en, at the end of the calibration, is not studied yet.
 
-M4's gate takes the tank's DC level through 100 kohm (F2) and is held to vss by six 30 um MIM squares (10.9 pF), sized so that the gate follows the tank by under 1% at the centre, against about 4% with the 2 pF of the first sizing (S1). The gate network settles in about 1.3 us (RC), which the calibration's step 6 must allow for after det_en moves the tank's DC level.
+M4's gate takes the tank's DC level through 100 kohm (F2) and is held to vss by six 30 um MIM squares (10.9 pF), sized so that the gate follows the tank by under 1% at the centre, against about 4% with the 2 pF of the first sizing (S1). The gate network settles in about 1.1 us (RC), which the calibration's step 6 must allow for after det_en moves the tank's DC level.
 
 Each DAC unit is a 4/2 um leg under a 0.42/0.15 um switch whose drain is the cell's source node. A switch with its gate at vdd runs as its unit's cascode. An off switch keeps its leg's capacitance off the source node, which a switch at the leg's source did not do (the cell's G0 read 21% under the model with all 127 legs on the node, 7.5% with the switches on top). The base unit's switch has its gate on vdd. The bank's units hang from the tank with an nfet switch to vss each, and a 900 kohm resistor from each bit's switch drain to vdd gives an off switch's drain a defined level (S1). The fixed MIM goes from the tank to vss, and eight 30 um squares from vdd to vss decouple the supply beside the tank (F7).
 

@@ -27,7 +27,7 @@ For bpa_1g9 `make size` printed this on 2026-12-25 (worst figures over the corne
 | **5.21** | 4 | 11.5/2.4 | 245.19 | 5.52/4.21/6.84 | 6.46 | 2.33 | 27.08 | 0 |
 | 4.41 | 4 | 13.5/3.6 | 248.11 | 5.45/4.26/6.41 | 6.98 | 2.29 | 25.02 | 3 |
 
-Every miss from 4.81 nH up is the centre at ff at the filament end, 1919 to 1921 MHz against 1919 MHz, in a spread case at trip 40 mV. Five candidates meet every row, all within the 2.4 mA supply target, and 5.21 nH has the lowest worst noise figure among them (6.46 dB, ss at the filament end), so it is kept. Its neighbours 0.1 nH away miss the same centre by up to 2 MHz, so the choice rests on a thin margin at ff.
+Every miss from 4.81 nH up is the centre at ff at the filament end in a spread case at trip 40 mV, which reads up to 1921 MHz against at most 1919 MHz. Five candidates meet every row, all within the 2.4 mA supply target, and 5.21 nH has the lowest worst noise figure among them (6.46 dB, ss at the filament end), so it is kept. Its neighbour 0.1 nH below, 5.11 nH, misses the same centre by 2 MHz, so the choice rests on a thin margin at ff.
 
 Predicted figures of the chosen design at both ends of the bracket (`make size`):
 

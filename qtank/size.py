@@ -658,7 +658,8 @@ OVERHEAD_BRANCHES = 3  # iref's own diode, the mirror leg and the cascode bias, 
 
 
 def m1_bias_units(ctx, sizes):
-    """Multiples of iref that M1's bias diode takes, so that the diode is about one of M1's fingers wide."""
+    """Multiples of iref in M1's replica, one of M1's fingers: M1's current a finger, which choose_front makes a whole
+    number of them."""
     return max(1, round(sizes.m1_current / sizes.m1_fingers / ctx.iref))
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from qtank import check
+from qtank import check, netlist, size, tank
 
 import scratch
 
@@ -186,14 +186,14 @@ def test_tool_without_a_figure_fails_its_row():
 
 
 def test_oscillating_model_gives_no_small_signal_figures_but_its_g0():
-    design = check.netlist.Design(ROOT / "design/bpa_1g9/design.toml")
+    design = netlist.Design(ROOT / "design/bpa_1g9/design.toml")
     sizes = check.sizes_of(design)
-    ctx = check.size.context(ROOT / "bands/bpa_1g9.toml", inductance=design.number("spiral.inductance_nh") * 1e-9)
+    ctx = size.context(ROOT / "bands/bpa_1g9.toml", inductance=design.number("spiral.inductance_nh") * 1e-9)
     drawn = ctx.as_drawn()
-    corner = check.size.corner_named(drawn, "tt")
+    corner = size.corner_named(drawn, "tt")
     # full scale at the predicted ccode oscillates in the model as on the bench (edge code 53 against 255)
-    figures = check.tank.at_codes(drawn, sizes, corner, sizes.gcode_max, design.count("predicted.tt.ccode"),
-                                  check.size.overhead(drawn, sizes))
+    figures = tank.at_codes(drawn, sizes, corner, sizes.gcode_max, design.count("predicted.tt.ccode"),
+                                  size.overhead(drawn, sizes))
     for name in ("gain_db", "f0_mhz", "bw_mhz", "q", "nf_db"):
         assert math.isnan(figures[name]), name
     for name in ("idd_ma", "g0_ms", "vs_ratio", "edge_code"):

@@ -57,7 +57,7 @@ The bank's range is sized on the capacitance that the centre needs with both met
 
 ### Speed
 
-The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, pinned to two cores with `taskset` and timed by `/usr/bin/time -v`, at 03:05 UTC on 2026-12-25 while a pytest run shared the machine. It took 8 min 28 s of wall time and 575 s of CPU in one run, and wrote the committed design.toml's content to the byte. That is far over the 90 s asked for on two cores, which the search of 2026-12-24 met (78.6 s of wall time, 136 s of CPU). The model now solves each operating point with the DAC's switch node, the junctions, M4's gate node and M2's cascode network, and the DAC has 8 bits where it had 7, so each sweep of the codes holds twice the operating points. Most of the time goes to the one-point table lookups inside the switch node's Newton steps.
+The whole search of bpa_1g9, fourteen candidates and the full report of the chosen one, was timed as a whole process, `qtank size bands/bpa_1g9.toml --out OUT`, pinned to two cores with `taskset` and timed by `/usr/bin/time -v`, at 03:05 UTC on 2026-12-25 while a pytest run shared the machine. It took 8 min 28 s of wall time and 575 s of CPU in one run, and wrote the committed design.toml's content to the byte. That is far over the 90 s asked for on two cores, which the search of 2026-12-24 met (78.6 s of wall time, 136 s of CPU). The model now solves each operating point with the DAC's switch node, the junctions, M4's gate node and M2's cascode network, and the DAC has 8 bits where it had 7, so each sweep of the codes holds twice the operating points. Most of the time goes to the one-point table lookups inside the switch node's Newton steps. The miss stands in signoff/pending as plan:size_speed.
 
 Four changes brought the CPU time down from 1373 s (a run of 02:12 UTC on the same two cores, beside a test run), each leaving design.toml unchanged to the byte. An operating point with a mismatch allowance is now the nominal point with M3's and M4's gm scaled, and a junction capacitance and a table's bounds check of one point are read without numpy, which gave 977 s at 02:40 UTC with no other sizing running. The operating points and the cell's solutions, which depend on the spiral only through the tank's DC level, are then shared between the two ends of the bracket and the schematic's set, which gave the 575 s above. The first timed run counted a fix as well: the operating points had been cached by the corner's name, so the running bandwidth with vdd moved 5% read the nominal point, and design.toml's [drift_supply] gave the same bandwidth both ways. They are now cached by the whole corner.
 

@@ -71,7 +71,7 @@ The first benches attached a hand-valued spiral model: 5 nH in series with a fix
 | ss | 2.96, 5.23 | 3.04, 4.22 |
 | ff | 2.96, 5.23 | 2.03, 6.83 |
 
-So at tt the tank loses 18% less than it did, the loss now spreads from 2.03 mS at ff to 3.04 mS at ss where it stood still, and the spiral's own capacitance on `tank` rises from 60 fF to 159 fF at typical cap plus 27 fF of feedthrough. The spread is narrower than the sheet resistance alone gives (in the plan, about 3 mS at tt, 4.2 to 4.5 mS at ss and 1.7 mS at ff), because the crowding part of the loss falls as the sheet resistance rises. The DAC's range comes from these figures with the sizing step.
+So at tt the tank loses 18% less than it did, the loss now spreads from 2.03 mS at ff to 3.04 mS at ss where it stood still, and the spiral's own capacitance on `tank` rises from 60 fF to 159 fF at typical cap plus 27 fF of feedthrough. The spread is narrower than the sheet resistance alone gives (in the plan, about 3 mS at tt, 4.2 to 4.5 mS at ss and 1.7 mS at ff), because the crowding part of the loss falls as the sheet resistance rises. The DAC's range comes from these figures with the sizing step. This core's fixed tail gives -G0 of 4.58 mS at tt, more than the generated model loses at any corner (2.03 to 3.04 mS), so with the spiral model attached the core oscillates at every corner and fails the ringing row of the specification until the calibrated stage replaces it.
 
 ## Layout
 
